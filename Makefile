@@ -1,0 +1,31 @@
+# morbuck build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/src/*.tcl)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all schematics netlist logic converter test clean
+all: netlist logic
+
+# regenerate schematics from their descriptions
+schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
+
+xschem/%.sch: xschem/src/%.tcl tools/schgen.tcl
+	tclsh tools/schgen.tcl $< $@
+
+# netlist each leaf cell
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd build/netlist && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
