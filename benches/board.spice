@@ -1,0 +1,68 @@
+* morbuck board and package
+
+* Supplies, bond wires, coil and output capacitor around one morbuck.
+* Bond wires are 1 nH and 50 mohm; PVIN and PGND have two each.
+.subckt board VSUP DSUP VLOAD CLK_SRC RST_SRC S0_SRC S1_SRC
++ T0_SRC T1_SRC T2_SRC T3_SRC T4_SRC VREF_SRC IBIAS_SRC
+
+* supply trace and 1 uF off-chip capacitor
+Lsup VSUP sup_l 5n
+Rsup sup_l vin 50m
+Cin vin cin_esr 1u
+Rin_esr cin_esr cin_esl 20m
+Lin_esl cin_esl 0 0.5n
+Cdsup DSUP 0 100n
+
+* package
+Lpvin1 vin pvin_1 1n
+Rpvin1 pvin_1 PVIN 50m
+Lpvin2 vin pvin_2 1n
+Rpvin2 pvin_2 PVIN 50m
+Lpgnd1 0 pgnd_1 1n
+Rpgnd1 pgnd_1 PGND 50m
+Lpgnd2 0 pgnd_2 1n
+Rpgnd2 pgnd_2 PGND 50m
+Vavdd_meter vin avdd_m 0
+Lavdd avdd_m avdd_1 1n
+Ravdd avdd_1 AVDD 50m
+Lagnd 0 agnd_1 1n
+Ragnd agnd_1 AGND 50m
+Vdvdd_meter DSUP dvdd_m 0
+Ldvdd dvdd_m dvdd_1 1n
+Rdvdd dvdd_1 DVDD 50m
+Llx LX lx_1 1n
+Rlx lx_1 lx_pad 50m
+Lsense VLOAD sense_1 1n
+Rsense sense_1 VOUT 50m
+
+* coil, 100 nH with Q of 30 at 64 MHz, and the 100 nF output capacitor
+Lcoil lx_pad coil_r 100n
+Rcoil coil_r coil_m 1.34
+Vcoil_meter coil_m VLOAD 0
+Cout VLOAD cout_esr 100n
+Rout_esr cout_esr cout_esl 5m
+Lout_esl cout_esl 0 0.3n
+
+* control inputs through 50 ohm, each pad 0.3 pF
+Rclk CLK_SRC CLK 50
+Cclk CLK 0 0.3p
+Rrst RST_SRC RST_N 50
+Crst RST_N 0 0.3p
+Rs0 S0_SRC S0 50
+Cs0 S0 0 0.3p
+Rs1 S1_SRC S1 50
+Cs1 S1 0 0.3p
+Rt0 T0_SRC TRIM0 50
+Rt1 T1_SRC TRIM1 50
+Rt2 T2_SRC TRIM2 50
+Rt3 T3_SRC TRIM3 50
+Rt4 T4_SRC TRIM4 50
+
+* references: VREF through 1 kohm and 10 pF, IBIAS straight into the pin
+Rvref VREF_SRC VREF 1k
+Cvref VREF 0 10p
+Vibias_meter IBIAS_SRC IBIAS 0
+
+xdut PVIN PGND AVDD AGND DVDD LX VOUT VREF IBIAS CLK RST_N S0 S1
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 morbuck
+.ends board

@@ -1,0 +1,69 @@
+// width_select for ngspice d_cosim
+
+`timescale 1ns/1ps
+
+// Scalar ports in bridge order. Outputs are complemented because each one
+// drives a kit inverter ahead of its level shifter.
+module width_select_cosim (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic s0,
+    input  logic s1,
+    input  logic dcm_flag,
+    input  logic ea_high,
+    output logic en0_n,
+    output logic en1_n,
+    output logic en2_n,
+    output logic en3_n,
+    output logic leg0_n,
+    output logic leg1_n,
+    output logic leg2_n,
+    output logic dcm_mode_n,
+    output logic force_ccm_n,
+    output logic run_n
+);
+
+    logic [3:0] en;
+    logic [2:0] leg;
+    logic       dcm_mode, force_ccm, run;
+
+    width_select core (
+        .clk, .rst_n, .s({s1, s0}), .dcm_flag, .ea_high,
+        .en, .leg, .dcm_mode, .force_ccm, .run
+    );
+
+    // start in regulation when a bench asks for it (+start_state=S +start_width=W),
+    // the logic's counterpart of an initial condition near steady state
+    int start_state, start_width;
+    initial begin
+        if ($value$plusargs("start_state=%d", start_state) &&
+            $value$plusargs("start_width=%d", start_width)) begin
+            core.reset_sync  = 2'b11;
+            core.primed      = 3'b111;
+            core.s_meta      = 2'(start_state);
+            core.s_sync      = 2'(start_state);
+            core.s_last      = 2'(start_state);
+            core.dcm_sync    = 2'b00;
+            core.high_sync   = 2'b00;
+            core.state       = 2'(start_state);
+            core.state_valid = 1'b1;
+            core.dcm_run     = '0;
+            core.ccm_run     = '0;
+            core.hold        = '0;
+            core.width       = 2'(start_width);
+            core.dcm_setting = (start_width != 2);
+            core.dcm_mode    = (start_width != 2);
+            core.force_ccm   = 1'b0;
+            core.run         = 1'b1;
+            core.en          = start_width == 2 ? 4'b1111 : start_width == 1 ? 4'b0011 : 4'b0001;
+            core.leg         = start_state == 1 ? 3'b010 : start_state == 3 ? 3'b100 : 3'b001;
+        end
+    end
+
+    assign {en3_n, en2_n, en1_n, en0_n} = ~en;
+    assign {leg2_n, leg1_n, leg0_n} = ~leg;
+    assign dcm_mode_n = ~dcm_mode;
+    assign force_ccm_n = ~force_ccm;
+    assign run_n = ~run;
+
+endmodule

@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# Waveform measurements
+
+namespace eval measure {}
+
+# read an ngspice wrdata file of one vector: time and value columns
+proc measure::read_wave {file} {
+    if {![file readable $file]} {
+        error "waveform $file is missing"
+    }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    set times {}
+    set values {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 2} {
+            error "$file line $line_number: expected time and value, got '$line'"
+        }
+        lassign $line time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "$file line $line_number: not a number in '$line'"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "waveform $file has fewer than two points"
+    }
+    return [list $times $values]
+}
+
+# time from start until the signal stays within band of final (band as a fraction)
+proc measure::settle_time {wave start final band} {
+    lassign $wave times values
+    if {$final == 0} {error "settling needs a non-zero final value"}
+    set limit [expr {abs($final) * $band}]
+    if {[lindex $times end] <= $start} {
+        error "waveform ends before the start time $start"
+    }
+    if {abs([lindex $values end] - $final) > $limit} {
+        error "signal does not settle: last value [lindex $values end] against $final within $limit"
+    }
+
+    # find the last sample outside the band after the start
+    set last_out $start
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {abs($value - $final) > $limit} {
+            set last_out $time
+        }
+    }
+    return [expr {$last_out - $start}]
+}
+
+# mean of the signal over a window, trapezoidal
+proc measure::mean {wave from to} {
+    lassign $wave times values
+    if {$to <= $from} {error "empty window $from to $to"}
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "waveform does not cover $from to $to"
+    }
+    set area 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            set t0 [expr {max($previous_time, $from)}]
+            set t1 [expr {min($time, $to)}]
+            if {$t1 > $t0} {
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set v0 [expr {$previous_value + $slope * ($t0 - $previous_time)}]
+                set v1 [expr {$previous_value + $slope * ($t1 - $previous_time)}]
+                set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# command line: settle FILE START FINAL BAND NAME, prints NAME in us
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    set command [lindex $argv 0]
+    switch -- $command {
+        settle {
+            lassign [lrange $argv 1 end] file start final band name
+            set wave [measure::read_wave $file]
+            puts [format "%s = %.4f" $name [expr {[measure::settle_time $wave $start $final $band] * 1e6}]]
+        }
+        default {
+            puts stderr "usage: measure.tcl settle FILE START FINAL BAND NAME"
+            exit 2
+        }
+    }
+}

@@ -1,0 +1,27 @@
+# Block interfaces
+
+Every control block runs from AVDD and AGND (3.0 to 3.6 V, same rail as PVIN). A logic-level signal between
+control blocks swings from AGND to AVDD. Signals from the width logic arrive through level_up, and the two
+signals going to it leave through level_down. Each IB pin sinks a nominal 10 uA out of the block into bias
+(an NMOS mirror drain in bias, compliance down to 0.5 V above AGND), so a block receives its current in a PMOS
+diode of its own. Port order is the order of the table.
+
+| cell | ports | notes |
+|---|---|---|
+| power_segment | PVIN PGND LX HS_ON LS_ON EN | HS_ON high turns the high side on, LS_ON high the low side; EN low holds HS gate at PVIN and LS gate at PGND. LS body and rings on PGND |
+| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG | PWM latch set by CLK rising, reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG stays valid across the next CLK rising edge |
+| input_decap | PVIN PGND | 1 nF, part behind damping rsil |
+| level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
+| level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |
+| error_amp | AVDD AGND VREF SS FB VC VALLEY RUN IB | the lower of VREF and SS is the reference; VC clamped near VALLEY from below, held there while RUN is low |
+| compensation | AVDD AGND VOUT FB VC DCM | R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |
+| feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | R1 40 kohm from VOUT to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
+| soft_start | AVDD AGND RUN IB SS | SS at AGND while RUN is low, rises past 1.2 V in 2 to 4 us after RUN rises |
+| bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
+| ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low |
+| pwm_comparator | AVDD AGND RAMP VC IB OFF | OFF high when RAMP is above VC |
+| zcd_comparator | AVDD AGND LX PGND VOUT LS_ON T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND while LS_ON is high; TRIP high when the coil current reaches the trimmed threshold; T0..T4 trim code (AVDD level); WIDE2, WIDE4 tell that two or four segments are on |
+| level_detector | AVDD AGND VC VALLEY IB HIGH | HIGH when VC is above VALLEY + 0.3 V, with about 50 mV of hysteresis |
+
+width_select (SystemVerilog, DVDD) has the ports clk, rst_n, s[1:0], dcm_flag, ea_high in and en[3:0],
+leg[2:0], dcm_mode, force_ccm, run out.
