@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/src/*.tcl)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlist logic converter test clean
+.PHONY: all schematics netlist logic converter signoff test clean
 all: netlist logic
 
 # regenerate schematics from their descriptions
@@ -26,6 +26,25 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+# width_select for the whole-circuit benches (d_cosim with Icarus)
+logic: build/width_select.vvp
+
+build/width_select.vvp: rtl/width_select.sv rtl/width_select_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# converter bench at typical
+converter: all
+	signoff sim signoff/morbuck.toml converter --corner tt
+
+# every check of the configuration
+signoff: all
+	signoff run signoff/morbuck.toml
+
+# project tests
+test: all
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

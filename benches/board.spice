@@ -66,3 +66,34 @@ Vibias_meter IBIAS_SRC IBIAS 0
 xdut PVIN PGND AVDD AGND DVDD LX VOUT VREF IBIAS CLK RST_N S0 S1
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 morbuck
 .ends board
+
+* probes for the device peaks on segment 0, which is always enabled,
+* and for the supply at the pads
+.subckt probes PVIN PGND LX HG LG HS_VGS HS_VDS LS_VGS LS_VDS PVIN_RING
+Bhs_vgs HS_VGS 0 V=abs(v(PVIN)-v(HG))
+Bhs_vds HS_VDS 0 V=abs(v(PVIN)-v(LX))
+Bls_vgs LS_VGS 0 V=abs(v(LG)-v(PGND))
+Bls_vds LS_VDS 0 V=abs(v(LX)-v(PGND))
+Bpvin_ring PVIN_RING 0 V=v(PVIN)-v(PGND)
+.ends probes
+
+* supplies and references
+Vsup vsup 0 {vdd}
+Vdsup dsup 0 {vdd_core}
+Vvref vref_src 0 0.6
+Iibias vsup ibias_src 10u
+
+* 64 MHz clock with 100 ps edges, first rising edge at 5 ns
+Vclk clk_src 0 pulse(0 {vdd_core} 5n 100p 100p 7.7125n 15.625n)
+
+* mid trim code 10000
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 {vdd_core}
+
+* the load is a current v(vload)/v(rload), rload set by each testbench
+Bload vload 0 I=v(vload)/v(rload)
+
+xb vsup dsup vload clk_src rst_src s0_src s1_src t0 t1 t2 t3 t4 vref_src ibias_src board

@@ -49,12 +49,22 @@ module width_select (
     wire dcm_cycle = dcm_sync[1];
     wire wants_wide = high_sync[1];
 
-    // take a new state only when two synchronised samples agree
+    // decode the output level: 00 and 10 are both 1.2 V
+    function automatic logic [2:0] level_of(input logic [1:0] code);
+        case (code)
+            2'b01:   return 3'b010;
+            2'b11:   return 3'b100;
+            default: return 3'b001;
+        endcase
+    endfunction
+
+    // take a new level only when two synchronised samples agree
     wire s_stable = (s_sync == s_last);
-    logic [1:0] state;
+    wire [2:0] s_level = level_of(s_sync);
+    logic [2:0] state;
     logic       state_valid;
     logic       state_change;
-    always_comb state_change = state_valid && s_stable && (s_sync != state);
+    always_comb state_change = state_valid && s_stable && (s_level != state);
 
     // DCM run and CCM run counters
     logic [4:0] dcm_run;
@@ -65,7 +75,7 @@ module width_select (
 
     always_ff @(posedge clk or negedge active_n)
         if (!active_n) begin
-            state       <= 2'b00;
+            state       <= 3'b001;
             state_valid <= 1'b0;
             dcm_run     <= '0;
             ccm_run     <= '0;
@@ -75,11 +85,11 @@ module width_select (
         end else if (!state_valid) begin
             // first agreeing samples after reset set the state without a change event
             if (primed[2] && s_stable) begin
-                state       <= s_sync;
+                state       <= s_level;
                 state_valid <= 1'b1;
             end
         end else if (state_change) begin
-            state    <= s_sync;
+            state    <= s_level;
             hold     <= 7'(HOLD_CYCLES);
             width    <= 2'd2;
             dcm_setting <= 1'b0;
@@ -126,11 +136,7 @@ module width_select (
                 2'd1:    en <= 4'b0011;
                 default: en <= 4'b1111;
             endcase
-            case (state_valid && !state_change ? state : s_sync)
-                2'b01:   leg <= 3'b010;
-                2'b11:   leg <= 3'b100;
-                default: leg <= 3'b001;
-            endcase
+            leg       <= state_valid && !state_change ? state : s_level;
         end
 
 endmodule

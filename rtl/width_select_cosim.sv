@@ -45,7 +45,7 @@ module width_select_cosim (
             core.s_last      = 2'(start_state);
             core.dcm_sync    = 2'b00;
             core.high_sync   = 2'b00;
-            core.state       = 2'(start_state);
+            core.state       = core.level_of(2'(start_state));
             core.state_valid = 1'b1;
             core.dcm_run     = '0;
             core.ccm_run     = '0;

@@ -21,6 +21,16 @@ test settle-band "a 10 percent band takes the earlier crossing" -body {
     format %.3f [expr {[measure::settle_time $wave 1e-6 1.8 0.1] * 1e6}]
 } -result 0.000
 
+test settle-stop "judged up to a stop time inside the waveform" -body {
+    set wave [measure::read_wave $cases/never_settles.dat]
+    format %.3f [expr {[measure::settle_time $wave 0 1.8 0.01 1e-6] * 1e6}]
+} -result 0.000
+
+test settle-stop-early "a stop time while still out of band fails" -body {
+    set wave [measure::read_wave $cases/settle_known.dat]
+    measure::settle_time $wave 1e-6 1.8 0.01 1.2e-6
+} -returnCodes error -match glob -result "*does not settle*"
+
 test mean-ramp "mean of a ramp over its second half" -body {
     set wave [measure::read_wave $cases/mean_ramp.dat]
     format %.3f [measure::mean $wave 1e-6 2e-6]

@@ -99,6 +99,14 @@ module width_select_tb;
         check("skewed change, s[0] first, lands on 1.8 V", leg == 3'b010);
         check("skewed change, s[0] first, never selects 2.5 V", leg_seen_other == 1'b0);
 
+        // 00 to 10 is the same level: no change event
+        cycles(80);
+        s = 2'b00;
+        cycles(80);
+        s = 2'b10;
+        cycles(8);
+        check("spare code keeps 1.2 V without forced CCM", leg == 3'b001 && !force_ccm);
+
         // 2.5 V
         cycles(80);
         s = 2'b11;

@@ -34,25 +34,30 @@ proc measure::read_wave {file} {
     return [list $times $values]
 }
 
-# time from start until the signal stays within band of final (band as a fraction)
-proc measure::settle_time {wave start final band} {
+# time from start until the signal stays within band of final (band as a fraction),
+# judged up to stop (default: the end of the waveform)
+proc measure::settle_time {wave start final band {stop ""}} {
     lassign $wave times values
     if {$final == 0} {error "settling needs a non-zero final value"}
+    if {$stop eq ""} {set stop [lindex $times end]}
+    if {$stop > [lindex $times end] || $stop <= $start} {
+        error "waveform does not cover $start to $stop"
+    }
     set limit [expr {abs($final) * $band}]
-    if {[lindex $times end] <= $start} {
-        error "waveform ends before the start time $start"
-    }
-    if {abs([lindex $values end] - $final) > $limit} {
-        error "signal does not settle: last value [lindex $values end] against $final within $limit"
-    }
 
-    # find the last sample outside the band after the start
+    # find the last sample outside the band, and the value at stop
     set last_out $start
+    set last_value {}
     foreach time $times value $values {
         if {$time < $start} continue
+        if {$time > $stop} break
+        set last_value $value
         if {abs($value - $final) > $limit} {
             set last_out $time
         }
+    }
+    if {$last_value eq "" || abs($last_value - $final) > $limit} {
+        error "signal does not settle: value $last_value at $stop against $final within $limit"
     }
     return [expr {$last_out - $start}]
 }

@@ -1,0 +1,26 @@
+# Design review findings
+
+The plan of morbuck was reviewed before any circuit was designed. Each finding below is listed with its failing
+case, its severity, the fix that the design carries and the run or test that covers it. Figures of those runs are
+in the README, each with the run that made it.
+
+| finding | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| R1 phase margin in DCM | 1.2 V at 10 mA in DCM has a single plant pole near 34 kHz, and zeros placed for the CCM LC pole leave 19 to 41 degrees | serious | compensation has a dcm setting (a switched series segment of R2) that width_select selects with dcm_mode | loop_gain at 10 mA in the dcm setting and 90 mA in the ccm setting, in each state (`signoff run`, row phase_margin); converter and load_step print the lowest VC around each setting change |
+| R2 type-III impedance too low | with R1 near 4 kohm a 250 uA folded cascode has a loaded gain near 1 | serious | R1 is 40 kohm of rsil, comparator and level detector inputs counted in the load | loop_gain prints loaded_gain, the low-frequency gain of error_amp with compensation |
+| R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices |
+| R4 dead-time current in the substrate | LS body diode current returning through AGND moves the ZCD and VREF references | serious | LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone | power_segment schematic (LS body on PGND); board fixture with bond wires on AGND, AVDD and DVDD; zcd_trim shares the ground impedances |
+| R5 state change through off | a skewed 10 to 01 change passes 00, which was off, and restarts the soft start | serious | no S code is off (00 and 10 are 1.2 V), off is RST_N alone, a new S is taken on two agreeing synchronised samples | state_change with the pins skewed 3 ns in both orders; the width_select testbench cases with skewed pins |
+| R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped at the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes |
+| ea_high domain | ea_high crosses from AVDD to DVDD | minor | level_down on ea_high | converter bench |
+| ramp valley | zero duty must be reachable | minor | valley 0.5 V above the lowest EA output | ramp_generator testbench |
+| 2.5 V reverse current | steepest slope after the ZCD trips | minor | ZCD threshold tracks VOUT and the active width | zcd_comparator testbench (2.5 V is not a specification case of zcd_trim) |
+| width hysteresis | width must rise fast on a load step | minor | two count thresholds, four segments after four CCM cycles | width_select testbench, load_step |
+| ZCD latch near the clock edge | at 80 mA the comparator may decide near the edge | minor | ZCD latch listens only while the LS command is on | power stage testbench |
+| DCM flag definition | a skipped cycle must count as DCM | minor | DCM flag set by the ZCD latch or by a cycle with no HS pulse | power stage testbench |
+| reset release | reset must assert at once and release on a clock | minor | asynchronous assert, two-flop release | width_select testbench |
+| dead time | 1.0 ns of dead time costs about 3 mW at light load | minor | dead time budget 0.2 to 0.6 ns | power stage testbench |
+| gate charge | 14 mW of gate drive at full width | minor | counted in the loss table | power stage testbench |
+| divider leg switch | switch resistance in the ratio | minor | switch at the ground end, under 0.1% of its leg | loop block testbench |
+| 96% duty at 2.5 V | 3.0 V and ss need a long HS pulse | minor | off pulse at most 0.6 ns or skipped | power stage testbench; converter at 2.5 V |
+| CPU time | whole-circuit transients must fit CI | minor | 150 simulated microseconds across corners in all | notes on simulation cost |
