@@ -65,17 +65,23 @@ Vibias_meter IBIAS_SRC IBIAS 0
 
 xdut PVIN PGND AVDD AGND DVDD LX VOUT VREF IBIAS CLK RST_N S0 S1
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 morbuck
+
+* probes
+Bhs_vgs hs_vgs 0 V=abs(v(PVIN) - v(xdut.xseg0.hs_gate))
+Bhs_vds hs_vds 0 V=abs(v(PVIN) - v(LX))
+Bls_vgs ls_vgs 0 V=abs(v(xdut.xseg0.ls_gate) - v(PGND))
+Bls_vds ls_vds 0 V=abs(v(LX) - v(PGND))
+Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - {vdd})
 .ends board
 
-* probes for the device peaks on segment 0, which is always enabled,
-* and for the supply at the pads
-.subckt probes PVIN PGND LX HG LG HS_VGS HS_VDS LS_VGS LS_VDS PVIN_RING
-Bhs_vgs HS_VGS 0 V=abs(v(PVIN)-v(HG))
-Bhs_vds HS_VDS 0 V=abs(v(PVIN)-v(LX))
-Bls_vgs LS_VGS 0 V=abs(v(LG)-v(PGND))
-Bls_vds LS_VDS 0 V=abs(v(LX)-v(PGND))
-Bpvin_ring PVIN_RING 0 V=v(PVIN)-v(PGND)
-.ends probes
+* peaks of the power devices of segment 0, which is always enabled, and
+* the ringing of the supply across the pads
+.save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
+.meas tran hs_vgs_peak_v max v(xb.hs_vgs)
+.meas tran hs_vds_peak_v max v(xb.hs_vds)
+.meas tran ls_vgs_peak_v max v(xb.ls_vgs)
+.meas tran ls_vds_peak_v max v(xb.ls_vds)
+.meas tran pvin_ring_v max v(xb.pvin_ring)
 
 * supplies and references
 Vsup vsup 0 {vdd}

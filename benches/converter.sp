@@ -19,13 +19,8 @@ Vrload rload 0 pwl(0 60 {t_second} 60 {t_second+10n} 30 {t_third} 30 {t_third+10
 
 
 .control
-save v(vload) v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
+save v(vload)
 tran 20p {t_end}
-meas tran hs_vgs_peak_v max v(xb.hs_vgs)
-meas tran hs_vds_peak_v max v(xb.hs_vds)
-meas tran ls_vgs_peak_v max v(xb.ls_vgs)
-meas tran ls_vds_peak_v max v(xb.ls_vds)
-meas tran pvin_ring_v max v(xb.pvin_ring)
 wrdata vload.dat v(vload)
 .endc
 .end

@@ -22,7 +22,6 @@ Vrload rload 0 22.5
 
 .control
 save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter)
-+ v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
 tran 20p 4.01u
 let p_in = -v(vsup)*i(vsup) - v(dsup)*i(vdsup)
 let p_out = v(vload)*v(vload)/v(rload)
@@ -33,10 +32,5 @@ meas tran vout_v avg v(vload) from=2.505u to=4.005u
 let efficiency_pct = 100 * p_out_avg / p_in_avg
 print efficiency_pct
 meas tran coil_min_ma min i(v.xb.vcoil_meter) from=2.505u to=4.005u
-meas tran hs_vgs_peak_v max v(xb.hs_vgs)
-meas tran hs_vds_peak_v max v(xb.hs_vds)
-meas tran ls_vgs_peak_v max v(xb.ls_vgs)
-meas tran ls_vds_peak_v max v(xb.ls_vds)
-meas tran pvin_ring_v max v(xb.pvin_ring)
 .endc
 .end
