@@ -19,7 +19,7 @@ Vrload rload 0 30
 
 .control
 save v(vload) i(v.xb.vavdd_meter) i(v.xb.vdvdd_meter)
-tran 20p 2.01u
+tran 0.2n 2.01u
 * AVDD and DVDD over whole cycles; gate drive comes from PVIN
 meas tran avdd_a avg i(v.xb.vavdd_meter) from=1.005u to=2.005u
 meas tran dvdd_a avg i(v.xb.vdvdd_meter) from=1.005u to=2.005u

@@ -20,7 +20,7 @@ Vrload rload 0 pwl(0 60 {t_second} 60 {t_second+10n} 30 {t_third} 30 {t_third+10
 
 .control
 save v(vload)
-tran 20p {t_end}
+tran 0.2n {t_end}
 wrdata vload.dat v(vload)
 .endc
 .end

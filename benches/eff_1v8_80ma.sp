@@ -22,7 +22,7 @@ Vrload rload 0 22.5
 
 .control
 save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter)
-tran 20p 4.01u
+tran 0.2n 4.01u
 let p_in = -v(vsup)*i(vsup) - v(dsup)*i(vdsup)
 let p_out = v(vload)*v(vload)/v(rload)
 * whole cycles from 2.5 us (clock edges at 5 ns + n * 15.625 ns)

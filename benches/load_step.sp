@@ -20,7 +20,7 @@ Vrload rload 0 pwl(0 60 1.5u 60 1.51u 20)
 
 .control
 save v(vload) v(xb.xdut.vc)
-tran 20p 3u
+tran 0.2n 3u
 meas tran vout_before_v avg v(vload) from=1.2u to=1.5u
 meas tran vout_min_v min v(vload) from=1.5u to=3u
 meas tran vc_min_v min v(xb.xdut.vc) from=1.5u to=3u

@@ -25,7 +25,7 @@ Brload rload 0 V=max(v(vload), 0.05) / 60m
 
 .control
 save v(vload) v(xb.xdut.vc) i(v.xb.vcoil_meter)
-tran 20p {t_end}
+tran 0.2n {t_end}
 meas tran reverse_coil_first_ma min i(v.xb.vcoil_meter) from=0.8u to=3.0u
 meas tran reverse_coil_second_ma min i(v.xb.vcoil_meter) from=5.0u to=7.2u
 meas tran vc_min_first_v min v(xb.xdut.vc) from=0.8u to=3.0u

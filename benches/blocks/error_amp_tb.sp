@@ -68,7 +68,7 @@ echo "ss_offset_mv = $&ssmv"
 echo "vc_max = $&v(vcswing)"
 echo "supply_ua = $&current"
 ac dec 20 100 1g
-let gain = -v(fb)/(v(inj)-v(fb))
+let gain = -v(vc)/v(fb)
 let gdb = db(gain)
 let gph = 180/PI*cph(gain)
 meas ac gain_db find gdb at=1k

@@ -1,114 +1,137 @@
 * power stage testbench, open loop at 1.8 V and 80 mA
 
 .option method=gear reltol=1e-4
-.param period=15.625n
-.param t_on=9.4n
-.param t_start='2n + 15*period'
-.param t_stop='t_start + 10*period'
+.param period=15.625n duty=0.6 t0=2n
 
-* supply with off-chip 1 uF and two bond wires each on PVIN and PGND
-vsup sup_source 0 {vdd}
-lsup sup_source sup_1 10n
-rsup sup_1 board 0.1
-cboard board board_1 1u
-lboard board_1 board_2 0.5n
-rboard board_2 0 20m
-lpvin_a board pvin_a 1n
-rpvin_a pvin_a pvin 50m
-lpvin_b board pvin_b 1n
-rpvin_b pvin_b pvin 50m
-lpgnd_a 0 pgnd_a 1n
-rpgnd_a pgnd_a pgnd 50m
-lpgnd_b 0 pgnd_b 1n
-rpgnd_b pgnd_b pgnd 50m
+* supply, trace and 1 uF off-chip capacitor
+vsup sup 0 {vdd}
+lsup sup sup_l 5n
+rsup sup_l vin 50m
+cin vin cin_esr 1u
+rin_esr cin_esr cin_esl 20m
+lin_esl cin_esl 0 0.5n
 
-* control supply through its own bond
-vavdd avdd_source 0 {vdd}
-lavdd avdd_source avdd_1 1n
+* two bond wires each on PVIN and PGND
+vpvin_meter vin pvin_m 0
+lpvin1 pvin_m pvin_1 1n
+rpvin1 pvin_1 pvin 50m
+lpvin2 pvin_m pvin_2 1n
+rpvin2 pvin_2 pvin 50m
+lpgnd1 0 pgnd_1 1n
+rpgnd1 pgnd_1 pgnd 50m
+lpgnd2 0 pgnd_2 1n
+rpgnd2 pgnd_2 pgnd 50m
+
+* control supply
+vavdd_meter vin avdd_m 0
+lavdd avdd_m avdd_1 1n
 ravdd avdd_1 avdd 50m
-cavdd avdd 0 50p
+cavdd avdd agnd 20p
+lagnd 0 agnd_1 1n
+ragnd agnd_1 agnd 50m
 
-* clock, comparator OFF pulse at fixed duty, static controls, all through 50 ohm
-vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
-rclk clk_source clk 50
-voff off_source 0 pulse(0 {vdd} {2n+t_on} 100p 100p {period-t_on+0.3n-100p} {period})
-roff off_source off 50
-vtrip trip_source 0 0
-rtrip trip_source trip 50
-vforce force_source 0 0
-rforce force_source force_ccm 50
-vrun run_source 0 pwl(0 0 1n 0 1.1n {vdd})
-rrun run_source run 50
-ven en_source 0 {vdd}
-ren en_source en 50
+* clock and comparator output through 50 ohm
+* OFF falls 0.5 ns after the next clock edge, as the comparator does after the ramp reset.
+vclk clk_src agnd pulse(0 {vdd} {t0} 100p 100p {period/2-100p} {period})
+rclk clk_src clk 50
+voff off_src agnd pulse(0 {vdd} {t0+duty*period} 100p 100p {(1-duty)*period+0.4n} {period})
+roff off_src off 50
+vtrip trip agnd 0
+vforce force agnd 0
+vrun run_src agnd pwl(0 0 1n 0 1.1n {vdd})
+rrun run_src run 50
 
-* stage
-xtiming avdd 0 clk off trip force_ccm run hs_on ls_on dcm_flag gate_timing
-cflag dcm_flag 0 10f
-xs1 pvin pgnd lx hs_on ls_on en power_segment
-xs2 pvin pgnd lx hs_on ls_on en power_segment
-xs3 pvin pgnd lx hs_on ls_on en power_segment
-xs4 pvin pgnd lx hs_on ls_on en power_segment
+* gate timing and four segments
+xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag gate_timing
+xseg0 pvin pgnd lx0 hs_on ls_on en power_segment
+xseg1 pvin pgnd lx1 hs_on ls_on en power_segment
+xseg2 pvin pgnd lx2 hs_on ls_on en power_segment
+xseg3 pvin pgnd lx3 hs_on ls_on en power_segment
+ven_src en_src agnd {vdd}
+ren en_src en 1k
+vlx0 lx0 lx 0
+vlx1 lx1 lx 0
+vlx2 lx2 lx 0
+vlx3 lx3 lx 0
 xdecap pvin pgnd input_decap
 
-* probe segment on its own supply with LX unloaded, for the drive charge
-vprobe probe_pvin 0 {vdd}
-xs5 probe_pvin 0 probe_lx hs_on ls_on en power_segment
-
-* LX bond wire, coil, output capacitor and load
+* LX bond wire, coil, output capacitor and 22.5 ohm load
 llx lx lx_1 1n
 rlx lx_1 lx_pad 50m
-lcoil lx_pad coil_1 100n
-vcoil coil_1 coil_2 0
-rcoil coil_2 vout 1.34
-cout vout 0 100n
+lcoil lx_pad coil_r 100n
+rcoil coil_r coil_m 1.34
+vcoil_meter coil_m vout 0
+cout vout cout_esr 100n
+rout_esr cout_esr 0 5m
 rload vout 0 22.5
-.ic v(vout)=1.8
 
-* start the coil near its average current; the source is gone after 10 ps
+* start in steady state, with the coil carrying the load current
+.ic v(vout)=1.8
 ipreset 0 lx_pad pwl(0 80m 10p 0)
 
-.save v(pvin) v(pgnd) v(lx) v(vout) v(hs_on) v(ls_on) v(xs1.hs_gate) v(xs1.ls_gate) i(vsup) i(vcoil) i(vprobe) i(vavdd)
-.tran 5p {t_stop}
+* unloaded segment for the switching charge, LX open
+vq q_src 0 {vdd}
+rq q_src q_pvin 0.1
+cq q_pvin 0 1n
+vq_meter q_pvin q_in 0
+vqhs qhs_src 0 pulse(0 {vdd} {t0+0.5n} 100p 100p {duty*period-1n} {period})
+rqhs qhs_src q_hs 50
+vqls qls_src 0 pulse(0 {vdd} {t0+duty*period} 100p 100p {(1-duty)*period-1n} {period})
+rqls qls_src q_ls 50
+xq q_in 0 q_lx q_hs q_ls q_en power_segment
+vqen q_en 0 {vdd}
 
-* dead time at the power gates, 50% of PVIN
-.meas tran dead_hs_to_ls trig v(xs1.hs_gate) val='vdd/2' td=t_start rise=1 targ v(xs1.ls_gate) val='vdd/2' td=t_start rise=1
-.meas tran dead_ls_to_hs trig v(xs1.ls_gate) val='vdd/2' td=t_start fall=1 targ v(xs1.hs_gate) val='vdd/2' td=t_start fall=1
-.meas tran dead_time_hs_to_ls_ps param='dead_hs_to_ls*1e12'
-.meas tran dead_time_ls_to_hs_ps param='dead_ls_to_hs*1e12'
+.save v(pvin) v(pgnd) v(lx) v(vout) v(clk) v(off) v(hs_on) v(ls_on) v(dcm_flag)
++ v(xseg0.hs_gate) v(xseg0.ls_gate) i(vlx0) i(vpvin_meter) i(vavdd_meter) i(vcoil_meter) i(vq_meter) v(vin) v(avdd)
+.tran 10p {t0+16*period}
 
-* on-resistance per segment, mid-conduction, four equal segments
-.meas tran vds_hs find v(pvin,lx) at='t_start+5n'
-.meas tran i_hs find i(vcoil) at='t_start+5n'
-.meas tran vds_ls find v(pgnd,lx) at='t_start+13n'
-.meas tran i_ls find i(vcoil) at='t_start+13n'
-.meas tran hs_ron_ohm param='4*vds_hs/i_hs'
-.meas tran ls_ron_ohm param='4*vds_ls/i_ls'
+* measurement window, the last eight cycles
+.param tw1={t0+8*period} tw2={t0+16*period}
+.param t_on={t0+8*period+0.4*duty*period} t_off={t0+8*period+(duty+0.6*(1-duty))*period}
 
-* drive charge per segment, one period
-.meas tran q_probe integ i(vprobe) from=t_start to='t_start+period'
-.meas tran drive_charge_pc param='-q_probe*1e12'
+* dead times at the power gates, 50 % crossings
+.meas tran dead_hs_to_ls trig par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1} rise=1 targ par('v(xseg0.ls_gate)-v(pgnd)') val='vdd/2' td={tw1} rise=1
+.meas tran dead_ls_to_hs trig par('v(xseg0.ls_gate)-v(pgnd)') val='vdd/2' td={tw1} fall=1 targ par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1} fall=1
+.meas tran hs_delay trig v(clk) val='vdd/2' td={tw1-1n} rise=1 targ par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1-1n} fall=1
+.meas tran dead_hs_to_ls_ps param='dead_hs_to_ls*1e12'
+.meas tran dead_ls_to_hs_ps param='dead_ls_to_hs*1e12'
+.meas tran clk_to_hs_gate_ps param='hs_delay*1e12'
 
-* efficiency over ten whole cycles
-.meas tran i_supply avg i(vsup) from=t_start to=t_stop
-.meas tran i_control avg i(vavdd) from=t_start to=t_stop
-.meas tran vout_rms rms v(vout) from=t_start to=t_stop
-.meas tran vout_avg avg v(vout) from=t_start to=t_stop
-.meas tran i_coil_avg avg i(vcoil) from=t_start to=t_stop
-.meas tran p_load param='vout_rms*vout_rms/22.5'
-.meas tran p_in param='-vdd*i_supply'
-.meas tran efficiency_pct param='100*p_load/p_in'
-.meas tran control_power_mw param='-vdd*i_control*1e3'
-.meas tran load_current_ma param='vout_avg/22.5*1e3'
+* on-resistance per segment, mid phase
+.meas tran hs_vds find par('v(pvin)-v(lx0)') at={t_on}
+.meas tran hs_i find i(vlx0) at={t_on}
+.meas tran ls_vds find par('v(lx0)-v(pgnd)') at={t_off}
+.meas tran ls_i find i(vlx0) at={t_off}
+.meas tran hs_ron_ohm param='hs_vds/hs_i'
+.meas tran ls_ron_ohm param='-ls_vds/ls_i'
 
-* device stress and supply ringing
-.meas tran hs_vgs_max max v(pvin,xs1.hs_gate) from=t_start to=t_stop
-.meas tran hs_vds_max max v(pvin,lx) from=t_start to=t_stop
-.meas tran ls_vgs_max max v(xs1.ls_gate,pgnd) from=t_start to=t_stop
-.meas tran ls_vds_max max v(lx,pgnd) from=t_start to=t_stop
-.meas tran ls_vds_min min v(lx,pgnd) from=t_start to=t_stop
-.meas tran pvin_max max v(pvin,pgnd) from=t_start to=t_stop
-.meas tran pvin_min min v(pvin,pgnd) from=t_start to=t_stop
-.meas tran pvin_ringing_pp_mv param='(pvin_max-pvin_min)*1e3'
+* switching charge of one unloaded segment per cycle
+.meas tran q_avg avg i(vq_meter) from={tw1} to={tw2}
+.meas tran segment_charge_pc param='q_avg*period*1e12'
+
+* efficiency, output energy change included
+.meas tran pin_avg avg par('v(vin)*(i(vpvin_meter)+i(vavdd_meter))') from={tw1} to={tw2}
+.meas tran pload avg par('v(vout)*v(vout)/22.5') from={tw1} to={tw2}
+.meas tran vout1 find v(vout) at={tw1}
+.meas tran vout2 find v(vout) at={tw2}
+.meas tran il1 find i(vcoil_meter) at={tw1}
+.meas tran il2 find i(vcoil_meter) at={tw2}
+.meas tran vout_v avg v(vout) from={tw1} to={tw2}
+.meas tran iout_ma avg par('i(vcoil_meter)*1000') from={tw1} to={tw2}
+.meas tran efficiency_pct param='100*(pload+(0.5*100n*(vout2*vout2-vout1*vout1)+0.5*100n*(il2*il2-il1*il1))/(tw2-tw1))/pin_avg'
+.meas tran avdd_ma avg par('i(vavdd_meter)*1000') from={tw1} to={tw2}
+
+* device stress, die supply and ringing
+.meas tran hs_vgs_max max par('v(pvin)-v(xseg0.hs_gate)') from={tw1} to={tw2}
+.meas tran hs_vds_max max par('v(pvin)-v(lx)') from={tw1} to={tw2}
+.meas tran ls_vgs_max max par('v(xseg0.ls_gate)-v(pgnd)') from={tw1} to={tw2}
+.meas tran ls_vds_max max par('v(lx)-v(pgnd)') from={tw1} to={tw2}
+.meas tran lx_undershoot min par('v(lx)-v(pgnd)') from={tw1} to={tw2}
+.meas tran pvin_max max par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
+.meas tran pvin_min min par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
+.meas tran pvin_avg avg par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
+.meas tran pvin_ringing_mv param='1000*max(pvin_max-pvin_avg,pvin_avg-pvin_min)'
+.meas tran pvin_ringing_pp_mv param='1000*(pvin_max-pvin_min)'
+.meas tran dcm_flag_max max v(dcm_flag) from={tw1} to={tw2}
 
 .end

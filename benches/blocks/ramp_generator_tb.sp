@@ -21,13 +21,14 @@ cvalley valley agnd 40f
 .save v(ramp) v(valley) v(clk) i(vavdd)
 .tran 10p 200n
 
-* one cycle after start-up
-.meas tran valley_v min v(ramp) from=96n to=111.6n
-.meas tran peak_v max v(ramp) from=96n to=111.6n
+* one cycle after start-up (CLK crosses 50% at 95.8 ns and 111.4 ns)
+.meas tran valley_v min v(ramp) from=96.5n to=99n
+.meas tran peak_v max v(ramp) from=100n to=111.6n
 .meas tran amplitude_v param='peak_v-valley_v'
 .meas tran valley_dc_v avg v(valley) from=96n to=111.6n
 .meas tran valley_error_mv param='(valley_v-valley_dc_v)*1000'
-* RAMP 1 ns after the seventh CLK edge (50% at 95.8 ns), against the valley
+
+* reset settled 1 ns after the CLK edge
 .meas tran ramp_at_1ns find v(ramp) at=96.8n
 .meas tran reset_residual_mv param='(ramp_at_1ns-valley_v)*1000'
 .meas tran current_ua avg i(vavdd) from=93.75n to=140.625n
