@@ -39,6 +39,8 @@ Rsense sense_1 VOUT 50m
 Lcoil lx_pad coil_r 100n
 Rcoil coil_r coil_m 1.34
 Vcoil_meter coil_m VLOAD 0
+* input capacitance of the load, which also carries it while the capacitor ESL current builds up
+Cload VLOAD 0 100p
 Cout VLOAD cout_esr 100n
 Rout_esr cout_esr cout_esl 5m
 Lout_esl cout_esl 0 0.3n
@@ -75,13 +77,14 @@ Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - {vdd})
 .ends board
 
 * peaks of the power devices of segment 0, which is always enabled, and
-* the ringing of the supply across the pads
+* the ringing of the supply across the pads, after the start (t_quiet, set by
+* each testbench)
 .save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
-.meas tran hs_vgs_peak_v max v(xb.hs_vgs)
-.meas tran hs_vds_peak_v max v(xb.hs_vds)
-.meas tran ls_vgs_peak_v max v(xb.ls_vgs)
-.meas tran ls_vds_peak_v max v(xb.ls_vds)
-.meas tran pvin_ring_v max v(xb.pvin_ring)
+.meas tran hs_vgs_peak_v max v(xb.hs_vgs) from={t_quiet}
+.meas tran hs_vds_peak_v max v(xb.hs_vds) from={t_quiet}
+.meas tran ls_vgs_peak_v max v(xb.ls_vgs) from={t_quiet}
+.meas tran ls_vds_peak_v max v(xb.ls_vds) from={t_quiet}
+.meas tran pvin_ring_v max v(xb.pvin_ring) from={t_quiet}
 
 * supplies and references
 Vsup vsup 0 {vdd}

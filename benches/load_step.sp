@@ -13,17 +13,23 @@ Vrst rst_src 0 {vdd_core}
 Vs0 s0_src 0 {vdd_core}
 Vs1 s1_src 0 0
 
-* 60 to 20 ohm in 10 ns at 1.5 us
-Vrload rload 0 pwl(0 60 1.5u 60 1.51u 20)
+* 60 to 20 ohm in 10 ns at 0.6 us
+Vrload rload 0 pwl(0 60 0.6u 60 0.61u 20)
+.param t_quiet=0.2u
 
-.ic v(vload)=1.8 v(xb.xdut.ss)=1.6
+* start near steady state: output, LX, soft start, VC and FB at their running levels,
+* both switches off for the operating point
+.ic v(vload)=1.8 v(xb.lx)=1.8 v(xb.xdut.ss)=1.6 v(xb.xdut.vc)=1.02 v(xb.xdut.fb)=0.6
++ v(xb.xdut.hs_on)=0 v(xb.xdut.ls_on)=0
 
 .control
+* The bridges would cut trtol to 1 and double the run time.
+set xtrtol=7
 save v(vload) v(xb.xdut.vc)
-tran 0.2n 3u
-meas tran vout_before_v avg v(vload) from=1.2u to=1.5u
-meas tran vout_min_v min v(vload) from=1.5u to=3u
-meas tran vc_min_v min v(xb.xdut.vc) from=1.5u to=3u
+tran 0.2n 1.8u
+meas tran vout_before_v avg v(vload) from=0.4u to=0.6u
+meas tran vout_min_v min v(vload) from=0.6u to=1.8u
+meas tran vc_min_v min v(xb.xdut.vc) from=0.6u to=1.8u
 wrdata vload.dat v(vload)
 .endc
 .end

@@ -18,6 +18,7 @@ module width_select (
     localparam int WINDOW = 16;
     localparam int CCM_RUN = 4;
     localparam int HOLD_CYCLES = 64;
+    localparam int STARTUP_CYCLES = 192;
 
     // reset: asserts at once, releases on a clock edge
     logic [1:0] reset_sync;
@@ -70,6 +71,7 @@ module width_select (
     logic [4:0] dcm_run;
     logic [2:0] ccm_run;
     logic [6:0] hold;
+    logic [8:0] startup;
     logic [1:0] width;  // 0: one segment, 1: two, 2: four
     logic       dcm_setting;
 
@@ -80,6 +82,7 @@ module width_select (
             dcm_run     <= '0;
             ccm_run     <= '0;
             hold        <= '0;
+            startup     <= '0;
             width       <= 2'd0;
             dcm_setting <= 1'b1;
         end else if (!state_valid) begin
@@ -87,7 +90,13 @@ module width_select (
             if (primed[2] && s_stable) begin
                 state       <= s_level;
                 state_valid <= 1'b1;
+                startup     <= 9'(STARTUP_CYCLES);
             end
+        end else if (state_change && startup != 0) begin
+            // Soft start holds the output below its target for about 2 us, so a change in that time
+            // only moves the divider leg. Forced CCM there would let the low side drain the output.
+            state   <= s_level;
+            startup <= startup - 9'd1;
         end else if (state_change) begin
             state    <= s_level;
             hold     <= 7'(HOLD_CYCLES);
@@ -98,6 +107,7 @@ module width_select (
         end else if (hold != 0) begin
             hold <= hold - 7'd1;
         end else begin
+            if (startup != 0) startup <= startup - 9'd1;
             // count DCM cycles; a full window of them allows a narrower stage
             if (dcm_cycle) begin
                 ccm_run <= '0;
@@ -130,7 +140,7 @@ module width_select (
         end else begin
             run       <= state_valid;
             dcm_mode  <= dcm_setting;
-            force_ccm <= state_change || (hold > 7'd1);
+            force_ccm <= (state_change && startup == 0) || (hold > 7'd1);
             case (width)
                 2'd0:    en <= state_valid ? 4'b0001 : 4'b0000;
                 2'd1:    en <= 4'b0011;

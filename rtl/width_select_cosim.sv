@@ -2,8 +2,8 @@
 
 `timescale 1ns/1ps
 
-// Scalar ports in bridge order. Outputs are complemented because each one
-// drives a kit inverter ahead of its level shifter.
+// Scalar ports in bridge order. The output bridges invert, and a kit inverter
+// ahead of each level shifter restores the polarity.
 module width_select_cosim (
     input  logic clk,
     input  logic rst_n,
@@ -11,16 +11,16 @@ module width_select_cosim (
     input  logic s1,
     input  logic dcm_flag,
     input  logic ea_high,
-    output logic en0_n,
-    output logic en1_n,
-    output logic en2_n,
-    output logic en3_n,
-    output logic leg0_n,
-    output logic leg1_n,
-    output logic leg2_n,
-    output logic dcm_mode_n,
-    output logic force_ccm_n,
-    output logic run_n
+    output logic en0_out,
+    output logic en1_out,
+    output logic en2_out,
+    output logic en3_out,
+    output logic leg0_out,
+    output logic leg1_out,
+    output logic leg2_out,
+    output logic dcm_mode_out,
+    output logic force_ccm_out,
+    output logic run_out
 );
 
     logic [3:0] en;
@@ -50,6 +50,7 @@ module width_select_cosim (
             core.dcm_run     = '0;
             core.ccm_run     = '0;
             core.hold        = '0;
+            core.startup     = '0;
             core.width       = 2'(start_width);
             core.dcm_setting = (start_width != 2);
             core.dcm_mode    = (start_width != 2);
@@ -60,10 +61,10 @@ module width_select_cosim (
         end
     end
 
-    assign {en3_n, en2_n, en1_n, en0_n} = ~en;
-    assign {leg2_n, leg1_n, leg0_n} = ~leg;
-    assign dcm_mode_n = ~dcm_mode;
-    assign force_ccm_n = ~force_ccm;
-    assign run_n = ~run;
+    assign {en3_out, en2_out, en1_out, en0_out} = en;
+    assign {leg2_out, leg1_out, leg0_out} = leg;
+    assign dcm_mode_out = dcm_mode;
+    assign force_ccm_out = force_ccm;
+    assign run_out = run;
 
 endmodule

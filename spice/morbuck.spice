@@ -5,7 +5,10 @@
 
 * width selection logic, Icarus through d_cosim
 .model ws_in adc_bridge (in_low=0.4 in_high=0.7 rise_delay=20p fall_delay=20p)
-.model ws_out dac_bridge (out_low=0 out_high={vdd_core} out_undef={vdd_core/2} t_rise=60p t_fall=60p)
+* The output bridges invert, as the output cells of the logic would, and the kit inverters restore
+* the polarity. The bridges report every output low at the operating point, which this maps to every
+* control line low: the stage off, as in reset.
+.model ws_out dac_bridge (out_low={vdd_core} out_high=0 out_undef={vdd_core/2} t_rise=60p t_fall=60p)
 * The testbench supplies the d_cosim model ws_logic, with its start-up arguments.
 aws_in [CLK RST_N S0 S1 dcm_flag_d ea_high_d]
 + [clk_l rst_n_l s0_l s1_l dcm_flag_l ea_high_l] ws_in
@@ -61,7 +64,7 @@ xpwm AVDD AGND ramp vc ib_pwm off pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND LX PGND VOUT ls_on trim0_a trim1_a trim2_a trim3_a trim4_a
 + en1_a en3_a ib_zcd trip zcd_comparator
-xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a gate_timing
+xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a gate_timing
 
 * power stage, four segments
 xseg0 PVIN PGND LX hs_on ls_on en0_a power_segment

@@ -40,6 +40,10 @@ module width_select_tb;
     logic leg_seen_other;
     always @(posedge clk) if (run && leg == 3'b100) leg_seen_other <= 1'b1;
 
+    // watch for forced CCM after a restart
+    logic force_seen;
+    always @(posedge clk) if (force_ccm) force_seen <= 1'b1;
+
     initial begin
         // power-up reset asserts at once, outputs known
         #1 rst_n = 1'b0;
@@ -77,6 +81,14 @@ module width_select_tb;
         check("four segments soon after DCM stops", en == 4'b1111 && dcm_mode == 1'b0);
         dcm_flag = 1'b1;
         cycles(40);
+
+        // a change during soft start moves the leg without forced CCM
+        s = 2'b11;
+        cycles(8);
+        check("change during soft start takes the new leg", leg == 3'b100);
+        check("change during soft start without forced CCM", force_ccm == 1'b0);
+        s = 2'b01;
+        cycles(300);
 
         // 1.8 V to 1.2 V with s[0] falling 3 ns after s[1] rises: passes 11 (2.5 V) for 3 ns
         leg_seen_other = 1'b0;
@@ -117,6 +129,14 @@ module width_select_tb;
         #4 rst_n = 1'b0;
         #1;
         check("reset asserts without a clock edge", en == 4'b0000 && run == 1'b0);
+
+        // restart at 2.5 V with the output still charged: first state taken without forced CCM
+        cycles(3);
+        rst_n = 1'b1;
+        force_seen = 1'b0;
+        cycles(40);
+        check("restart at 2.5 V with one segment", leg == 3'b100 && en == 4'b0001 && run == 1'b1);
+        check("restart at 2.5 V without forced CCM", force_seen == 1'b0);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(failed != 0);

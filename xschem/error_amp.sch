@@ -180,14 +180,14 @@ C {lab_pin.sym} 1380 1090 0 1 {name=l_MA1_D sig_type=std_logic lab=CD}
 C {lab_pin.sym} 1340 1060 0 0 {name=l_MA1_G sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1380 1030 0 1 {name=l_MA1_S sig_type=std_logic lab=CT}
 C {lab_pin.sym} 1380 1060 0 1 {name=l_MA1_B sig_type=std_logic lab=CT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1060 0 0 {name=MA1 w=40u l=1u ng=2 m=1 model=sg13_hv_pmos}
-T {VC sense, half of MA2 so the clamp acts a few tens of mV under VALLEY; weak inversion so it lets go of VC within 100 mV} 1420 1100 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1060 0 0 {name=MA1 w=20u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {VC sense, 1/8 of MA2 so the clamp acts about 100 mV under VALLEY, below the ramp valley with every offset} 1420 1100 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 1250 0 1 {name=l_MA2_D sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 80 1220 0 0 {name=l_MA2_G sig_type=std_logic lab=VALLEY}
 C {lab_pin.sym} 120 1190 0 1 {name=l_MA2_S sig_type=std_logic lab=CT}
 C {lab_pin.sym} 120 1220 0 1 {name=l_MA2_B sig_type=std_logic lab=CT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1220 0 0 {name=MA2 w=80u l=1u ng=4 m=1 model=sg13_hv_pmos}
-T {VALLEY sense} 160 1260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1220 0 0 {name=MA2 w=160u l=1u ng=8 m=1 model=sg13_hv_pmos}
+T {VALLEY sense, weak inversion} 160 1260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 1190 0 1 {name=l_MA3_D sig_type=std_logic lab=CD}
 C {lab_pin.sym} 500 1220 0 0 {name=l_MA3_G sig_type=std_logic lab=CD}
 C {lab_pin.sym} 540 1250 0 1 {name=l_MA3_S sig_type=std_logic lab=AGND}

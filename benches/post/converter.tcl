@@ -1,12 +1,13 @@
-# Converter bench figures
+# Converter figures
 
 source [file join [file dirname [info script]] .. .. tools measure.tcl]
 
-set wave [measure::read_wave [file join $env(SIGNOFF_DIR) vload.dat]]
+set folder $env(SIGNOFF_DIR)
 
-# mean output in the last 0.5 us of each state
+# mean output over the last 0.5 us of each run
 set worst 0.0
-foreach {target from to} {1.2 5.5e-6 6e-6 1.8 8.5e-6 9e-6 2.5 11.5e-6 12e-6} {
+foreach {run target from to} {start 1.2 2.0e-6 2.5e-6 up 1.8 1.5e-6 2.0e-6 top 2.5 1.5e-6 2.0e-6} {
+    set wave [measure::read_wave [file join $folder $run.dat]]
     set mean [measure::mean $wave $from $to]
     set error [expr {abs($mean - $target) / $target * 100}]
     puts [format "vout_%s_v = %.4f" [string map {. v} $target] $mean]
@@ -15,5 +16,13 @@ foreach {target from to} {1.2 5.5e-6 6e-6 1.8 8.5e-6 9e-6 2.5 11.5e-6 12e-6} {
 puts [format "vout_error_pct = %.3f" $worst]
 
 # start-up from reset release to 2 percent of 1.2 V
-set startup [measure::settle_time $wave 50e-9 1.2 0.02 6e-6]
+set wave [measure::read_wave [file join $folder start.dat]]
+set startup [measure::settle_time $wave 50e-9 1.2 0.02 2.5e-6]
 puts [format "startup_us = %.3f" [expr {$startup * 1e6}]]
+
+# settling after each state change, to 2 percent of the new level
+foreach {run target} {up 1.8 top 2.5} {
+    set wave [measure::read_wave [file join $folder $run.dat]]
+    set settling [measure::settle_time $wave 0.2e-6 $target 0.02 2.0e-6]
+    puts [format "settling_%s_us = %.3f" $run [expr {$settling * 1e6}]]
+}

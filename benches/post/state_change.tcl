@@ -2,11 +2,12 @@
 
 source [file join [file dirname [info script]] .. .. tools measure.tcl]
 
-set wave [measure::read_wave [file join $env(SIGNOFF_DIR) vload.dat]]
-
-# settling to 2 percent of 1.2 V after each change, from the first pin edge
-set first [measure::settle_time $wave 0.8e-6 1.2 0.02 3.0e-6]
-set second [measure::settle_time $wave 5.0e-6 1.2 0.02 7.2e-6]
-puts [format "settling_s1_first_us = %.4f" [expr {$first * 1e6}]]
-puts [format "settling_s0_first_us = %.4f" [expr {$second * 1e6}]]
-puts [format "settling_us = %.4f" [expr {max($first, $second) * 1e6}]]
+# settling to 2 percent of 1.2 V from the first pin edge, in both orders
+set worst 0.0
+foreach run {s1_first s0_first} {
+    set wave [measure::read_wave [file join $env(SIGNOFF_DIR) $run.dat]]
+    set settling [measure::settle_time $wave 0.3e-6 1.2 0.02 2.3e-6]
+    puts [format "settling_%s_us = %.4f" $run [expr {$settling * 1e6}]]
+    set worst [expr {max($worst, $settling)}]
+}
+puts [format "settling_us = %.4f" [expr {$worst * 1e6}]]

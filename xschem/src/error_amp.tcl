@@ -37,10 +37,10 @@ device MRI2 sg13_hv_nmos {D RUNB G RUN S AGND B AGND} {w=1u l=0.45u ng=1 m=1 mod
 device MRD1 sg13_hv_nmos {D VC G RUNB S RD B AGND} {w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos} "pull-down switch"
 device MRD2 sg13_hv_nmos {D RD G NB S AGND B AGND} {w=4u l=2u ng=1 m=1 model=sg13_hv_nmos} "5 uA pull-down, the clamp pull-up wins"
 
-# output clamp at VALLEY
+# output clamp under VALLEY
 device MAT sg13_hv_pmos {D CT G IB S AVDD B AVDD} {w=10u l=2u ng=1 m=1 model=sg13_hv_pmos} "10 uA clamp tail"
-device MA1 sg13_hv_pmos {D CD G VC S CT B CT} {w=40u l=1u ng=2 m=1 model=sg13_hv_pmos} "VC sense, half of MA2 so the clamp acts a few tens of mV under VALLEY; weak inversion so it lets go of VC within 100 mV"
-device MA2 sg13_hv_pmos {D AGND G VALLEY S CT B CT} {w=80u l=1u ng=4 m=1 model=sg13_hv_pmos} "VALLEY sense"
+device MA1 sg13_hv_pmos {D CD G VC S CT B CT} {w=20u l=1u ng=1 m=1 model=sg13_hv_pmos} "VC sense, 1/8 of MA2 so the clamp acts about 100 mV under VALLEY, below the ramp valley with every offset"
+device MA2 sg13_hv_pmos {D AGND G VALLEY S CT B CT} {w=160u l=1u ng=8 m=1 model=sg13_hv_pmos} "VALLEY sense, weak inversion"
 device MA3 sg13_hv_nmos {D CD G CD S AGND B AGND} {w=2u l=2u ng=1 m=1 model=sg13_hv_nmos} "clamp current diode"
 device MA4 sg13_hv_nmos {D NCO G CD S AGND B AGND} {w=2u l=2u ng=1 m=1 model=sg13_hv_nmos} "steals the 5 uA of NCO once MA1 carries more than 5 uA"
 device MA5 sg13_hv_nmos {D CU G CD S AGND B AGND} {w=2u l=2u ng=1 m=1 model=sg13_hv_nmos} "copies the clamp current for the pull-up"

@@ -1,6 +1,6 @@
 # Gate timing
 
-cell gate_timing {AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG}
+cell gate_timing {AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE}
 
 # static gates on AVDD and AGND
 proc nmos {name d g s w reason} {
@@ -75,24 +75,51 @@ proc delay_stage {name in out cap reason} {
     device C${name} cap_cmim [list c0 $out c1 AGND] "w=$cap l=$cap m=1 model=cap_cmim" $reason
 }
 
+# one-sided delay stages: a narrow device makes the slow edge, a wide one returns at once
+proc slow_fall_stage {name in out cap reason} {
+    device M${name}N sg13_hv_nmos [list D $out G $in S AGND B AGND] "w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos" $reason
+    device M${name}P sg13_hv_pmos [list D $out G $in S AVDD B AVDD] "w=3u l=0.4u ng=1 m=1 model=sg13_hv_pmos" "fast return"
+    device C${name} cap_cmim [list c0 $out c1 AGND] "w=$cap l=$cap m=1 model=cap_cmim" $reason
+}
+
+proc slow_rise_stage {name in out cap reason} {
+    device M${name}N sg13_hv_nmos [list D $out G $in S AGND B AGND] "w=1.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos" "fast return"
+    device M${name}P sg13_hv_pmos [list D $out G $in S AVDD B AVDD] "w=1.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos" $reason
+    device C${name} cap_cmim [list c0 $out c1 AGND] "w=$cap l=$cap m=1 model=cap_cmim" $reason
+}
+
 # input conditioning
 inverter RUNI RUN run_b
 inverter FCI FORCE_CCM force_b
 inverter CLKI CLK clk_b 1u 2.5u "clock for the flag latch"
+inverter OFFI OFF off_b
 
-# leading-edge set pulse, also the blanking time
-# The latch is set-dominant for the 0.7 ns of this pulse, so an OFF left high from the previous
-# cycle until the ramp has reset cannot end the new high-side pulse before it starts.
-delay_stage BD1 CLK blank_1 5u "blanking 0.7 ns, covers ramp reset and comparator recovery"
-delay_stage BD2 blank_1 blank_2 5u "blanking delay"
-inverter BD3 blank_2 clk_late_b
-nand3 SETG CLK clk_late_b RUN set_b
-inverter SETI set_b set 1u 2.5u "set pulse into latch and ZCD clear"
+# clock taps for the clear pulse and the set window
+delay_stage CD1 CLK clk_1 5u "first clock tap, 0.4 ns"
+delay_stage CD2 clk_1 clk_2 5u "second clock tap, 0.8 ns"
+delay_stage CD3 clk_2 clk_3 12u "window delay, 2 ns"
+delay_stage CD4 clk_3 clk_4 5u "window end near 3.1 ns, after the slowest comparator recovery"
+inverter CDI clk_4 clk_late_b
+
+# clear pulse between the two first taps
+# It starts after the flag latch has closed and ends before the comparator can release OFF.
+nor2 CLRG clk_1 clk_2 clear
+inverter CLRI clear clear_b
+
+# set window, open from the clock edge to the last tap
+# The latch is set only once OFF has fallen inside the window. An OFF that is still high when the
+# window closes skips the cycle, and the high side gets no pulse at all.
+nand4 SETG CLK clk_late_b off_b RUN set_b
+inverter SETI set_b set 1u 2.5u "set into latch and ZCD clear"
 
 # PWM latch, set-dominant
 nor2 RSTG OFF run_b reset_b
 aoi21 PWM reset_b pwm set pwm_b
 inverter PWMI pwm_b pwm 1u 2.5u "latch output"
+
+# pulse record, cleared at each clock edge and set by any high-side request
+aoi21 FIRE fired clear_b pwm fired_b
+inverter FIREI fired_b fired
 
 # skip filter: a low pulse of pwm shorter than 0.6 ns never reaches the high side
 delay_stage SK1 pwm skip_1 5u "skip filter 0.6 ns"
@@ -115,14 +142,24 @@ inverter LSBUF ls_pre_b LS_ON 4u 10u "drives four segments, the ZCD and the dead
 delay_stage LD1 LS_ON ls_late_b 1.5u "dead time after low-side turn-off"
 inverter LD2 ls_late_b ls_late
 
-# ZCD latch, set by TRIP while the low side is on, cleared at the clock edge
+# ZCD latch, set by TRIP while the low side is on, cleared by the next set
 nand3 ZSG TRIP LS_ON force_b zcd_set_b
 inverter ZSI zcd_set_b zcd_set
 nor2 ZQ set zcd_b zcd
 nor2 ZQB zcd_set zcd zcd_b
 
+# idle-time filters on the ZCD latch output, one-sided so they clear with the latch
+slow_fall_stage ZD1 zcd zcd_1 2.5u "short idle filter, first half"
+slow_rise_stage ZD2 zcd_1 zcd_short 2.5u "short idle filter, second half"
+slow_fall_stage ZD3 zcd_short zcd_long_b 12u "long idle filter for four segments"
+
+# idle long enough for the present width
+nand2 WLG WIDE zcd_long_b long_ok
+nand3 ZOK zcd zcd_short long_ok zcd_ok_b
+
 # DCM flag latch, open while CLK is low and holding through the high half
-nand2 DFD zcd_b RUN flag_d
+# The flag is set by an idle ZCD latch, by a cycle without a high-side pulse or by RUN low.
+nand3 DFD RUN fired zcd_ok_b flag_d
 clocked_inverter DFI flag_d flag_b clk_b CLK "flag latch input, open while CLK is low"
 inverter DFO flag_b DCM_FLAG 1u 2.5u "flag output and keeper"
 clocked_inverter DFK DCM_FLAG flag_b CLK clk_b "flag keeper, holds while CLK is high"
@@ -132,6 +169,7 @@ wire CLK 5f
 wire OFF 5f
 wire TRIP 5f
 wire RUN 5f
+wire WIDE 5f
 wire HS_ON 40f
 wire LS_ON 40f
 wire DCM_FLAG 5f

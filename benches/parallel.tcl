@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# Whole-circuit testbenches side by side
+#
+# tclsh benches/parallel.tcl POST DECK ...
+# Each deck is a plain testbench with $ROOT; every one runs in its own ngspice
+# with one thread, then the Tcl script POST reads the waveforms they wrote.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools runs.tcl]
+
+# check the sign-off environment
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "parallel: $name is not set"
+        exit 1
+    }
+}
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh benches/parallel.tcl POST DECK ..."
+    exit 1
+}
+set post [lindex $argv 0]
+set decks [lrange $argv 1 end]
+set folder $env(SIGNOFF_DIR)
+
+# write the run decks
+set names {}
+foreach deck $decks {
+    set name [file rootname [file tail $deck]]
+    set body [runs::slurp [file join $root $deck]]
+    dict set stops $name [runs::stop_time $body]
+    set fh [open [file join $folder $name.sp] w]
+    puts $fh [runs::deck_text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $body]
+    close $fh
+    lappend names $name
+}
+
+# start every run, each stopped after 29 minutes so none outlives the testbench
+puts "starting [join $names {, }]"
+set script ""
+foreach name $names {
+    append script "(timeout 1740 ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) &\n"
+}
+append script "wait\n"
+exec sh -c "cd [list $folder]\n$script"
+
+# check each run and collect its measurements
+set tables {}
+set failed 0
+foreach name $names {
+    set log [runs::slurp [file join $folder $name.log]]
+    set code [string trim [runs::slurp [file join $folder $name.rc]]]
+    set problems [runs::failures $log]
+    if {$code ne "0" || [llength $problems] > 0} {
+        puts "run $name failed (exit $code): [join [lrange $problems 0 2] {; }]"
+        set failed 1
+        continue
+    }
+    set table [runs::measurements $log]
+    lappend tables $table
+    set seconds [runs::analysis_seconds $log]
+    puts [format "%s_cpu_s_per_us = %.0f" $name [expr {$seconds / ([dict get $stops $name] * 1e6)}]]
+    dict for {figure value} $table {
+        puts "${name}_$figure = $value"
+    }
+}
+if {$failed} {exit 1}
+
+# device peaks and supply ringing, worst over the runs
+foreach figure {hs_vgs_peak_v hs_vds_peak_v ls_vgs_peak_v ls_vds_peak_v pvin_ring_v} {
+    puts [format "%s = %.4f" $figure [runs::largest $tables $figure]]
+}
+
+# figures from the waveforms
+if {[catch {exec tclsh [file join $root $post] 2>@1} output]} {
+    puts $output
+    puts "post script failed"
+    exit 1
+}
+puts $output

@@ -1,0 +1,4 @@
+morbuck test deck without a transient
+
+.include $ROOT/spice/morbuck.spice
+.end

@@ -9,11 +9,11 @@ diode of its own. Port order is the order of the table.
 | cell | ports | notes |
 |---|---|---|
 | power_segment | PVIN PGND LX HS_ON LS_ON EN | HS_ON high turns the high side on, LS_ON high the low side; EN low holds HS gate at PVIN and LS gate at PGND. LS body and rings on PGND |
-| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG | PWM latch set by CLK rising, reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG stays valid across the next CLK rising edge |
+| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE | PWM latch set once OFF falls within 3.1 ns of CLK rising, else the cycle is skipped; reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before CLK rising, or by a cycle without a high-side pulse, and valid across the next CLK rising edge; WIDE high while four segments are on |
 | input_decap | PVIN PGND | 1 nF, part behind damping rsil |
 | level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
 | level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |
-| error_amp | AVDD AGND VREF SS FB VC VALLEY RUN IB | the lower of VREF and SS is the reference; VC clamped near VALLEY from below, held there while RUN is low |
+| error_amp | AVDD AGND VREF SS FB VC VALLEY RUN IB | the lower of VREF and SS is the reference; VC clamped about 100 mV below VALLEY from below, held there while RUN is low |
 | compensation | AVDD AGND VOUT FB VC DCM | R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |
 | feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | R1 40 kohm from VOUT to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
 | soft_start | AVDD AGND RUN IB SS | SS at AGND while RUN is low, rises past 1.2 V in 2 to 4 us after RUN rises |

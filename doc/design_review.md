@@ -11,16 +11,26 @@ in the README, each with the run that made it.
 | R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices |
 | R4 dead-time current in the substrate | LS body diode current returning through AGND moves the ZCD and VREF references | serious | LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone | power_segment schematic (LS body on PGND); board fixture with bond wires on AGND, AVDD and DVDD; zcd_trim shares the ground impedances |
 | R5 state change through off | a skewed 10 to 01 change passes 00, which was off, and restarts the soft start | serious | no S code is off (00 and 10 are 1.2 V), off is RST_N alone, a new S is taken on two agreeing synchronised samples | state_change with the pins skewed 3 ns in both orders; the width_select testbench cases with skewed pins |
-| R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped at the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes |
+| R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped about 100 mV below the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes |
 | ea_high domain | ea_high crosses from AVDD to DVDD | minor | level_down on ea_high | converter bench |
 | ramp valley | zero duty must be reachable | minor | valley 0.5 V above the lowest EA output | ramp_generator testbench |
 | 2.5 V reverse current | steepest slope after the ZCD trips | minor | ZCD threshold tracks VOUT and the active width | zcd_comparator testbench (2.5 V is not a specification case of zcd_trim) |
 | width hysteresis | width must rise fast on a load step | minor | two count thresholds, four segments after four CCM cycles | width_select testbench, load_step |
 | ZCD latch near the clock edge | at 80 mA the comparator may decide near the edge | minor | ZCD latch listens only while the LS command is on | power stage testbench |
-| DCM flag definition | a skipped cycle must count as DCM | minor | DCM flag set by the ZCD latch or by a cycle with no HS pulse | power stage testbench |
+| DCM flag definition | a skipped cycle must count as DCM | minor | DCM flag set by the ZCD latch or by a cycle with no HS pulse | power stage testbench, pulse_skip_tb |
 | reset release | reset must assert at once and release on a clock | minor | asynchronous assert, two-flop release | width_select testbench |
 | dead time | 1.0 ns of dead time costs about 3 mW at light load | minor | dead time budget 0.2 to 0.6 ns | power stage testbench |
 | gate charge | 14 mW of gate drive at full width | minor | counted in the loss table | power stage testbench |
 | divider leg switch | switch resistance in the ratio | minor | switch at the ground end, under 0.1% of its leg | loop block testbench |
 | 96% duty at 2.5 V | 3.0 V and ss need a long HS pulse | minor | off pulse at most 0.6 ns or skipped | power stage testbench; converter at 2.5 V |
 | CPU time | whole-circuit transients must fit CI | minor | 150 simulated microseconds across corners in all | notes on simulation cost |
+
+## Second review of the plan
+
+Three further cases were raised by reading the plan. Each is listed with what the design does about it.
+
+| case | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| light-load pulse skipping | with VC clamped at the ramp valley, comparator offset and the leading-edge blanking still give the high side a short pulse every cycle, which delivers more than a load under 2 mA takes, so VOUT rises at 1.2 V and 3.6 V with no load | serious | the error_amp clamp holds VC about 100 mV below VALLEY, and gate_timing sets the PWM latch only once OFF has fallen within 3.1 ns of the clock edge, so a cycle that starts with the ramp above VC gets no high-side pulse and counts as a DCM cycle | pulse_skip_tb and ea_clamp_tb (block testbenches at tt); the no-load run at 3.6 V is not built yet and stands in the pending list |
+| restart with a charged output | reset while the output is charged, then release at S = 01: a state change out of reset would force CCM with SS near zero, and the low side would drain the output through the coil | serious | the first agreeing S samples after reset set the state without a change event, and a change within 192 cycles (3 us) of the first state only moves the divider leg, so forced CCM never runs during soft start | width_select testbench cases "restart at 2.5 V without forced CCM" and "change during soft start without forced CCM"; converter testbench run `restart` (S = 01, output charged, 0.5 us reset pulse) |
+| width hysteresis near the DCM boundary | at 2.5 V, 3.3 V and about 36 mA four segments flag DCM and two do not, so the width toggles at 1 to 3 MHz and the compensation setting with it | serious | DCM_FLAG needs a ZCD trip at least 2.9 ns before the clock edge while four segments are on (WIDE, the level-shifted en3) and 1.2 ns otherwise, so the load that narrows the stage lies below the load that widens it again | dcm_idle_tb (block testbench at tt); the slow load sweep through the boundary in each state is not built yet and stands in the pending list |

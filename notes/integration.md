@@ -41,9 +41,36 @@ mirror and read as an inverted comparator. IB sinks current out of the block (`I
 `.meas ... par()` makes hidden nodes that a `save` list leaves out, so the peak measures failed. The board
 fixture now computes the device and supply peaks in B sources inside the board and saves those nodes.
 
+## High-side pulses cut to 0.3 ns by the PWM latch
+
+The first whole-circuit runs never reached a steady duty cycle: VC climbed above the ramp and the high side
+stayed on, or the pulses were about 1.5 ns wide whatever VC was. The modulator testbench (ramp_generator,
+pwm_comparator and gate_timing) showed the cause. OFF stays high from the previous cycle until the ramp has
+reset and the comparator has recovered, about 1.1 ns after CLK at tt, and the set-dominant blanking pulse of
+the PWM latch lasted only 0.7 ns. The latch was reset as soon as blanking ended, so every high-side pulse was
+a runt (duty 1.8 % at VC for 22 % and 55 %). Lengthening the blanking to 2 ns fixed the duty (31 % and 62 %)
+but left a 2 ns minimum on time, too long for light loads. The latch is now set only once OFF has fallen
+after the edge, and a cycle in which OFF never falls is skipped (notes on pulse skipping). The modulator
+testbench gives 21.5 % and 54.4 % at VC for 22.3 % and 54.7 %.
+
+## Logic outputs at the operating point
+
+The bridges report every d_cosim output low until the first time step. With outputs complemented in the
+wrapper, every level-shifted control line was high at the operating point: run, all four enables, all three
+divider legs, dcm_mode and force_ccm, with the correct values about 1.5 ns later. With all three legs on, FB
+started near 0.26 V instead of 0.6 V and took tens of nanoseconds to recover, long enough for the error
+amplifier to drive VC above the ramp, and the start from reset began with the soft start charged. The
+wrapper now passes the logic outputs unchanged and the output bridges invert, as the output cells of the
+logic would, so the operating point sees every control line low, which is the stage off as in reset. The
+near-steady-state testbenches still set FB, VOUT, SS and VC in `.ic`.
+
 ## Whole-circuit start near steady state
 
-With `.ic` on VOUT and SS the first time step failed (time step too small at 0.2 ps on the AVDD bond wire).
-Without `.ic`, the logic preset into regulation but SS at its rail, the stage started with no soft start and
-drew 2.3 W of inrush in the first 0.3 us. Neither start is usable yet, so the steady-state testbenches do
-not give a figure.
+With `.ic` on VOUT only, the operating point found one of the switches on with LX tied to VOUT through the
+coil, so the coil started with up to 0.8 A, and the first step failed (time step too small). The testbenches
+now also set LX to VOUT and hold HS_ON and LS_ON low for the operating point, so the coil starts without
+current and both switches start off.
+
+A load written as a fixed current (the state change testbench) failed at the first step too, because VOUT
+had no capacitance without an inductor in series, so the current had nowhere to come from. The board now
+carries 100 pF of load input capacitance on VOUT.
