@@ -22,8 +22,8 @@ Vrload rload 0 60
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
 save v(vload) v(xb.xdut.ss) v(xb.xdut.vc)
-tran 0.2n 2.5u
-meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=2.5u
+tran 0.2n 4.0u
+meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=4.0u
 wrdata start.dat v(vload)
 .endc
 .end

@@ -6,7 +6,7 @@ set folder $env(SIGNOFF_DIR)
 
 # mean output over the last 0.5 us of each run
 set worst 0.0
-foreach {run target from to} {start 1.2 2.0e-6 2.5e-6 up 1.8 1.5e-6 2.0e-6 top 2.5 1.5e-6 2.0e-6} {
+foreach {run target from to} {start 1.2 3.5e-6 4.0e-6 up 1.8 1.5e-6 2.0e-6 top 2.5 1.5e-6 2.0e-6} {
     set wave [measure::read_wave [file join $folder $run.dat]]
     set mean [measure::mean $wave $from $to]
     set error [expr {abs($mean - $target) / $target * 100}]
@@ -17,7 +17,7 @@ puts [format "vout_error_pct = %.3f" $worst]
 
 # start-up from reset release to 2 percent of 1.2 V
 set wave [measure::read_wave [file join $folder start.dat]]
-set startup [measure::settle_time $wave 50e-9 1.2 0.02 2.5e-6]
+set startup [measure::settle_time $wave 50e-9 1.2 0.02 4.0e-6]
 puts [format "startup_us = %.3f" [expr {$startup * 1e6}]]
 
 # settling after each state change, to 2 percent of the new level

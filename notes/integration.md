@@ -74,3 +74,41 @@ current and both switches start off.
 A load written as a fixed current (the state change testbench) failed at the first step too, because VOUT
 had no capacitance without an inductor in series, so the current had nowhere to come from. The board now
 carries 100 pF of load input capacitance on VOUT.
+
+## Runs stopped with a time step too small
+
+With `abstol=1e-9 chgtol=1e-13 vntol=1e-5` (looser than ngspice's defaults, chosen for run cost), four
+of the whole-circuit runs at tt stopped part way with "Timestep too small", always at the same time for
+the same deck: eff_1v2_20ma at 0.612 us and load_step at 0.781 us (cause unrecorded), the change to
+2.5 V at 1.286 us, and the state change with S1 first at 0.46 us (trouble at the supply trace node, after
+forced CCM returned current to PVIN). The step was cut to delmin and then by eight again, so the Newton
+iteration failed even for a vanishing step: a convergence failure, not a breakpoint clash.
+
+Each failing point was rerun to just past it with one change (runs in build/dev, tt):
+
+| change | eff_1v2 at 0.61 us | change to 2.5 V at 1.29 us | S1 first at 0.46 us |
+|---|---|---|---|
+| itl4 = 40 | stops | | |
+| itl4 = 100 | stops | | |
+| rshunt = 1 Gohm | passes | | |
+| itl4 = 100 and rshunt | passes | passes | stops at 0.43 us |
+| reltol 1e-4 | | | passes, 1.6 times the CPU |
+| default abstol, chgtol and vntol | | | passes |
+| default abstol, chgtol, vntol and rshunt | passes | (runs in the converter testbench) | passes |
+
+The configuration now keeps ngspice's absolute tolerances and adds `rshunt=1e9`: 1 Gohm from every node
+to ground, a few nA against the 10 uA of the smallest bias branch. Nodes between two off devices (the
+stacked gates of gate_timing, level shifter nodes while their input is idle) otherwise float, and the
+iteration wanders on them. The price is about 1.5 times the CPU of the looser tolerances.
+
+## Start from reset not settled in 2.5 us
+
+The start from reset at 1.2 V and 20 mA ended at 1.29 V after 2.5 us, 7.5% high, while FB sat at VREF.
+The soft start reaches 1.2 V only 3.4 us after RUN (its budget is 2 to 4 us), so after 2.5 us it had just
+handed over to VREF. While SS ramps, the output leads twice SS by about 50 mV (the current that charges C1
+and C3 of the compensation flows through the divider), and when SS passes VREF the integrator holds VC at
+the level that was charging the output capacitor. The output then overshoots to about 1.31 V and, with
+the ZCD keeping the low side off, falls only as fast as the 20 mA load discharges 100 nF. The width logic
+sees CCM cycles while the output charges and runs four segments, so no DCM flag comes during the start.
+The start run now lasts 4.0 us and the 1.2 V figure is the mean over 3.5 to 4.0 us. A smaller overshoot
+needs a soft start that slows as it approaches VREF; that is a design change left open.
