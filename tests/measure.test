@@ -58,4 +58,36 @@ test mean-outside "a window outside the waveform fails" -body {
     measure::mean [measure::read_wave $cases/mean_ramp.dat] 1e-6 3e-6
 } -returnCodes error -match glob -result "*does not cover*"
 
+
+# edges, for the width sweep
+test edges-known "a pulse train: rising at 1 us, falling at 2 us, rising at 3 us" -body {
+    set wave [measure::read_wave $cases/width_edges.dat]
+    set out {}
+    foreach edge [measure::edges $wave 1.65 0] {
+        lassign $edge time direction
+        lappend out [format "%.3f %s" [expr {$time * 1e6}] $direction]
+    }
+    set out
+} -result {{1.000 rising} {2.000 falling} {3.000 rising}}
+
+test edges-from "edges before the start time are not counted" -body {
+    llength [measure::edges [measure::read_wave $cases/width_edges.dat] 1.65 1.5e-6]
+} -result 2
+
+test edges-threshold "a threshold above the signal finds no edge" -body {
+    llength [measure::edges [measure::read_wave $cases/width_edges.dat] 4.0 0]
+} -result 0
+
+test edges-late "a start time after the waveform fails" -body {
+    measure::edges [measure::read_wave $cases/width_edges.dat] 1.65 5e-6
+} -returnCodes error -match glob -result "*ends before*"
+
+test value-at "the value half way up an edge" -body {
+    format %.3f [measure::value_at [measure::read_wave $cases/width_edges.dat] 2.0e-6]
+} -result 1.650
+
+test value-outside "a time outside the waveform fails" -body {
+    measure::value_at [measure::read_wave $cases/width_edges.dat] 5e-6
+} -returnCodes error -match glob -result "*does not cover*"
+
 cleanupTests

@@ -88,6 +88,50 @@ proc measure::mean {wave from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# crossings of a threshold after a start time, each as {time rising} or {time falling},
+# the time interpolated between the samples either side
+proc measure::edges {wave threshold from} {
+    lassign $wave times values
+    if {[lindex $times end] <= $from} {error "waveform ends before $from"}
+    set edges {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from} {
+            set below_before [expr {$previous_value < $threshold}]
+            set below_now [expr {$value < $threshold}]
+            if {$below_before != $below_now} {
+                set crossing [expr {$previous_time + ($threshold - $previous_value) /
+                    ($value - $previous_value) * ($time - $previous_time)}]
+                if {$crossing >= $from} {
+                    lappend edges [list $crossing [expr {$below_now ? "falling" : "rising"}]]
+                }
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+# value at a time, interpolated
+proc measure::value_at {wave at} {
+    lassign $wave times values
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "waveform does not cover $at"
+    }
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previous_time eq "" || $time == $previous_time} {return $value}
+            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) /
+                ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [lindex $values end]
+}
+
 # command line: settle FILE START FINAL BAND NAME, prints NAME in us
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
     set command [lindex $argv 0]
