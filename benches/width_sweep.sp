@@ -26,12 +26,14 @@ Vrload rload 0 pwl(0 62.5 0.2u 62.5 1.6u 113.6 3.0u 62.5)
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
-save v(vload) v(rload) v(xb.xdut.en1_a) v(xb.xdut.en3_a)
+save v(vload) v(rload) v(xb.xdut.en1_a) v(xb.xdut.en3_a) v(xb.xdut.dcm_mode_a) v(xb.xdut.vc)
 tran 0.2n 3.0u
 let iload_ma = 1000 * v(vload) / v(rload)
 wrdata iload.dat iload_ma
 wrdata en1.dat v(xb.xdut.en1_a)
 wrdata en3.dat v(xb.xdut.en3_a)
+wrdata dcm_mode.dat v(xb.xdut.dcm_mode_a)
+wrdata vc.dat v(xb.xdut.vc)
 meas tran vout_min_v min v(vload) from=0.2u to=3.0u
 meas tran vout_max_v max v(vload) from=0.2u to=3.0u
 .endc

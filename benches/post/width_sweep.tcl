@@ -21,3 +21,24 @@ foreach signal {en1 en3} {
     }
 }
 puts "width_changes = $changes"
+
+# VC step at each change of the compensation setting: the mean of VC over the clock cycle
+# after the change less the mean over the cycle before it
+set vc [measure::read_wave [file join $folder vc.dat]]
+set period 15.625e-9
+set largest 0.0
+set count 0
+foreach edge [measure::edges [measure::read_wave [file join $folder dcm_mode.dat]] $threshold 0.1e-6] {
+    lassign $edge time direction
+    incr count
+    set before [measure::mean $vc [expr {$time - $period}] $time]
+    set after [measure::mean $vc $time [expr {$time + $period}]]
+    set step [expr {($after - $before) * 1000.0}]
+    puts [format "vc_step_%d_mv = %.2f" $count $step]
+    set largest [expr {max($largest, abs($step))}]
+}
+if {$count == 0} {
+    puts "the compensation setting did not change"
+} else {
+    puts [format "vc_step_max_mv = %.2f" $largest]
+}
