@@ -73,7 +73,7 @@ Bhs_vgs hs_vgs 0 V=abs(v(PVIN) - v(xdut.xseg0.hs_gate))
 Bhs_vds hs_vds 0 V=abs(v(PVIN) - v(LX))
 Bls_vgs ls_vgs 0 V=abs(v(xdut.xseg0.ls_gate) - v(PGND))
 Bls_vds ls_vds 0 V=abs(v(LX) - v(PGND))
-Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - {vdd})
+Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
 .ends board
 
 * peaks of the power devices of segment 0, which is always enabled, and

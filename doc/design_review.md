@@ -6,7 +6,7 @@ in the README, each with the run that made it.
 
 | finding | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| R1 phase margin in DCM | 1.2 V at 10 mA in DCM has a single plant pole near 34 kHz, and zeros placed for the CCM LC pole leave 19 to 41 degrees | serious | compensation has a dcm setting (a switched series segment of R2) that width_select selects with dcm_mode | loop_gain at 10 mA in the dcm setting and 90 mA in the ccm setting, in each state (`signoff run`, row phase_margin); converter and load_step print the lowest VC around each setting change |
+| R1 phase margin in DCM | 1.2 V at 10 mA in DCM has a single plant pole near 34 kHz, and zeros placed for the CCM LC pole leave 19 to 41 degrees | serious | compensation has a dcm setting (a switched series segment of R2) that width_select selects with dcm_mode | loop_gain at 10 mA in the dcm setting and 90 mA in the ccm setting, in each state (`signoff run`, row phase_margin); width_sweep prints the VC step at each setting change (own row setting_vc_step, at most 20 mV); converter and load_step print the lowest VC |
 | R2 type-III impedance too low | with R1 near 4 kohm a 250 uA folded cascode has a loaded gain near 1 | serious | R1 is 40 kohm of rsil, comparator and level detector inputs counted in the load | loop_gain prints loaded_gain, the low-frequency gain of error_amp with compensation |
 | R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices |
 | R4 dead-time current in the substrate | LS body diode current returning through AGND moves the ZCD and VREF references | serious | LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone | power_segment schematic (LS body on PGND); board fixture with bond wires on AGND, AVDD and DVDD; zcd_trim shares the ground impedances |
@@ -31,6 +31,6 @@ Three further cases were raised by reading the plan. Each is listed with what th
 
 | case | failing case | severity | fix | covered by |
 |---|---|---|---|---|
-| light-load pulse skipping | with VC clamped at the ramp valley, comparator offset and the leading-edge blanking still give the high side a short pulse every cycle, which delivers more than a load under 2 mA takes, so VOUT rises at 1.2 V and 3.6 V with no load | serious | the error_amp clamp holds VC about 100 mV below VALLEY, and gate_timing sets the PWM latch only once OFF has fallen within 3.1 ns of the clock edge, so a cycle that starts with the ramp above VC gets no high-side pulse and counts as a DCM cycle | pulse_skip_tb and ea_clamp_tb (block testbenches at tt); the no-load run at 3.6 V is not built yet and stands in the pending list |
-| restart with a charged output | reset while the output is charged, then release at S = 01: a state change out of reset would force CCM with SS near zero, and the low side would drain the output through the coil | serious | the first agreeing S samples after reset set the state without a change event, and a change within 192 cycles (3 us) of the first state only moves the divider leg, so forced CCM never runs during soft start | width_select testbench cases "restart at 2.5 V without forced CCM" and "change during soft start without forced CCM"; converter testbench run `restart` (S = 01, output charged, 0.5 us reset pulse) |
-| width hysteresis near the DCM boundary | at 2.5 V, 3.3 V and about 36 mA four segments flag DCM and two do not, so the width toggles at 1 to 3 MHz and the compensation setting with it | serious | DCM_FLAG needs a ZCD trip at least 2.9 ns before the clock edge while four segments are on (WIDE, the level-shifted en3) and 1.2 ns otherwise, so the load that narrows the stage lies below the load that widens it again | dcm_idle_tb (block testbench at tt); the slow load sweep through the boundary in each state is not built yet and stands in the pending list |
+| light-load pulse skipping | with VC clamped at the ramp valley, comparator offset and the leading-edge blanking still give the high side a short pulse every cycle, which delivers more than a load under 2 mA takes, so VOUT rises at 1.2 V and 3.6 V with no load | serious | the error_amp clamp holds VC about 100 mV below VALLEY, and gate_timing sets the PWM latch only once OFF has fallen within 3.1 ns of the clock edge, so a cycle that starts with the ramp above VC gets no high-side pulse and counts as a DCM cycle | pulse_skip_tb and ea_clamp_tb (block testbenches at tt); whole-circuit run no_load at 1.2 V, 3.6 V supply and 1.2 uA (own row no_load_vout, at most 1.224 V) |
+| restart with a charged output | reset while the output is charged, then release at S = 01: a state change out of reset would force CCM with SS near zero, and the low side would drain the output through the coil | serious | the first agreeing S samples after reset set the state without a change event, and a change within 192 cycles (3 us) of the first state only moves the divider leg, so forced CCM never runs during soft start | width_select testbench cases "restart at 2.5 V without forced CCM" and "change during soft start without forced CCM"; whole-circuit run restart (S = 01, output charged, 0.5 us reset pulse, own row restart_droop, at least 1.764 V) |
+| width hysteresis near the DCM boundary | at 2.5 V, 3.3 V and about 36 mA four segments flag DCM and two do not, so the width toggles at 1 to 3 MHz and the compensation setting with it | serious | DCM_FLAG needs a ZCD trip at least 2.9 ns before the clock edge while four segments are on (WIDE, the level-shifted en3) and 1.2 ns otherwise, so the load that narrows the stage lies below the load that widens it again | dcm_idle_tb (block testbench at tt); whole-circuit run width_sweep at 2.5 V, load from 40 to 22 mA and back (own row width_changes, at most 2); the sweeps at 1.8 and 1.2 V are not built yet and stand in the pending list |
