@@ -90,4 +90,24 @@ test value-outside "a time outside the waveform fails" -body {
     measure::value_at [measure::read_wave $cases/width_edges.dat] 5e-6
 } -returnCodes error -match glob -result "*does not cover*"
 
+# period means, for the load step
+test period-means-known "ripple periods: the base reaches 0.5 percent at 1.364 us, the last period out of band ends at 1.36 us" -body {
+    set wave [measure::read_wave $cases/ripple_step.dat]
+    set means [measure::period_means $wave 1.0e-6 10e-9 2.0e-6]
+    format %.2f [expr {[measure::settle_time $means 1.0e-6 1.8 0.005 2.0e-6] * 1e6}]
+} -result 0.36
+
+test period-means-raw "the same signal with its ripple never stays within 0.5 percent" -body {
+    measure::settle_time [measure::read_wave $cases/ripple_step.dat] 1.0e-6 1.8 0.005 2.0e-6
+} -returnCodes error -match glob -result "*does not settle*"
+
+test period-means-flat "the mean of a period removes a zero-mean ripple" -body {
+    set means [measure::period_means [measure::read_wave $cases/ripple_step.dat] 0 10e-9 0.5e-6]
+    format %.4f [lindex $means 1 3]
+} -result 1.8000
+
+test period-means-short "a window shorter than two periods fails" -body {
+    measure::period_means [measure::read_wave $cases/ripple_step.dat] 1.0e-6 10e-9 1.015e-6
+} -returnCodes error -match glob -result "*fewer than two periods*"
+
 cleanupTests

@@ -88,6 +88,23 @@ proc measure::mean {wave from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# the mean of each whole period from start to stop, as a waveform stamped at the end of
+# each period: a switching output without its ripple
+proc measure::period_means {wave start period stop} {
+    if {$period <= 0} {error "period must be positive"}
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 2} {error "fewer than two periods from $start to $stop"}
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k * $period}]
+        set to [expr {$from + $period}]
+        lappend times $to
+        lappend values [measure::mean $wave $from $to]
+    }
+    return [list $times $values]
+}
+
 # crossings of a threshold after a start time, each as {time rising} or {time falling},
 # the time interpolated between the samples either side
 proc measure::edges {wave threshold from} {

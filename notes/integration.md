@@ -112,3 +112,13 @@ the ZCD keeping the low side off, falls only as fast as the 20 mA load discharge
 sees CCM cycles while the output charges and runs four segments, so no DCM flag comes during the start.
 The start run now lasts 4.0 us and the 1.2 V figure is the mean over 3.5 to 4.0 us. A smaller overshoot
 needs a soft start that slows as it approaches VREF; that is a design change left open.
+
+## Load step recovery judged on the ripple
+
+The load step at tt recovered in 1.19 us by the first measurement, which held every sample of VOUT to the
+1% band (18 mV at 1.8 V). At 90 mA the output carries about 30 mV peak to peak of switching ripple and
+spikes from the 0.3 nH ESL of the output capacitor, so the samples of a settled output still touch the
+band, and the figure was the time at which the ripple happened to stay inside it. The output value that
+the specification asks about is the regulated level: the measurement now takes the mean over each
+15.625 ns clock period and holds those means to the band (measure::period_means, with tests). The same
+run gives 0.80 us that way; the testbench prints the figure with the ripple (1.19 us) beside it.
