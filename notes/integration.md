@@ -122,3 +122,20 @@ band, and the figure was the time at which the ripple happened to stay inside it
 the specification asks about is the regulated level: the measurement now takes the mean over each
 15.625 ns clock period and holds those means to the band (measure::period_means, with tests). The same
 run gives 0.80 us that way; the testbench prints the figure with the ripple (1.19 us) beside it.
+
+## No DCM at 2.5 V: the high side starts 3 ns after the clock edge
+
+The width sweep at 2.5 V (3.3 V supply, tt) kept four segments and the ccm setting while the load went from
+40 mA down to 22 mA and back: not one DCM flag. A 0.5 us run at 22 mA (build/dev, saving LX, TRIP,
+DCM_FLAG, the gate commands and the coil current) shows why. The PWM latch is set only once OFF falls after
+the clock edge, so the high side waits for the ramp to reset below VC (about 1.3 V here) and for the
+comparator: it turns on about 3.0 ns after the clock edge. Until then the low side stays on, the coil
+current, still +28 mA at the edge, reverses, and the ZCD trips about 2.5 ns after the edge at -31 mA. The
+flag needs the trip 2.9 ns before the edge, so the cycle counts as CCM, and the coil swings from -48 to
++48 mA around a 22 mA load. At 1.2 V and 1.8 V the on time is short and the ZCD trips well before the
+edge, which is why the other runs flag DCM.
+
+Open: the set of the PWM latch must not wait for the ramp reset at high duty. Either a faster ramp reset
+(OFF falling within about 1 ns) or a set at the clock edge that a separate VC-below-valley signal blocks
+would restore the intended timing. Until then the sweep shows no toggling, but it also shows no narrowing
+at 2.5 V, and the VC step at a setting change is not measured (both in the pending list).
