@@ -35,11 +35,11 @@ foreach deck $decks {
     lappend names $name
 }
 
-# start every run, each stopped after 59 minutes so none outlives the testbench
+# start every run, each stopped after 89 minutes so none outlives the testbench
 puts "starting [join $names {, }]"
 set script ""
 foreach name $names {
-    append script "(timeout 3540 ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) &\n"
+    append script "(timeout 5340 ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) &\n"
 }
 append script "wait\n"
 exec sh -c "cd [list $folder]\n$script"

@@ -15,14 +15,20 @@ foreach {run target from to} {start 1.2 3.5e-6 4.0e-6 up 1.8 1.5e-6 2.0e-6 top 2
 }
 puts [format "vout_error_pct = %.3f" $worst]
 
+# Start-up and settling are judged on the output without its switching ripple: the mean
+# over each 15.625 ns clock period, stamped at the end of the period (as for the load step).
+set period 15.625e-9
+
 # start-up from reset release to 2 percent of 1.2 V
 set wave [measure::read_wave [file join $folder start.dat]]
-set startup [measure::settle_time $wave 50e-9 1.2 0.02 4.0e-6]
+set means [measure::period_means $wave 50e-9 $period 4.0e-6]
+set startup [measure::settle_time $means 50e-9 1.2 0.02 [lindex $means 0 end]]
 puts [format "startup_us = %.3f" [expr {$startup * 1e6}]]
 
 # settling after each state change, to 2 percent of the new level
 foreach {run target} {up 1.8 top 2.5} {
     set wave [measure::read_wave [file join $folder $run.dat]]
-    set settling [measure::settle_time $wave 0.2e-6 $target 0.02 2.0e-6]
+    set means [measure::period_means $wave 0.2e-6 $period 2.0e-6]
+    set settling [measure::settle_time $means 0.2e-6 $target 0.02 [lindex $means 0 end]]
     puts [format "settling_%s_us = %.3f" $run [expr {$settling * 1e6}]]
 }

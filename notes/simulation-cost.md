@@ -15,33 +15,51 @@ board. Measured at tt with one ngspice thread a run, eight runs sharing the 8 co
 | 0.2 ns print step | reltol 1e-4 | about 1240 s |
 | looser tolerance | reltol 1e-3 | about 650 s |
 | trtol kept at 7 (`set xtrtol=7`) | reltol 1e-3 | about 360 s (100 ns from rest) |
-| the configuration now | reltol 1e-3, abstol 1e-9, chgtol 1e-13, vntol 1e-5, KLU, xtrtol 7 | 550 to 630 s in regulation |
+| looser absolute tolerances | reltol 1e-3, abstol 1e-9, chgtol 1e-13, vntol 1e-5, KLU, xtrtol 7 | 550 to 630 s in regulation, but four runs stopped with a time step too small |
+| the configuration now | reltol 1e-3, default abstol, chgtol and vntol, rshunt 1 Gohm, KLU, xtrtol 7 | 320 to 650 s |
 
-The last line comes from the runs of the testbenches in regulation (eff_1v8_80ma 614 s, converter runs
-567 to 632 s). A profile of 1.2 us at 1.8 V and 80 mA (`rusage all`) shows where it goes: 27 300 accepted
-time points, about 350 in every 15.6 ns cycle, 42 % more rejected, five Newton iterations a point and 4.4 ms
-of device evaluation an iteration. The steps shrink to a few picoseconds at each clock edge, ramp reset,
-latch change, gate edge and LX edge, and stay short while the bond wires ring.
+The looser absolute tolerances stopped four of the whole-circuit runs part way (notes on integration,
+"Runs stopped with a time step too small"); keeping ngspice's defaults with rshunt costs about 1.5 times
+the CPU at the same point. The figures of the configuration now come from `signoff sim ... --corner tt`
+runs of 2026-12-22, with 8 to 12 ngspice runs sharing the 8 cores, one thread each (Total analysis time
+over simulated time):
 
-The transient is over budget by a factor of about 10. Looser settings were tried and failed: reltol 2e-3
-and trtol 20 each stopped with a time step too small at an LX edge, and trapezoidal integration stopped at
-the first high-side turn-on.
+| run | simulated | CPU | per us |
+|---|---|---|---|
+| converter, change to 1.8 V | 2.0 us | 1249 s | 625 s |
+| converter, change to 2.5 V | 2.0 us | 975 s | 488 s |
+| state_change, either pin first | 2.3 us | 1320 s, 1336 s | 574 s, 581 s |
+| eff_1v2_20ma | 1.51 us | 983 s | 651 s |
+| load_step | 1.8 us | 1060 s | 589 s |
+| width_sweep | 3.0 us | 1448 s | 483 s |
+| no_load (no switching) | 1.5 us | 475 s | 317 s |
 
-Because the sign-off tool allows 30 minutes a run, every whole-circuit run is kept under 2.5 us. The
-testbenches start near steady state from `.ic`, the efficiency window is 48 whole cycles, and the converter
-and state change testbenches run their parts side by side (benches/parallel.tcl), one ngspice each.
+A profile of 1.2 us at 1.8 V and 80 mA with the earlier tolerances (`rusage all`) shows where it goes:
+27 300 accepted time points, about 350 in every 15.6 ns cycle, 42 % more rejected, five Newton iterations a
+point and 4.4 ms of device evaluation an iteration. The steps shrink to a few picoseconds at each clock
+edge, ramp reset, latch change, gate edge and LX edge, and stay short while the bond wires ring.
+
+The transient is over the budget of 60 s per microsecond by a factor of 5 to 11. Looser settings were tried
+and failed: reltol 2e-3 and trtol 20 each stopped with a time step too small at an LX edge, trapezoidal
+integration stopped at the first high-side turn-on, and looser absolute tolerances stopped part way.
+
+Each whole-circuit run starts near steady state from `.ic` and lasts at most 3 us, except the start from
+reset, which needs 4 us because the soft start reaches 1.2 V only after 3.4 us. The converter and state
+change testbenches run their parts side by side (benches/parallel.tcl), one ngspice each.
 
 | testbench | runs | simulated per corner |
 |---|---|---|
-| converter | start from reset 2.5 us, change to 1.8 V 2.0 us, change to 2.5 V 2.0 us | 6.5 us |
+| converter | start from reset 4.0 us, change to 1.8 V 2.0 us, change to 2.5 V 2.0 us | 8.0 us |
 | state_change | each pin order 2.3 us | 4.6 us |
 | eff_1v8_80ma, eff_1v2_20ma | 1.51 us each | 3.0 us |
 | load_step | 1.8 us | 1.8 us |
 | control_current (tt only) | 1.01 us | |
 | restart (tt only) | 3.0 us | |
+| no_load (tt only) | 1.5 us | |
+| width_sweep (tt only) | 3.0 us | |
 
-Over the four corners that is 67.6 simulated microseconds, within the 150 us of the plan, but about 40 000 s
-of CPU.
+Over the four corners that is 77.9 simulated microseconds, within the 150 us of the plan, but about
+45 000 s of CPU at 580 s a microsecond: about 95 minutes on 8 cores if the runs packed perfectly.
 
 ## CI run
 
