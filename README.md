@@ -23,7 +23,32 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 3.3 V, 27 C), each from `signoff sim signoff/morbuck.toml BENCH --corner tt`
+run on 2026-12-22, on the schematics (no layout is drawn yet). Settling figures come from the same runs'
+waveforms through the testbench's own measurement, which averages the output over each clock period. The
+slow and fast corners are run by `signoff run` in CI; rows missed there stand in `signoff/pending`.
+
+| row | limit | figure at tt | testbench | state |
+|---|---|---|---|---|
+| regulation_tt, regulation | at most 2% | 0.90% (1.189 V, 1.801 V, 2.499 V) | converter | met at tt |
+| startup | at most 10 us | 2.81 us | converter | met at tt |
+| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | eff_1v8_80ma | met at tt |
+| efficiency_1v2_20ma | at least 48% | 59.8% | eff_1v2_20ma | met at tt |
+| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | zcd_trim | met at tt, missed at ss_hot |
+| zcd_untrimmed | none | 37.2 mA, worst of 10 samples | zcd_trim | printed |
+| load_step_recovery | at most 1.0 us | 0.80 us (1.19 us with the ripple) | load_step | met at tt |
+| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | state_change | met at tt |
+| phase_margin | at least 45 deg | 67.7 deg, worst of 6 cases | loop_gain (transistor amplifier, averaged stage) | met at tt |
+| control_current | at most 2 mA | 1.42 mA from AVDD, gate drive excluded | control_current | met at tt |
+| restart_droop (own row) | at least 1.764 V | 1.787 V | restart | met at tt |
+| no_load_vout (own row) | at most 1.224 V | 1.200 V | no_load | met at tt |
+| width_changes (own row) | at most 2 | 0 | width_sweep | met, but no narrowing at 2.5 V (open) |
+| setting_vc_step (own row) | at most 20 mV | not measured: no setting change | width_sweep | open |
+| model_agreement, logic and flow rows | | not built yet | | open |
+
+Peak voltages printed by the whole-circuit testbenches at tt: high-side |VDS| up to 5.6 V and low-side |VDS|
+up to 5.4 V in the changes of state (LX ringing through the bond wire), |VGS| up to 3.7 V, PVIN ringing up to
+0.45 V. They are printed, not yet bounded by a row.
 
 ## Pins
 
@@ -47,6 +72,10 @@ You need the tools that `.ci/run` checks for: ngspice 45 with d_cosim and Icarus
 xschem, Tcl, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off tool of the project. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
+
+Build the netlists and the logic (what a fresh machine needs after the tools of `.ci/run`):
+
+    make all
 
 Run the converter testbench at the typical corner:
 

@@ -121,7 +121,10 @@ spikes from the 0.3 nH ESL of the output capacitor, so the samples of a settled 
 band, and the figure was the time at which the ripple happened to stay inside it. The output value that
 the specification asks about is the regulated level: the measurement now takes the mean over each
 15.625 ns clock period and holds those means to the band (measure::period_means, with tests). The same
-run gives 0.80 us that way; the testbench prints the figure with the ripple (1.19 us) beside it.
+run gives 0.80 us that way; the testbench prints the figure with the ripple (1.19 us) beside it. The
+start-up time and the settling times of the converter and state change testbenches are judged the same
+way: on the raw samples the start-up read 3.95 us only because ripple spikes touched the 2% band up to the
+end of the run, against 2.81 us on the period means.
 
 ## No DCM at 2.5 V: the high side starts 3 ns after the clock edge
 
