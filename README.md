@@ -34,7 +34,7 @@ slow and fast corners are run by `signoff run` in CI; rows missed there stand in
 | startup | at most 10 us | 2.81 us | converter | met at tt |
 | efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | eff_1v8_80ma | met at tt |
 | efficiency_1v2_20ma | at least 48% | 59.8% | eff_1v2_20ma | met at tt |
-| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | zcd_trim | met at tt, missed at ss_hot |
+| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | zcd_trim | met at tt; 38.5 mA at ss_hot, missed |
 | zcd_untrimmed | none | 37.2 mA, worst of 10 samples | zcd_trim | printed |
 | load_step_recovery | at most 1.0 us | 0.80 us (1.19 us with the ripple) | load_step | met at tt |
 | state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | state_change | met at tt |
