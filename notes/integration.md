@@ -142,3 +142,13 @@ Open: the set of the PWM latch must not wait for the ramp reset at high duty. Ei
 (OFF falling within about 1 ns) or a set at the clock edge that a separate VC-below-valley signal blocks
 would restore the intended timing. Until then the sweep shows no toggling, but it also shows no narrowing
 at 2.5 V, and the VC step at a setting change is not measured (both in the pending list).
+
+## State change runs stop at ff_cold
+
+In the CI run the state change testbench at ff_cold stopped in both pin orders with a time step too small
+at the supply trace node xb.sup_l (0.41 and 0.49 us, each shortly after forced CCM starts returning coil
+current to PVIN), with the tolerances that carried every tt run. The same node stopped the S1-first run
+at tt before the absolute tolerances went back to ngspice's defaults. The supply trace is 5 nH with 50
+mohm into the 1 uF capacitor; with the faster devices of ff_cold the reverse current edges are steeper.
+Open: a trace model with its loss spread (a damping resistor across the trace inductance, as a real trace's
+skin effect gives) is the first thing to try, then reltol 1e-4 for this testbench alone.
