@@ -23,28 +23,36 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Figures at the typical corner (tt, 3.3 V, 27 C), each from `signoff sim signoff/morbuck.toml BENCH --corner tt`
-run on 2026-12-22, on the schematics (no layout is drawn yet). Settling figures come from the same runs'
-waveforms through the testbench's own measurement, which averages the output over each clock period. The
-slow and fast corners are run by `signoff run` in CI; rows missed there stand in `signoff/pending`.
+Two sets of runs stand behind the table, both on the schematics (no layout is drawn yet):
 
-| row | limit | figure at tt | testbench | state |
-|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 0.90% (1.189 V, 1.801 V, 2.499 V) | converter | met at tt |
-| startup | at most 10 us | 2.81 us | converter | met at tt |
-| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | eff_1v8_80ma | met at tt |
-| efficiency_1v2_20ma | at least 48% | 59.8% | eff_1v2_20ma | met at tt |
-| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | zcd_trim | met at tt; 38.5 mA at ss_hot, missed |
-| zcd_untrimmed | none | 37.2 mA, worst of 10 samples | zcd_trim | printed |
-| load_step_recovery | at most 1.0 us | 0.80 us (1.19 us with the ripple) | load_step | met at tt |
-| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | state_change | met at tt |
-| phase_margin | at least 45 deg | 67.7 deg, worst of 6 cases | loop_gain (transistor amplifier, averaged stage) | met at tt |
-| control_current | at most 2 mA | 1.42 mA from AVDD, gate drive excluded | control_current | met at tt |
-| restart_droop (own row) | at least 1.764 V | 1.787 V | restart | met at tt |
-| no_load_vout (own row) | at most 1.224 V | 1.200 V | no_load | met at tt |
-| width_changes (own row) | at most 2 | 0 | width_sweep | met, but no narrowing at 2.5 V (open) |
-| setting_vc_step (own row) | at most 20 mV | not measured: no setting change | width_sweep | open |
-| model_agreement, logic and flow rows | | not built yet | | open |
+- tt: `signoff sim signoff/morbuck.toml BENCH --corner tt` runs of 2026-12-22 (tt, 3.3 V, 27 C);
+- corners: the `signoff run` of the CI run of 2026-12-22 on a clean clone, over tt, ss_hot, ss_cold and
+  ff_cold, with the mismatch samples of the locked limits; the worst value and its corner.
+
+Settling figures come from the testbench's own measurement, which averages the output over each clock
+period. Rows missed in the CI run stand in `signoff/pending` with their reason.
+
+| row | limit | tt | worst over the corners | testbench | state |
+|---|---|---|---|---|---|
+| regulation_tt | at most 2% | 0.90% (1.189 V, 1.801 V, 2.499 V) | (tt only) 0.90% | converter | met |
+| regulation | at most 2% | 0.90% | 1.14% at ss_cold | converter | met |
+| startup | at most 10 us | 2.81 us | 3.56 us at ss_hot | converter | met |
+| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | 75.05% at ss_hot | eff_1v8_80ma | met, stretch met |
+| efficiency_1v2_20ma | at least 48% | 59.8% | 57.1% at ss_hot | eff_1v2_20ma | met |
+| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | 38.5 mA at ss_hot; 20 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
+| zcd_untrimmed | none | 37.2 mA | 47.7 mA | zcd_trim | printed |
+| load_step_recovery | at most 1.0 us | 0.80 us | 0.90 us at ss_hot | load_step | met |
+| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | 1.39 us at ss_hot; ff_cold stopped with a time step too small | state_change | open at ff_cold (pending) |
+| phase_margin | at least 45 deg | 67.7 deg, worst of 6 cases | 61.3 deg at ff_cold, worst of 24 | loop_gain (transistor amplifier, averaged stage) | met |
+| control_current | at most 2 mA | 1.42 mA from AVDD, gate drive excluded | (tt only) | control_current | met |
+| restart_droop (own row) | at least 1.764 V | 1.787 V | (tt only) | restart | met |
+| no_load_vout (own row) | at most 1.224 V | 1.200 V | (tt only) | no_load | met |
+| width_changes (own row) | at most 2 | 0 | (tt only) | width_sweep | met, but no narrowing at 2.5 V (pending) |
+| setting_vc_step (own row) | at most 20 mV | not measured: no setting change | (tt only) | width_sweep | open (pending) |
+| model_agreement, logic and flow rows | | not built yet | | | open (pending) |
+
+Output levels over the corners in the same CI run (1.2, 1.8, 2.5 V settings): tt 1.189/1.801/2.499 V, ss_hot
+1.214/1.799/2.500 V, ss_cold 1.186/1.802/2.499 V, ff_cold 1.195/1.799/2.497 V.
 
 Peak voltages printed by the whole-circuit testbenches at tt: high-side |VDS| up to 5.6 V and low-side |VDS|
 up to 5.4 V in the changes of state (LX ringing through the bond wire), |VGS| up to 3.7 V, PVIN ringing up to
