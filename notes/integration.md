@@ -150,5 +150,18 @@ at the supply trace node xb.sup_l (0.41 and 0.49 us, each shortly after forced C
 current to PVIN), with the tolerances that carried every tt run. The same node stopped the S1-first run
 at tt before the absolute tolerances went back to ngspice's defaults. The supply trace is 5 nH with 50
 mohm into the 1 uF capacitor; with the faster devices of ff_cold the reverse current edges are steeper.
-Open: a trace model with its loss spread (a damping resistor across the trace inductance, as a real trace's
-skin effect gives) is the first thing to try, then reltol 1e-4 for this testbench alone.
+Two attempts, each the state change testbench at ff_cold alone (`signoff sim ... state_change --corner
+ff_cold`, 2026-12-23):
+
+1. A 1 ohm loss resistor across the 5 nH supply trace (damping above about 30 MHz, as a trace's skin effect
+   does): both pin orders still stopped with a time step too small, now at the PVIN bond wire node
+   xb.pvin_1 (0.38 and 0.54 us). The stiff part is the PVIN bond wires and input_decap when the high side
+   returns reverse coil current, not the trace. Not kept.
+2. reltol 1e-4 for this testbench alone: both pin orders ran on past the point where the default runs had
+   stopped, but after 50 minutes of CPU each run had not finished its 2.3 us, more than twice the cost at
+   reltol 1e-3. Under CI's load that would run into the testbench's 90-minute limit at every corner, so
+   it was not kept either.
+
+Open: the reverse current edge at the high side's turn-off with the PVIN bond wires is what the solver
+cannot follow at ff_cold. A gate drive that turns the high side off more slowly while the coil current is
+negative, or a third attempt with a smaller maximum time step only around the state change, comes next.
