@@ -157,10 +157,11 @@ ff_cold`, 2026-12-23):
    does): both pin orders still stopped with a time step too small, now at the PVIN bond wire node
    xb.pvin_1 (0.38 and 0.54 us). The stiff part is the PVIN bond wires and input_decap when the high side
    returns reverse coil current, not the trace. Not kept.
-2. reltol 1e-4 for this testbench alone: both pin orders ran on past the point where the default runs had
-   stopped, but after 50 minutes of CPU each run had not finished its 2.3 us, more than twice the cost at
-   reltol 1e-3. Under CI's load that would run into the testbench's 90-minute limit at every corner, so
-   it was not kept either.
+2. reltol 1e-4 for this testbench alone: neither pin order had stopped after 50 minutes of CPU (the runs
+   of the first attempt stopped within 7 minutes), nor had either finished its 2.3 us, more than twice
+   the 22 minutes a run takes at tt with reltol 1e-3. Under CI's load that would run into the
+   testbench's 90-minute limit, so it was not kept either; whether it would have finished was not
+   waited for.
 
 Open: the reverse current edge at the high side's turn-off with the PVIN bond wires is what the solver
 cannot follow at ff_cold. A gate drive that turns the high side off more slowly while the coil current is
