@@ -42,7 +42,7 @@ period. Rows missed in the CI run stand in `signoff/pending` with their reason.
 | zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | 38.5 mA at ss_hot; 20 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
 | zcd_untrimmed | none | 37.2 mA | 47.7 mA | zcd_trim | printed |
 | load_step_recovery | at most 1.0 us | 0.80 us | 0.90 us at ss_hot | load_step | met |
-| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | 1.39 us at ss_hot; ff_cold stopped with a time step too small | state_change | open at ff_cold (pending) |
+| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | 1.39 us at ss_hot; ff_cold stopped with a time step too small (0.69 us there with reltol 1e-4, signoff sim of 2026-12-23) | state_change | open at ff_cold (pending) |
 | phase_margin | at least 45 deg | 67.7 deg, worst of 6 cases | 61.3 deg at ff_cold, worst of 24 | loop_gain (transistor amplifier, averaged stage) | met |
 | control_current | at most 2 mA | 1.42 mA from AVDD, gate drive excluded | (tt only) | control_current | met |
 | restart_droop (own row) | at least 1.764 V | 1.787 V | (tt only) | restart | met |

@@ -157,11 +157,12 @@ ff_cold`, 2026-12-23):
    does): both pin orders still stopped with a time step too small, now at the PVIN bond wire node
    xb.pvin_1 (0.38 and 0.54 us). The stiff part is the PVIN bond wires and input_decap when the high side
    returns reverse coil current, not the trace. Not kept.
-2. reltol 1e-4 for this testbench alone: neither pin order had stopped after 50 minutes of CPU (the runs
-   of the first attempt stopped within 7 minutes), nor had either finished its 2.3 us, more than twice
-   the 22 minutes a run takes at tt with reltol 1e-3. Under CI's load that would run into the
-   testbench's 90-minute limit, so it was not kept either; whether it would have finished was not
-   waited for.
+2. reltol 1e-4 for this testbench alone: both pin orders ran through, and the settling time at ff_cold
+   was 0.69 us (S1 first) and 0.64 us (S0 first), peak reverse coil current 392 mA, lowest VC 0.68 V.
+   Each run took 3000 s of CPU for its 2.3 us, 1300 s a microsecond, more than twice the rate at reltol
+   1e-3. In CI, where the runs share the cores, the converter runs went 1.6 to 1.75 times slower than
+   alone; at that factor these runs would take 80 to 90 minutes at every corner, against the
+   testbench's 90-minute limit. Not kept: the row stays pending with this figure.
 
 Open: the reverse current edge at the high side's turn-off with the PVIN bond wires is what the solver
 cannot follow at ff_cold. A gate drive that turns the high side off more slowly while the coil current is
