@@ -26,8 +26,9 @@ moves its first zero to suit the DCM plant.
 Two sets of runs stand behind the table, both on the schematics (no layout is drawn yet):
 
 - tt: `signoff sim signoff/morbuck.toml BENCH --corner tt` runs of 2026-12-22 (tt, 3.3 V, 27 C);
-- corners: the `signoff run` of the CI run of 2026-12-22 on a clean clone, over tt, ss_hot, ss_cold and
-  ff_cold, with the mismatch samples of the locked limits; the worst value and its corner.
+- corners: the `signoff run` of the CI run of 2026-12-23 on a clean clone (an earlier clean-clone run of
+  2026-12-22 gave the same figures), over tt, ss_hot, ss_cold and ff_cold, with the mismatch samples of the
+  locked limits; the worst value and its corner.
 
 Settling figures come from the testbench's own measurement, which averages the output over each clock
 period. Rows missed in the CI run stand in `signoff/pending` with their reason.

@@ -63,14 +63,17 @@ Over the four corners that is 77.9 simulated microseconds, within the 150 us of 
 
 ## CI run
 
-A clean clone's `bash .ci/run` on this machine, started 2026-12-22 at 23:49 with an empty HOME, took about
-112 minutes to the sign-off verdict: setup, netlists and the logic build a few minutes, then `signoff run
-signoff/morbuck.toml -j 6`, whose specification check took 6731 s of wall time. The project tests take about
-a minute on their own. That is about 3.7 times the 30 minutes of the budget.
+A clean clone's `bash .ci/run` on this machine with an empty HOME, started 2026-12-23 at 03:34, ended at
+05:37 with exit 0: 7378 s (about 123 minutes) to the sign-off verdict (SIGNOFF OPEN), of which the
+specification check of `signoff run signoff/morbuck.toml -j 6` took 7376 s, then about a minute for the
+project tests (last line `74 passed, 0 failed`). That is about 4.1 times the 30 minutes of the budget. An
+earlier clean-clone run of 2026-12-22 took about 112 minutes to its verdict with the same figures.
 
 Why: the whole-circuit transient costs 5 to 11 times the 60 s a microsecond of the budget (above), and the
 four corners need 78 simulated microseconds, of which the start from reset alone is 4 us a corner because
 the soft start needs 3.4 us to reach 1.2 V. With six testbenches at once and the converter and state change
 testbenches each running two or three ngspice side by side, up to 15 ngspice runs shared the 8 cores, so
-each ran slower than alone: the converter runs at tt took 806, 1095 and 870 s of CPU a microsecond there
-(start, change to 1.8 V, change to 2.5 V) against 490 to 630 s in the quieter `signoff sim` runs.
+each ran slower than alone. The converter runs of the 2026-12-23 run took, over the four corners, 819 to
+887 s of CPU a microsecond for the start, 1035 to 1231 s for the change to 1.8 V and 841 to 999 s for the
+change to 2.5 V, against 490 to 630 s in the quieter `signoff sim` runs. The start runs were the last to
+finish, after 55 to 70 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
