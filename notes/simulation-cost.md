@@ -76,4 +76,4 @@ testbenches each running two or three ngspice side by side, up to 15 ngspice run
 each ran slower than alone. The converter runs of the 2026-12-23 run took, over the four corners, 819 to
 887 s of CPU a microsecond for the start, 1035 to 1231 s for the change to 1.8 V and 841 to 999 s for the
 change to 2.5 V, against 490 to 630 s in the quieter `signoff sim` runs. The start runs were the last to
-finish, after 55 to 70 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
+finish, after about 55 to 67 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
