@@ -55,9 +55,19 @@ period. Rows missed in the CI run stand in `signoff/pending` with their reason.
 Output levels over the corners in the same CI run (1.2, 1.8, 2.5 V settings): tt 1.189/1.801/2.499 V, ss_hot
 1.214/1.799/2.500 V, ss_cold 1.186/1.802/2.499 V, ff_cold 1.195/1.799/2.497 V.
 
-Peak voltages printed by the whole-circuit testbenches at tt: high-side |VDS| up to 5.6 V and low-side |VDS|
-up to 5.4 V in the changes of state (LX ringing through the bond wire), |VGS| up to 3.7 V, PVIN ringing up to
-0.45 V. They are printed, not yet bounded by a row.
+Peak voltages printed by the whole-circuit testbenches, the worst of every testbench at each corner in the
+CI run of 2026-12-23 (schematic):
+
+| corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
+|---|---|---|---|---|---|
+| tt | 5.63 V | 5.37 V | 3.67 V | 3.73 V | 0.45 V |
+| ss_hot | 5.06 V | 4.98 V | 3.26 V | 3.26 V | 0.29 V |
+| ss_cold | 4.88 V | 4.99 V | 3.29 V | 3.25 V | 0.32 V |
+| ff_cold | 6.13 V | 4.64 V | 3.96 V | 4.19 V | 0.73 V |
+
+The peaks come in the changes of state, LX ringing through its bond wire. At ff_cold the PVIN ringing of the
+change to 2.5 V reaches the failing case of the plan review's R3; no row bounds these peaks yet, and they
+stand open in `signoff/pending` (device_peaks).
 
 ## Pins
 

@@ -8,7 +8,7 @@ in the README, each with the run that made it.
 |---|---|---|---|---|
 | R1 phase margin in DCM | 1.2 V at 10 mA in DCM has a single plant pole near 34 kHz, and zeros placed for the CCM LC pole leave 19 to 41 degrees | serious | compensation has a dcm setting (a switched series segment of R2) that width_select selects with dcm_mode | loop_gain at 10 mA in the dcm setting and 90 mA in the ccm setting, in each state (`signoff run`, row phase_margin); width_sweep prints the VC step at each setting change (own row setting_vc_step, at most 20 mV); converter and load_step print the lowest VC |
 | R2 type-III impedance too low | with R1 near 4 kohm a 250 uA folded cascode has a loaded gain near 1 | serious | R1 is 40 kohm of rsil, comparator and level detector inputs counted in the load | loop_gain prints loaded_gain, the low-frequency gain of error_amp with compensation |
-| R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices |
+| R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices; read at every corner in the CI run of 2026-12-23 (README): at ff_cold the change to 2.5 V rings PVIN by 0.73 V, so the finding stands open there (signoff/pending, device_peaks) |
 | R4 dead-time current in the substrate | LS body diode current returning through AGND moves the ZCD and VREF references | serious | LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone | power_segment schematic (LS body on PGND); board fixture with bond wires on AGND, AVDD and DVDD; zcd_trim shares the ground impedances |
 | R5 state change through off | a skewed 10 to 01 change passes 00, which was off, and restarts the soft start | serious | no S code is off (00 and 10 are 1.2 V), off is RST_N alone, a new S is taken on two agreeing synchronised samples | state_change with the pins skewed 3 ns in both orders; the width_select testbench cases with skewed pins |
 | R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped about 100 mV below the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes; at ff_cold both runs stop with a time step too small under the tolerances of the other testbenches, so the row stands open there in signoff/pending |

@@ -145,8 +145,8 @@ at 2.5 V, and the VC step at a setting change is not measured (both in the pendi
 
 ## State change runs stop at ff_cold
 
-In the CI run the state change testbench at ff_cold stopped in both pin orders with a time step too small
-at the supply trace node xb.sup_l (0.41 and 0.49 us, each shortly after forced CCM starts returning coil
+In the clean-clone CI runs of 2026-12-22 and 2026-12-23 the state change testbench at ff_cold stopped in
+both pin orders with a time step too small at the supply trace node xb.sup_l (0.41 and 0.49 us, each shortly after forced CCM starts returning coil
 current to PVIN), with the tolerances that carried every tt run. The same node stopped the S1-first run
 at tt before the absolute tolerances went back to ngspice's defaults. The supply trace is 5 nH with 50
 mohm into the 1 uF capacitor; with the faster devices of ff_cold the reverse current edges are steeper.
@@ -160,10 +160,28 @@ ff_cold`, 2026-12-23):
 2. reltol 1e-4 for this testbench alone: both pin orders ran through, and the settling time at ff_cold
    was 0.69 us (S1 first) and 0.64 us (S0 first), peak reverse coil current 392 mA, lowest VC 0.68 V.
    Each run took 3000 s of CPU for its 2.3 us, 1300 s a microsecond, more than twice the rate at reltol
-   1e-3. In CI, where the runs share the cores, the converter runs went 1.6 to 1.75 times slower than
-   alone; at that factor these runs would take 80 to 90 minutes at every corner, against the
-   testbench's 90-minute limit. Not kept: the row stays pending with this figure.
+   1e-3. In CI the converter runs took 1.3 to 1.75 times the CPU a microsecond of the quieter runs and
+   got about half a core each while up to 15 runs shared the 8 cores; 50 minutes of CPU grown by that
+   factor is 65 to 88 minutes before the sharing, against the testbench's 90-minute limit of wall time.
+   Not kept: the row stays pending with this figure.
 
 Open: the reverse current edge at the high side's turn-off with the PVIN bond wires is what the solver
 cannot follow at ff_cold. A gate drive that turns the high side off more slowly while the coil current is
 negative, or a third attempt with a smaller maximum time step only around the state change, comes next.
+
+## Peaks at ff_cold in the change to 2.5 V
+
+Read from the logs of the clean-clone CI run of 2026-12-23 (schematic): in the converter testbench's change
+from 1.8 V at 60 mA to 2.5 V at 90 mA at ff_cold, PVIN rings by 0.73 V against the supply and the high side
+sees |VDS| up to 6.1 V, both 0.12 to 0.14 us after S changes, in the forced CCM that follows while the coil
+current rises to charge the output; the low side's |VGS| reaches 4.2 V in the same run. At tt the worst of
+every testbench is 0.45 V of ringing and 5.6 V of |VDS|. The ringing is the failing case of the first plan
+review's R3 (0.6 to 0.7 V) coming back at the fast corner. The suspected cause, not yet shown by a run: the
+four segments switch the larger coil current with the faster gate edges of ff_cold through the 1 nH PVIN and
+LX bond wires, and the damping of input_decap, sized at tt, does not hold it. The |VDS| figure adds the LX
+bond wire's ringing to the supply.
+
+Open, not yet fixed: gate edges that do not speed up at ff_cold (a driver whose strength is set by a
+bias current rather than the supply), a lower damping resistance in input_decap, and a peak row on the
+device ratings of the kit so that the corner is judged rather than printed. Listed in signoff/pending as
+device_peaks.
