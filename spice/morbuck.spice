@@ -54,15 +54,15 @@ xdown_high AVDD DVDD AGND ea_high_a ea_high_d level_down
 * bias and reference path
 xbias AVDD AGND IBIAS ib_ea ib_pwm ib_zcd ib_ramp ib_ld ib_ss bias
 xsoft AVDD AGND run_a ib_ss ss soft_start
-xdivider AGND VOUT fb leg0_a leg1_a leg2_a feedback_divider
-xcomp AVDD AGND VOUT fb vc dcm_mode_a compensation
+xdivider AGND vsense fb leg0_a leg1_a leg2_a feedback_divider
+xcomp AVDD AGND vsense fb vc dcm_mode_a compensation
 xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp
 
 * modulator
 xramp AVDD AGND clk_a run_a ib_ramp ramp valley ramp_generator
 xpwm AVDD AGND ramp vc ib_pwm off pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
-xzcd AVDD AGND LX PGND VOUT ls_on trim0_a trim1_a trim2_a trim3_a trim4_a
+xzcd AVDD AGND LX PGND vsense ls_on trim0_a trim1_a trim2_a trim3_a trim4_a
 + en1_a en3_a ib_zcd trip zcd_comparator
 xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a gate_timing
 
@@ -72,5 +72,8 @@ xseg1 PVIN PGND LX hs_on ls_on en1_a power_segment
 xseg2 PVIN PGND LX hs_on ls_on en2_a power_segment
 xseg3 PVIN PGND LX hs_on ls_on en3_a power_segment
 xdecap PVIN PGND input_decap
+
+* damping of the control pins and the sense pin
+xdamp AVDD AGND DVDD PGND VOUT vsense pin_damping
 
 .ends morbuck

@@ -13,8 +13,8 @@ C {iopin.sym} 480 -60 0 0 {name=p_VC lab=VC}
 C {iopin.sym} 600 -60 0 0 {name=p_DCM lab=DCM}
 C {lab_pin.sym} 100 70 0 1 {name=l_R3_P sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 100 130 0 1 {name=l_R3_M sig_type=std_logic lab=N3}
-C {sg13g2_pr/rsil.sym} 100 100 0 0 {name=R3 w=1u l=278.6u b=3 m=1 model=rsil body=AGND}
-T {7.76 kohm, pole near 8 MHz with C3} 160 140 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rsil.sym} 100 100 0 0 {name=R3 w=1u l=275.0u b=3 m=1 model=rsil body=AGND}
+T {7.76 kohm with the 100 ohm sense resistor, pole near 8 MHz with C3} 160 140 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 520 70 0 1 {name=l_C3_c0 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 520 130 0 1 {name=l_C3_c1 sig_type=std_logic lab=FB}
 C {sg13g2_pr/cap_cmim.sym} 520 100 0 0 {name=C3 w=41.3u l=41.3u m=1 model=cap_cmim}

@@ -13,8 +13,8 @@ C {iopin.sym} 480 -60 0 0 {name=p_LEG1 lab=LEG1}
 C {iopin.sym} 600 -60 0 0 {name=p_LEG2 lab=LEG2}
 C {lab_pin.sym} 100 70 0 1 {name=l_R1_P sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 100 130 0 1 {name=l_R1_M sig_type=std_logic lab=FB}
-C {sg13g2_pr/rsil.sym} 100 100 0 0 {name=R1 w=1u l=359.4u b=15 m=1 model=rsil body=AGND}
-T {40 kohm, 15 uA at 1.2 V} 160 140 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rsil.sym} 100 100 0 0 {name=R1 w=1u l=358.5u b=15 m=1 model=rsil body=AGND}
+T {40 kohm with the 100 ohm sense resistor, 15 uA at 1.2 V} 160 140 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 520 70 0 1 {name=l_R10_P sig_type=std_logic lab=FB}
 C {lab_pin.sym} 520 130 0 1 {name=l_R10_M sig_type=std_logic lab=S0}
 C {sg13g2_pr/rsil.sym} 520 100 0 0 {name=R10 w=1u l=359.2u b=15 m=1 model=rsil body=AGND}

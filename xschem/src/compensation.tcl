@@ -2,7 +2,7 @@
 cell compensation {AVDD AGND VOUT FB VC DCM}
 
 # VOUT to FB, second zero and first pole
-device R3 rsil {P VOUT M N3} {w=1u l=278.6u b=3 m=1 model=rsil body=AGND} "7.76 kohm, pole near 8 MHz with C3"
+device R3 rsil {P VOUT M N3} {w=1u l=275.0u b=3 m=1 model=rsil body=AGND} "7.76 kohm with the 100 ohm sense resistor, pole near 8 MHz with C3"
 device C3 cap_cmim {c0 N3 c1 FB} {w=41.3u l=41.3u m=1 model=cap_cmim} "2.56 pF, zero near 1.3 MHz with R1 + R3"
 
 # FB to VC, first zero and second pole

@@ -2,7 +2,7 @@
 cell feedback_divider {AGND VOUT FB LEG0 LEG1 LEG2}
 
 # top resistor, also the type-III input resistor
-device R1 rsil {P VOUT M FB} {w=1u l=359.4u b=15 m=1 model=rsil body=AGND} "40 kohm, 15 uA at 1.2 V"
+device R1 rsil {P VOUT M FB} {w=1u l=358.5u b=15 m=1 model=rsil body=AGND} "40 kohm with the 100 ohm sense resistor, 15 uA at 1.2 V"
 
 # bottom legs, lengths trimmed at tt with the switch in series
 device R10 rsil {P FB M S0} {w=1u l=359.2u b=15 m=1 model=rsil body=AGND} "1.2 V leg, 40 kohm less the switch"

@@ -14,14 +14,15 @@ diode of its own. Port order is the order of the table.
 | level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
 | level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |
 | error_amp | AVDD AGND VREF SS FB VC VALLEY RUN IB | the lower of VREF and SS is the reference; VC clamped about 100 mV below VALLEY from below, held there while RUN is low |
-| compensation | AVDD AGND VOUT FB VC DCM | R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |
-| feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | R1 40 kohm from VOUT to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
+| compensation | AVDD AGND VOUT FB VC DCM | VOUT is VSENSE of pin_damping; R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |
+| feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | VOUT is VSENSE of pin_damping; R1 with the sense resistor 40 kohm from the VOUT pin to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
 | soft_start | AVDD AGND RUN IB SS | SS at AGND while RUN is low, rises past 1.2 V in 2 to 4 us after RUN rises |
 | bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
 | ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low |
 | pwm_comparator | AVDD AGND RAMP VC IB OFF | OFF high when RAMP is above VC |
 | zcd_comparator | AVDD AGND LX PGND VOUT LS_ON T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND while LS_ON is high; TRIP high when the coil current reaches the trimmed threshold; T0..T4 trim code (AVDD level); WIDE2, WIDE4 tell that two or four segments are on |
 | level_detector | AVDD AGND VC VALLEY IB HIGH | HIGH when VC is above VALLEY + 0.3 V, with about 50 mV of hysteresis |
+| pin_damping | AVDD AGND DVDD PGND VOUT VSENSE | 200 pF behind 3 ohm from AVDD and 100 pF behind 3 ohm from DVDD to AGND, 100 pF behind 3 ohm from AGND to PGND (no DC path), 100 ohm from the VOUT pin to VSENSE, which feeds feedback_divider, compensation and zcd_comparator |
 
 width_select (SystemVerilog, DVDD) has the ports clk, rst_n, s[1:0], dcm_flag, ea_high in and en[3:0],
 leg[2:0], dcm_mode, force_ccm, run out.

@@ -34,3 +34,9 @@ Three further cases were raised by reading the plan. Each is listed with what th
 | light-load pulse skipping | with VC clamped at the ramp valley, comparator offset and the leading-edge blanking still give the high side a short pulse every cycle, which delivers more than a load under 2 mA takes, so VOUT rises at 1.2 V and 3.6 V with no load | serious | the error_amp clamp holds VC about 100 mV below VALLEY, and gate_timing sets the PWM latch only once OFF has fallen within 3.1 ns of the clock edge, so a cycle that starts with the ramp above VC gets no high-side pulse and counts as a DCM cycle | pulse_skip_tb and ea_clamp_tb (block testbenches at tt); whole-circuit run no_load at 1.2 V, 3.6 V supply and 1.2 uA (own row no_load_vout, at most 1.224 V) |
 | restart with a charged output | reset while the output is charged, then release at S = 01: a state change out of reset would force CCM with SS near zero, and the low side would drain the output through the coil | serious | the first agreeing S samples after reset set the state without a change event, and a change within 192 cycles (3 us) of the first state only moves the divider leg, so forced CCM never runs during soft start | width_select testbench cases "restart at 2.5 V without forced CCM" and "change during soft start without forced CCM"; whole-circuit run restart (S = 01, output charged, 0.5 us reset pulse, own row restart_droop, at least 1.764 V) |
 | width hysteresis near the DCM boundary | at 2.5 V, 3.3 V and about 36 mA four segments flag DCM and two do not, so the width toggles at 1 to 3 MHz and the compensation setting with it | serious | DCM_FLAG needs a ZCD trip at least 2.9 ns before the clock edge while four segments are on (WIDE, the level-shifted en3) and 1.2 ns otherwise, so the load that narrows the stage lies below the load that widens it again | dcm_idle_tb (block testbench at tt); whole-circuit run width_sweep at 2.5 V, load from 40 to 22 mA and back (own row width_changes, at most 2); the sweeps at 1.8 and 1.2 V are not built yet and stand in the pending list |
+
+## Changes after the reviews
+
+| change | failing case | severity | fix | covered by |
+|---|---|---|---|---|
+| control pin damping (new leaf cell pin_damping) | AVDD, DVDD, AGND and the VOUT sense pin each behind a 1 nH bond wire with only device capacitance on the chip: loops with a Q over 50 near 1 to several GHz, struck at every edge, so the control supplies and the feedback input ring and the whole-circuit run follows the ringing with picosecond steps | serious | 200 pF and 100 pF MIM behind 3 ohm from AVDD and DVDD to AGND, 100 pF behind 3 ohm from AGND to PGND (no DC path), 100 ohm in series with the sense pin with R1 and R3 shortened by as much | pin_damping_tb (peak loop impedance with and without the cell); every whole-circuit testbench, which now carries it |

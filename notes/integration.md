@@ -185,3 +185,27 @@ Open, not yet fixed: gate edges that do not speed up at ff_cold (a driver whose 
 bias current rather than the supply), a lower damping resistance in input_decap, and a peak row on the
 device ratings of the kit so that the corner is judged rather than printed. Listed in signoff/pending as
 device_peaks.
+
+## Control pins ring behind their bond wires
+
+The board fixture puts a 1 nH, 50 mohm bond wire on each of AVDD, AGND, DVDD and the VOUT sense pin. On the
+chip side those pins carried only device and wire capacitance, so each loop was an LC with a Q over 50 and a
+resonance of one to several GHz, struck at every clock, gate and logic edge. pin_damping_tb (`signoff sim
+benches/blocks/blocks.toml pin_damping_tb --corner tt`, 2026-12-23, schematic, with stand-in capacitors of
+20 pF on AVDD, 5 pF on DVDD and 3 pF behind the sense pin) shows peak loop impedances of 986 ohm on AVDD,
+3660 ohm on DVDD and 3550 ohm on the sense node.
+
+Found through the run cost: a 0.45 us piece of the 1.8 V, 80 mA testbench at tt took 257 s with the fixture's
+bond wires, and 128 s with the AGND and sense bond wires shorted as a trial, with the time points per clock
+period falling by the same factor. The simulator's step followed the GHz ringing of those loops, which is
+also noise on the control supplies and on the feedback input. Trials with ideal parts, each the same 0.45 us
+piece, 2026-12-23: damped decoupling on AVDD and DVDD alone 218 s; with it, a series resistor on the sense
+pin 151 s; an AC tie of AGND to PGND 167 s; both 135 s. The bond resistances of PVIN and PGND, the LX bond
+wire and the clock edge moved the cost by under 5%.
+
+Fix: the new leaf cell pin_damping. AVDD and DVDD each get a MIM decoupling capacitor (200 pF and 100 pF)
+behind 3 ohm of rsil, near the characteristic impedance of their loop with the AGND bond wire; AGND gets
+100 pF behind 3 ohm to PGND, which damps it without a DC path between the two grounds; and the VOUT pin
+reaches the divider and the compensation through 100 ohm, with R1 and R3 each made 100 ohm shorter so that
+the ratio and the zero stay where they were. pin_damping_tb then shows peak impedances of 4.4 ohm on AVDD,
+4.1 ohm on DVDD and 102 ohm on the sense node (the series resistor itself).

@@ -61,6 +61,31 @@ change testbenches run their parts side by side (benches/parallel.tcl), one ngsp
 Over the four corners that is 77.9 simulated microseconds, within the 150 us of the plan, but about
 45 000 s of CPU at 580 s a microsecond: about 95 minutes on 8 cores if the runs packed perfectly.
 
+## Damped control pins
+
+The largest cost was not the power stage. The control pins AVDD, AGND, DVDD and the VOUT sense pin had only
+device capacitance behind their 1 nH bond wires and rang at GHz with a high Q at every edge; the time step
+followed that ringing (notes on integration, "Control pins ring behind their bond wires"). A 0.45 us piece of
+the 1.8 V, 80 mA testbench at tt, four runs side by side, `.option acct`, 2026-12-23:
+
+| run | accepted time points | rejected | iterations | analysis time |
+|---|---|---|---|---|
+| undamped pins | 19 754 | 8 884 | 98 035 | 257 s |
+| AVDD and DVDD decoupling only (ideal parts) | 16 735 | 7 503 | 84 920 | 218 s |
+| with the sense resistor and the AGND tie (ideal parts) | 10 165 | 4 165 | 55 831 | 135 s |
+
+A profile of the undamped run (`perf`) put 60% of the time in the PSP model's evaluation and 15% in the
+maths library behind it, with about 670 accepted time points in each 15.6 ns clock period; the points
+fall where the edges are, but the ringing kept the steps short between them. ngspice's 'Total analysis
+time' is wall time, not CPU time: three runs sharing one core each reported 66 s for 23 s of user CPU.
+The CPU figures of CI runs with more ngspice runs than cores are therefore wall times.
+
+With pin_damping built from kit devices, the converter testbench at tt alone (`signoff sim
+signoff/morbuck.toml converter --corner tt --schematic`, 2026-12-23, five ngspice runs on the 8 cores)
+took 297 s a simulated microsecond for the start from reset, 294 s for the change to 1.8 V and 252 s for
+the change to 2.5 V, against 490 to 630 s before, with the same output levels (1.189, 1.801, 2.500 V) and
+start-up time (2.83 us). That is still 4 to 5 times the budget of 60 s a microsecond.
+
 ## CI run
 
 A clean clone's `bash .ci/run` on this machine with an empty HOME, started 2026-12-23 at 03:34, ended at
