@@ -19,6 +19,7 @@ moves its first zero to suit the DCM plant.
                                    power_segment x4 ◄──────── level_up ◄──────────┘
       PVIN ─ input_decap ─ PGND              │
                                      LX ──► coil ──► VOUT
+ AVDD, DVDD, AGND, VOUT pin ─ pin_damping (damped decoupling, sense resistor)
 ```
 
 ## Results
@@ -74,10 +75,10 @@ stand open in `signoff/pending` (device_peaks).
 | pin | direction | level | function |
 |---|---|---|---|
 | PVIN, PGND | supply | 3.0 to 3.6 V | power stage, its drivers and input_decap, two bonds each |
-| AVDD, AGND | supply | same rail as PVIN | control blocks only |
+| AVDD, AGND | supply | same rail as PVIN | control blocks only; AVDD decoupled to AGND and AGND to PGND (AC only) in pin_damping |
 | DVDD | supply | 1.08 to 1.32 V | width_select and the low side of the level shifters |
 | LX | output | | switch node, to the coil through a bond wire |
-| VOUT | input | | output sense, top of the feedback divider |
+| VOUT | input | | output sense, through 100 ohm in pin_damping to the feedback divider and the compensation |
 | VREF | input | 0.6 V | reference voltage |
 | IBIAS | input | 10 uA into the pin | reference current, the only bias source |
 | CLK | input | DVDD | 64 MHz clock, 50% duty |
