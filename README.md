@@ -24,51 +24,51 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Two sets of runs stand behind the table, both on the schematics (no layout is drawn yet):
-
-- tt: `signoff sim signoff/morbuck.toml BENCH --corner tt` runs of 2026-12-22 (tt, 3.3 V, 27 C);
-- corners: the `signoff run` of the CI run of 2026-12-23 on a clean clone (an earlier clean-clone run of
-  2026-12-22 gave the same figures), over tt, ss_hot, ss_cold and ff_cold, with the mismatch samples of the
-  locked limits; the worst value and its corner.
-
-Settling figures come from the testbench's own measurement, which averages the output over each clock
-period. Rows missed in the CI run stand in `signoff/pending` with their reason.
+All figures come from the schematics (no layout is drawn yet), from the `signoff run` of a clean-clone CI run
+of 2026-12-23 on the circuit with pin_damping (commit "CI: cores from getconf"), over tt, ss_hot, ss_cold and
+ff_cold, with the mismatch samples of the locked limits; the worst value and its corner. Two extra ngspice runs
+outside CI shared the machine for most of that run. Settling figures come from the testbench's own
+measurement, which averages the output over each clock period. Rows missed stand in `signoff/pending` with
+their reason.
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt | at most 2% | 0.90% (1.189 V, 1.801 V, 2.499 V) | (tt only) 0.90% | converter | met |
-| regulation | at most 2% | 0.90% | 1.14% at ss_cold | converter | met |
-| startup | at most 10 us | 2.81 us | 3.56 us at ss_hot | converter | met |
-| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | 75.05% at ss_hot | eff_1v8_80ma | met, stretch met |
-| efficiency_1v2_20ma | at least 48% | 59.8% | 57.1% at ss_hot | eff_1v2_20ma | met |
+| regulation_tt | at most 2% | 0.885% (1.189 V, 1.801 V, 2.500 V) | (tt only) | converter | met |
+| regulation | at most 2% | 0.885% | 1.162% at ss_hot | converter | met |
+| startup | at most 10 us | 2.83 us | 3.56 us at ss_hot | converter | met |
+| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | 75.04% at ss_hot | eff_1v8_80ma | met, stretch met |
+| efficiency_1v2_20ma | at least 48% | 59.9% | 56.85% at ss_hot | eff_1v2_20ma | met |
 | zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | 38.5 mA at ss_hot; 20 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
 | zcd_untrimmed | none | 37.2 mA | 47.7 mA | zcd_trim | printed |
 | load_step_recovery | at most 1.0 us | 0.80 us | 0.90 us at ss_hot | load_step | met |
-| state_change_settling | at most 2.0 us | 0.95 us, worst of both pin orders | 1.39 us at ss_hot; ff_cold stopped with a time step too small (0.69 us there with reltol 1e-4, signoff sim of 2026-12-23) | state_change | open at ff_cold (pending) |
-| phase_margin | at least 45 deg | 67.7 deg, worst of 6 cases | 61.3 deg at ff_cold, worst of 24 | loop_gain (transistor amplifier, averaged stage) | met |
-| control_current | at most 2 mA | 1.42 mA from AVDD, gate drive excluded | (tt only) | control_current | met |
-| restart_droop (own row) | at least 1.764 V | 1.787 V | (tt only) | restart | met |
+| state_change_settling | at most 2.0 us | stopped with a time step too small | 1.38 us at ss_hot, 1.06 us at ss_cold; tt and ff_cold stopped (ff_cold 0.69 us with reltol 1e-4, copies of the CI decks run outside signoff) | state_change | open at tt and ff_cold (pending) |
+| phase_margin | at least 45 deg | 67.8 deg, worst of 6 cases | 61.4 deg at ff_cold, worst of 24 | loop_gain (transistor amplifier, averaged stage) | met |
+| control_current | at most 2 mA | 1.42 mA from AVDD and DVDD, gate drive excluded | (tt only) | control_current | met |
+| restart_droop (own row) | at least 1.764 V | 1.788 V | (tt only) | restart | met |
 | no_load_vout (own row) | at most 1.224 V | 1.200 V | (tt only) | no_load | met |
 | width_changes (own row) | at most 2 | 0 | (tt only) | width_sweep | met, but no narrowing at 2.5 V (pending) |
 | setting_vc_step (own row) | at most 20 mV | not measured: no setting change | (tt only) | width_sweep | open (pending) |
 | model_agreement, logic and flow rows | | not built yet | | | open (pending) |
 
-Output levels over the corners in the same CI run (1.2, 1.8, 2.5 V settings): tt 1.189/1.801/2.499 V, ss_hot
-1.214/1.799/2.500 V, ss_cold 1.186/1.802/2.499 V, ff_cold 1.195/1.799/2.497 V.
+Output levels over the corners in the same CI run (1.2, 1.8, 2.5 V settings): tt 1.189/1.801/2.500 V, ss_hot
+1.214/1.800/2.500 V, ss_cold 1.186/1.802/2.499 V, ff_cold 1.196/1.800/2.499 V.
 
-Peak voltages printed by the whole-circuit testbenches, the worst of every testbench at each corner in the
-CI run of 2026-12-23 (schematic):
+Peak voltages printed by the converter testbench (start, change to 1.8 V, change to 2.5 V), the worst of its
+three runs at each corner in the same CI run (schematic):
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.63 V | 5.37 V | 3.67 V | 3.73 V | 0.45 V |
-| ss_hot | 5.06 V | 4.98 V | 3.26 V | 3.26 V | 0.29 V |
-| ss_cold | 4.88 V | 4.99 V | 3.29 V | 3.25 V | 0.32 V |
-| ff_cold | 6.13 V | 4.64 V | 3.96 V | 4.19 V | 0.73 V |
+| tt | 5.62 V | 4.59 V | 3.46 V | 3.72 V | 0.43 V |
+| ss_hot | 5.07 V | 4.42 V | 3.08 V | 3.25 V | 0.28 V |
+| ss_cold | 4.86 V | 4.39 V | 3.10 V | 3.24 V | 0.27 V |
+| ff_cold | 6.14 V | 4.65 V | 3.94 V | 4.18 V | 0.69 V |
 
 The peaks come in the changes of state, LX ringing through its bond wire. At ff_cold the PVIN ringing of the
 change to 2.5 V reaches the failing case of the plan review's R3; no row bounds these peaks yet, and they
 stand open in `signoff/pending` (device_peaks).
+
+The CI run took 4142 s (69 minutes) from start to the last test line, against 7378 s before pin_damping
+(notes on simulation cost); the budget of the specification is 30 minutes.
 
 ## Pins
 

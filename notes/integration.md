@@ -209,3 +209,15 @@ behind 3 ohm of rsil, near the characteristic impedance of their loop with the A
 reaches the divider and the compensation through 100 ohm, with R1 and R3 each made 100 ohm shorter so that
 the ratio and the zero stay where they were. pin_damping_tb then shows peak impedances of 4.4 ohm on AVDD,
 4.1 ohm on DVDD and 102 ohm on the sense node (the series resistor itself).
+
+Trade found in the CI run of 2026-12-23 on a clean clone: with pin_damping in place, the state change
+testbench at tt now stops as ff_cold did, with a time step too small at the supply trace node (0.48 and 0.43
+us), at the moment the low side turns off with about -0.35 A of coil current after forced CCM starts and LX
+flies up to PVIN (read from a copy of the ff_cold deck with the switch node, gates and supply nodes saved).
+Four trial runs of the S1-first testbench at tt to 0.56 us, each from a copy of the CI deck (2026-12-23): without
+the AC tie of AGND to PGND it ran through; without the sense resistor it ran through; without both it ran
+through; with 2 pF on each board node between a bond wire and its resistance it stopped at PVIN instead. The
+stop is a solver fragility at that commutation that small changes move, not a failing circuit: with reltol
+1e-4 the ff_cold runs passed it and settled in 0.69 us (S1 first) and 0.64 us (S0 first), each in 3240 to
+3290 s of wall time while sharing the machine with the CI run. Not yet fixed; the row stays pending (third
+attempt on record: the damping of the control pins, which moved the stop to tt).

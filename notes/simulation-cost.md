@@ -88,6 +88,22 @@ start-up time (2.83 us). That is still 4 to 5 times the budget of 60 s a microse
 
 ## CI run
 
+`.ci/run` gives `signoff run` one job a core. The first try took the count from `nproc`, which follows
+OMP_NUM_THREADS: with the one ngspice thread that `.ci/run` exports, it gave 1, and the clean-clone run of
+2026-12-23 started its testbenches one at a time. Fixed by reading the count from `getconf
+_NPROCESSORS_ONLN`.
+
+With pin_damping and eight jobs, a clean clone's `bash .ci/run` with an empty HOME, started 2026-12-23 at
+08:58, ended with exit 0 after 4142 s (69 minutes): `signoff run` 4137 s (SIGNOFF OPEN), then `74 passed, 0
+failed`. Two ngspice runs of the state change testbench at ff_cold (reltol 1e-4, outside CI) shared the
+machine for the first 54 minutes and four more for the last few, so the run alone would be somewhat shorter.
+The testbench figures were those of the runs before, within a few hundredths; the state change testbench
+now stops at tt as well (notes on integration). That is 2.3 times the 30 minutes of the budget, down from
+4.1 times. The converter runs in it took 481 to 744 s of wall time a simulated microsecond with up to 16 ngspice
+runs on the 8 cores.
+
+The CI run before pin_damping, for comparison:
+
 A clean clone's `bash .ci/run` on this machine with an empty HOME, started 2026-12-23 at 03:34, ended at
 05:37 with exit 0: 7378 s (about 123 minutes) to the sign-off verdict (SIGNOFF OPEN), of which the
 specification check of `signoff run signoff/morbuck.toml -j 6` took 7376 s, then about a minute for the
