@@ -11,7 +11,7 @@ in the README, each with the run that made it.
 | R3 input ringing on PVIN | 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V | serious | input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND | every whole-circuit testbench prints pvin_ring_v and the peak VGS and VDS of the power devices; read at every corner in the CI run of 2026-12-23 (README): at ff_cold the change to 2.5 V rings PVIN by 0.73 V, so the finding stands open there (signoff/pending, device_peaks) |
 | R4 dead-time current in the substrate | LS body diode current returning through AGND moves the ZCD and VREF references | serious | LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone | power_segment schematic (LS body on PGND); board fixture with bond wires on AGND, AVDD and DVDD; zcd_trim shares the ground impedances |
 | R5 state change through off | a skewed 10 to 01 change passes 00, which was off, and restarts the soft start | serious | no S code is off (00 and 10 are 1.2 V), off is RST_N alone, a new S is taken on two agreeing synchronised samples | state_change with the pins skewed 3 ns in both orders; the width_select testbench cases with skewed pins |
-| R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped about 100 mV below the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes; at ff_cold both runs stop with a time step too small under the tolerances of the other testbenches, so the row stands open there in signoff/pending |
+| R6 windup on a downward change | at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp | serious | 64 cycles of forced CCM with four segments after a state change, EA output clamped about 100 mV below the ramp valley | state_change prints settling time, peak reverse coil current and lowest VC for both changes; at ff_cold, and at tt since pin_damping, both runs stop with a time step too small at the low side's turn-off with reverse coil current, under the tolerances of the other testbenches, so the row stands open in signoff/pending |
 | ea_high domain | ea_high crosses from AVDD to DVDD | minor | level_down on ea_high | converter bench |
 | ramp valley | zero duty must be reachable | minor | valley 0.5 V above the lowest EA output | ramp_generator testbench |
 | 2.5 V reverse current | steepest slope after the ZCD trips | minor | ZCD threshold tracks VOUT and the active width | zcd_comparator testbench (2.5 V is not a specification case of zcd_trim) |

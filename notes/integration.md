@@ -219,5 +219,6 @@ the AC tie of AGND to PGND it ran through; without the sense resistor it ran thr
 through; with 2 pF on each board node between a bond wire and its resistance it stopped at PVIN instead. The
 stop is a solver fragility at that commutation that small changes move, not a failing circuit: with reltol
 1e-4 the ff_cold runs passed it and settled in 0.69 us (S1 first) and 0.64 us (S0 first), each in 3240 to
-3290 s of wall time while sharing the machine with the CI run. Not yet fixed; the row stays pending (third
-attempt on record: the damping of the control pins, which moved the stop to tt).
+3290 s of wall time while sharing the machine with the CI run. Not yet fixed; the row stays pending. Next:
+the commutation itself (a low-side turn-off that does not cut -0.35 A in a fraction of a nanosecond), or a
+tighter tolerance for this testbench alone, now that its runs cost half as much.
