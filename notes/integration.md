@@ -192,8 +192,8 @@ The board fixture puts a 1 nH, 50 mohm bond wire on each of AVDD, AGND, DVDD and
 chip side those pins carried only device and wire capacitance, so each loop was an LC with a Q over 50 and a
 resonance of one to several GHz, struck at every clock, gate and logic edge. pin_damping_tb (`signoff sim
 benches/blocks/blocks.toml pin_damping_tb --corner tt`, 2026-12-23, schematic, with stand-in capacitors of
-20 pF on AVDD, 5 pF on DVDD and 3 pF behind the sense pin) shows peak loop impedances of 986 ohm on AVDD,
-3660 ohm on DVDD and 3550 ohm on the sense node.
+20 pF on AVDD, 5 pF on DVDD and 3 pF behind the sense pin) shows peak loop impedances of 852 ohm on AVDD,
+1930 ohm on DVDD and 2500 ohm on the sense node.
 
 Found through the run cost: a 0.45 us piece of the 1.8 V, 80 mA testbench at tt took 257 s with the fixture's
 bond wires, and 128 s with the AGND and sense bond wires shorted as a trial, with the time points per clock
