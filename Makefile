@@ -4,17 +4,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := $(basename $(notdir $(wildcard xschem/src/*.tcl)))
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlist logic converter signoff test clean
+.PHONY: all netlist logic converter signoff test clean
 all: netlist logic
-
-# regenerate schematics from their descriptions
-schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
-
-xschem/%.sch: xschem/src/%.tcl tools/schgen.tcl
-	tclsh tools/schgen.tcl $< $@
 
 # netlist each leaf cell
 netlist: $(NETLISTS)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {compensation (written by tools/schgen.tcl from xschem/src/compensation.tcl)} 0 -120 0 0 0.4 0.4 {}
+T {compensation} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -60 0 0 {name=p_AVDD lab=AVDD}
 C {iopin.sym} 120 -60 0 0 {name=p_AGND lab=AGND}
 C {iopin.sym} 240 -60 0 0 {name=p_VOUT lab=VOUT}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {feedback_divider (written by tools/schgen.tcl from xschem/src/feedback_divider.tcl)} 0 -120 0 0 0.4 0.4 {}
+T {feedback_divider} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -60 0 0 {name=p_AGND lab=AGND}
 C {iopin.sym} 120 -60 0 0 {name=p_VOUT lab=VOUT}
 C {iopin.sym} 240 -60 0 0 {name=p_FB lab=FB}

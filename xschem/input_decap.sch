@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {input_decap (written by tools/schgen.tcl from xschem/src/input_decap.tcl)} 0 -120 0 0 0.4 0.4 {}
+T {input_decap} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -60 0 0 {name=p_PVIN lab=PVIN}
 C {iopin.sym} 120 -60 0 0 {name=p_PGND lab=PGND}
 C {lab_pin.sym} 100 70 0 1 {name=l_CDIRECT1_c0 sig_type=std_logic lab=PVIN}

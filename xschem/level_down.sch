@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {level_down (written by tools/schgen.tcl from xschem/src/level_down.tcl)} 0 -120 0 0 0.4 0.4 {}
+T {level_down} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -60 0 0 {name=p_AVDD lab=AVDD}
 C {iopin.sym} 120 -60 0 0 {name=p_DVDD lab=DVDD}
 C {iopin.sym} 240 -60 0 0 {name=p_AGND lab=AGND}

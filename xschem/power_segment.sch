@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {power_segment (written by tools/schgen.tcl from xschem/src/power_segment.tcl)} 0 -120 0 0 0.4 0.4 {}
+T {power_segment} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -60 0 0 {name=p_PVIN lab=PVIN}
 C {iopin.sym} 120 -60 0 0 {name=p_PGND lab=PGND}
 C {iopin.sym} 240 -60 0 0 {name=p_LX lab=LX}
