@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist logic converter signoff test clean
+.PHONY: all netlist logic converter signoff crossings test clean
 all: netlist logic
 
 # netlist each leaf cell
@@ -35,6 +35,10 @@ converter: all
 # every check of the configuration
 signoff: all
 	signoff run signoff/morbuck.toml
+
+# block testbenches at the crossing corners, outside CI
+crossings: all
+	tclsh benches/blocks/crossings.tcl
 
 # project tests
 test: all

@@ -76,10 +76,11 @@ Bls_vds ls_vds 0 V=abs(v(LX) - v(PGND))
 Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
 .ends board
 
-* peaks of the power devices of segment 0, which is always enabled, and
-* the ringing of the supply across the pads, after the start (t_quiet, set by
-* each testbench)
-.save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
+* peaks of the power devices of segment 0, which is always enabled, the
+* ringing of the supply across the pads and the supply itself, after the start
+* (t_quiet, set by each testbench)
+.save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring) v(vsup)
+.meas tran supply_v avg v(vsup) from={t_quiet}
 .meas tran hs_vgs_peak_v max v(xb.hs_vgs) from={t_quiet}
 .meas tran hs_vds_peak_v max v(xb.hs_vds) from={t_quiet}
 .meas tran ls_vgs_peak_v max v(xb.ls_vgs) from={t_quiet}

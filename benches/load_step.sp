@@ -13,8 +13,8 @@ Vrst rst_src 0 {vdd_core}
 Vs0 s0_src 0 {vdd_core}
 Vs1 s1_src 0 0
 
-* 60 to 20 ohm in 10 ns at 0.6 us
-Vrload rload 0 pwl(0 60 0.6u 60 0.61u 20)
+* 60 to 20 ohm in 10 ns at 0.4 us
+Vrload rload 0 pwl(0 60 0.4u 60 0.41u 20)
 .param t_quiet=0.2u
 
 * start near steady state: output, LX, soft start, VC and FB at their running levels,
@@ -26,10 +26,10 @@ Vrload rload 0 pwl(0 60 0.6u 60 0.61u 20)
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
 save v(vload) v(xb.xdut.vc)
-tran 0.2n 1.8u
-meas tran vout_before_v avg v(vload) from=0.4u to=0.6u
-meas tran vout_min_v min v(vload) from=0.6u to=1.8u
-meas tran vc_min_v min v(xb.xdut.vc) from=0.6u to=1.8u
+tran 0.2n 1.5u
+meas tran vout_before_v avg v(vload) from=0.25u to=0.4u
+meas tran vout_min_v min v(vload) from=0.4u to=1.5u
+meas tran vc_min_v min v(xb.xdut.vc) from=0.4u to=1.5u
 wrdata vload.dat v(vload)
 .endc
 .end

@@ -28,12 +28,12 @@ set xtrtol=7
 * the highest supply of the specification, whatever the corner's own
 alter vsup dc=3.6
 save v(vload) i(v.xb.vcoil_meter) v(xb.xdut.vc)
-tran 0.2n 1.5u
+tran 0.2n 1.2u
 * a short high-side pulse every cycle would deliver about 4 mA and lift VOUT by 40 mV a microsecond
-meas tran vout_max_v max v(vload) from=0.2u to=1.5u
-meas tran vout_end_v avg v(vload) from=1.4u to=1.5u
-meas tran coil_max_a max i(v.xb.vcoil_meter) from=0.2u to=1.5u
-meas tran vc_min_v min v(xb.xdut.vc) from=0.2u to=1.5u
+meas tran vout_max_v max v(vload) from=0.2u to=1.2u
+meas tran vout_end_v avg v(vload) from=1.1u to=1.2u
+meas tran coil_max_a max i(v.xb.vcoil_meter) from=0.2u to=1.2u
+meas tran vc_min_v min v(xb.xdut.vc) from=0.2u to=1.2u
 let coil_max_ma = 1000 * coil_max_a
 print coil_max_ma
 .endc

@@ -70,6 +70,22 @@ if {$failed} {exit 1}
 foreach figure {hs_vgs_peak_v hs_vds_peak_v ls_vgs_peak_v ls_vds_peak_v pvin_ring_v} {
     puts [format "%s = %.4f" $figure [runs::largest $tables $figure]]
 }
+set margins {}
+foreach table $tables {
+    lappend margins [dict create device_margin_v [runs::device_margin $table]]
+}
+puts [format "device_margin_v = %.4f" [runs::smallest $margins device_margin_v]]
+
+# Peak coil current, and the peak reverse current as a magnitude, worst over the runs. A
+# testbench whose runs print one of them must print it in every run.
+set first [lindex $tables 0]
+if {[dict exists $first coil_peak_ma]} {
+    puts [format "coil_peak_ma = %.2f" [runs::largest $tables coil_peak_ma]]
+}
+if {[dict exists $first reverse_coil_ma]} {
+    set lowest [runs::smallest $tables reverse_coil_ma]
+    puts [format "coil_reverse_ma = %.2f" [expr {max(0.0, -$lowest)}]]
+}
 
 # figures from the waveforms
 if {[catch {exec tclsh [file join $root $post] 2>@1} output]} {

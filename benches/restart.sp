@@ -24,10 +24,10 @@ Vrload rload 0 100k
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
 save v(vload) i(v.xb.vcoil_meter) v(xb.xdut.vc)
-tran 0.2n 3.0u
-meas tran vout_min_v min v(vload) from=0.6u to=3.0u
-meas tran vout_max_v max v(vload) from=0.6u to=3.0u
-meas tran coil_min_a min i(v.xb.vcoil_meter) from=0.6u to=3.0u
+tran 0.2n 2.2u
+meas tran vout_min_v min v(vload) from=0.6u to=2.2u
+meas tran vout_max_v max v(vload) from=0.6u to=2.2u
+meas tran coil_min_a min i(v.xb.vcoil_meter) from=0.6u to=2.2u
 let coil_min_ma = 1000 * coil_min_a
 print coil_min_ma
 

@@ -53,7 +53,7 @@ xdown_high AVDD DVDD AGND ea_high_a ea_high_d level_down
 
 * bias and reference path
 xbias AVDD AGND IBIAS ib_ea ib_pwm ib_zcd ib_ramp ib_ld ib_ss bias
-xsoft AVDD AGND run_a ib_ss ss soft_start
+xsoft AVDD AGND run_a ib_ss ss VREF soft_start
 xdivider AGND vsense fb leg0_a leg1_a leg2_a feedback_divider
 xcomp AVDD AGND vsense fb vc dcm_mode_a compensation
 xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp

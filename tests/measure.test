@@ -110,4 +110,25 @@ test period-means-short "a window shorter than two periods fails" -body {
     measure::period_means [measure::read_wave $cases/ripple_step.dat] 1.0e-6 10e-9 1.015e-6
 } -returnCodes error -match glob -result "*fewer than two periods*"
 
+# overshoot above a target: 1.40 against 1.2 is 16.7 percent
+test overshoot-known "peak of 1.40 V over 1.2 V" -body {
+    set wave [measure::read_wave $cases/settle_above.dat]
+    format %.2f [measure::overshoot_pct $wave 0 1.2]
+} -result 16.67
+
+test overshoot-from "a peak before the start time is not counted" -body {
+    set wave [measure::read_wave $cases/settle_above.dat]
+    format %.2f [measure::overshoot_pct $wave 1.2e-6 1.2]
+} -result 8.33
+
+test overshoot-below "a signal that stays under its target has none" -body {
+    set wave [measure::read_wave $cases/settle_known.dat]
+    format %.2f [measure::overshoot_pct $wave 0 2.5]
+} -result 0.00
+
+test overshoot-late "a start time after the waveform fails" -body {
+    set wave [measure::read_wave $cases/settle_above.dat]
+    measure::overshoot_pct $wave 1 1.2
+} -returnCodes error -result {waveform ends before 1}
+
 cleanupTests

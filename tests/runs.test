@@ -64,6 +64,33 @@ test largest-absent "a run without the figure fails" -body {
     runs::largest [list $a [dict create]] hs_vgs_peak_v
 } -returnCodes error -result {a run gave no hs_vgs_peak_v}
 
+# smallest over runs, both orders
+test smallest-first "smaller value in the first run" -body {
+    set a [runs::measurements [runs::slurp $cases/good.log]]
+    set b [runs::measurements [runs::slurp $cases/slower.log]]
+    list [runs::smallest [list $a $b] hs_vgs_peak_v] [runs::smallest [list $a $b] pvin_ring_v]
+} -result {3.316703e+00 9.000000e-02}
+
+test smallest-second "smaller value in the second run" -body {
+    set a [runs::measurements [runs::slurp $cases/slower.log]]
+    set b [runs::measurements [runs::slurp $cases/good.log]]
+    list [runs::smallest [list $a $b] hs_vgs_peak_v] [runs::smallest [list $a $b] pvin_ring_v]
+} -result {3.316703e+00 9.000000e-02}
+
+# device headroom: 3.3 + 1.0 - 4.9 on the high-side drain
+test margin-drain "the high-side drain sets the margin" -body {
+    format %.3f [runs::device_margin [runs::measurements [runs::slurp $cases/peaks_drain.log]]]
+} -result -0.600
+
+# 3.0 + 0.3 - 3.45 on the low-side gate, with the drain 0.2 V inside its limit
+test margin-gate "the low-side gate sets the margin" -body {
+    format %.3f [runs::device_margin [runs::measurements [runs::slurp $cases/peaks_gate.log]]]
+} -result -0.150
+
+test margin-no-supply "a run without its supply fails" -body {
+    runs::device_margin [runs::measurements [runs::slurp $cases/peaks_no_supply.log]]
+} -returnCodes error -result {the run gave no supply_v}
+
 # run deck
 test deck-text "header and cells follow the title, ROOT replaced" -body {
     set text [runs::deck_text /h/header.spice /h/cells.spice /proj [runs::slurp $cases/deck.sp]]

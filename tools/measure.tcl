@@ -149,6 +149,20 @@ proc measure::value_at {wave at} {
     return [lindex $values end]
 }
 
+# overshoot of a signal above its target after a start time, in percent of the target;
+# zero when the signal never exceeds the target
+proc measure::overshoot_pct {wave from target} {
+    lassign $wave times values
+    if {$target <= 0} {error "overshoot needs a positive target"}
+    if {[lindex $times end] <= $from} {error "waveform ends before $from"}
+    set peak ""
+    foreach time $times value $values {
+        if {$time < $from} continue
+        if {$peak eq "" || $value > $peak} {set peak $value}
+    }
+    return [expr {max(0.0, ($peak - $target) / $target * 100.0)}]
+}
+
 # command line: settle FILE START FINAL BAND NAME, prints NAME in us
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
     set command [lindex $argv 0]

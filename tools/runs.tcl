@@ -75,3 +75,30 @@ proc runs::largest {tables name} {
     }
     return $largest
 }
+
+# smallest value of one figure over the runs' tables
+proc runs::smallest {tables name} {
+    if {[llength $tables] == 0} {error "no runs to compare"}
+    set smallest ""
+    foreach table $tables {
+        if {![dict exists $table $name]} {error "a run gave no $name"}
+        set value [dict get $table $name]
+        if {$smallest eq "" || $value < $smallest} {set smallest $value}
+    }
+    return $smallest
+}
+
+# Headroom of the power devices in one run, in volts: the least of the supply plus 1.0 V
+# over the peak |VDS|, the supply plus 0.3 V over the peak |VGS| and 0.3 V over the PVIN
+# ringing. Negative when a device or the supply is overstressed.
+proc runs::device_margin {table} {
+    foreach name {supply_v hs_vds_peak_v ls_vds_peak_v hs_vgs_peak_v ls_vgs_peak_v pvin_ring_v} {
+        if {![dict exists $table $name]} {error "the run gave no $name"}
+        set $name [dict get $table $name]
+    }
+    if {$supply_v < 1.0} {error "supply of $supply_v V is not a running supply"}
+    set drain [expr {$supply_v + 1.0 - max($hs_vds_peak_v, $ls_vds_peak_v)}]
+    set gate [expr {$supply_v + 0.3 - max($hs_vgs_peak_v, $ls_vgs_peak_v)}]
+    set ringing [expr {0.3 - $pvin_ring_v}]
+    return [expr {min($drain, $gate, $ringing)}]
+}

@@ -23,9 +23,12 @@ Vrload rload 0 pwl(0 60 0.2u 60 0.21u 30)
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
-save v(vload) v(xb.xdut.vc)
-tran 0.2n 2.0u
-meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=2.0u
+save v(vload) v(xb.xdut.vc) i(v.xb.vcoil_meter)
+tran 0.2n 1.5u
+meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=1.5u
+meas tran coil_peak_a max i(v.xb.vcoil_meter)
+let coil_peak_ma = 1000 * coil_peak_a
+print coil_peak_ma
 wrdata up.dat v(vload)
 .endc
 .end

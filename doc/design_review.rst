@@ -1,0 +1,250 @@
+Design review findings
+======================
+
+The plan of morbuck was reviewed before any circuit was designed, and the first whole circuit was
+reviewed again by reading its netlists, testbenches and logs. Each finding below is listed with its
+failing case, its severity, the fix that the design carries and the run or test that covers it.
+Figures of those runs are in the README, each with the run that made it. A finding whose fix is not
+yet shown by its run stands in ``signoff/pending`` with its reason.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 phase margin in DCM
+     - 1.2 V at 10 mA in DCM has a single plant pole near 34 kHz, and zeros placed for the CCM LC
+       pole leave 19 to 41 degrees
+     - serious
+     - compensation has a dcm setting (a switched series segment of R2) that width_select selects
+       with dcm_mode
+     - loop_gain at 10 mA in the dcm setting and 90 mA in the ccm setting, in each state and at
+       every corner (row phase_margin); width_sweep prints the VC step at each setting change (own
+       row setting_vc_step)
+   * - R2 type-III impedance too low
+     - with R1 near 4 kohm a 250 uA folded cascode has a loaded gain near 1
+     - serious
+     - R1 is 40 kohm of rsil, comparator and level detector inputs counted in the load
+     - loop_gain prints loaded_gain, the low-frequency gain of error_amp with compensation
+   * - R3 input ringing on PVIN
+     - 100 pF behind 2 nH rings PVIN by 0.6 to 0.7 V
+     - serious
+     - input_decap of 1 nF with a damped part, two bonds each on PVIN and PGND
+     - every whole-circuit testbench prints pvin_ring_v, and its device margin is an own row
+       (device_peaks rows)
+   * - R4 dead-time current in the substrate
+     - LS body diode current returning through AGND moves the ZCD and VREF references
+     - serious
+     - LS body and the p+ ring on PGND, n-well ring on PVIN, AGND for the control blocks alone
+     - power_segment schematic and layout (LS body and ring on PGND); board fixture with bond wires
+       on AGND, AVDD and DVDD; zcd_trim shares the ground impedances
+   * - R5 state change through off
+     - a skewed 10 to 01 change passes 00, which was off, and restarts the soft start
+     - serious
+     - no S code is off (00 and 10 are 1.2 V), off is RST_N alone, a new S is taken on two agreeing
+       synchronised samples
+     - state_change with the pins skewed 3 ns in both orders; width_select testbench cases with
+       skewed pins
+   * - R6 windup on a downward change
+     - at 60 mA in DCM only the load discharges 100 nF, VC winds below the ramp
+     - serious
+     - 64 cycles of forced CCM with four segments after a state change, EA output clamped about
+       100 mV below the ramp valley
+     - state_change prints settling time, peak reverse coil current and lowest VC for both pin
+       orders (rows state_change_settling, peak_reverse_current); ea_clamp_loop shows the clamp
+       loop's phase margin at every corner (own row clamp_phase_margin)
+
+Minor findings of the plan review, each folded into the plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+   * - ea_high domain
+     - ea_high crosses from AVDD to DVDD
+     - level_down on ea_high
+     - converter testbench
+   * - ramp valley
+     - zero duty must be reachable
+     - valley 0.5 V above the lowest EA output
+     - ramp_generator testbench
+   * - 2.5 V reverse current
+     - steepest slope after the ZCD trips
+     - ZCD threshold tracks VOUT and the active width
+     - zcd_comparator testbench (2.5 V is not a case of zcd_trim)
+   * - width hysteresis
+     - width must rise fast on a load step
+     - two count thresholds, four segments after four CCM cycles
+     - width_select testbench, load_step
+   * - ZCD latch near the clock edge
+     - at 80 mA the comparator may decide near the edge
+     - ZCD latch listens only while the LS command is on
+     - power stage testbench
+   * - DCM flag definition
+     - a skipped cycle must count as DCM
+     - DCM flag set by the ZCD latch or by a cycle with no HS pulse
+     - pulse_skip_tb, dcm_idle_tb
+   * - reset release
+     - reset must assert at once and release on a clock
+     - asynchronous assert, two-flop release
+     - width_select testbench
+   * - dead time
+     - 1.0 ns of dead time costs about 3 mW at light load
+     - dead time budget 0.2 to 0.6 ns
+     - dead_time testbench, 10 samples at every corner (own row dead_time)
+   * - gate charge
+     - 14 mW of gate drive at full width
+     - counted in the loss table
+     - segment_loss on the extracted segment
+   * - divider leg switch
+     - switch resistance in the ratio
+     - switch at the ground end, under 0.1% of its leg
+     - ea_match, 10 samples at every corner (own row ea_divider_error)
+   * - 96% duty at 2.5 V
+     - 3.0 V and ss need a long HS pulse
+     - off pulse at most 0.6 ns or skipped
+     - converter at 2.5 V at every corner
+   * - CPU time
+     - whole-circuit transients must fit CI
+     - run-cost budget, see R11
+     - ``.ci/run`` prints CPU and wall time of ``signoff run``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - light-load pulse skipping
+     - with VC clamped at the ramp valley, comparator offset and the leading-edge blanking still give
+       the high side a short pulse every cycle, so VOUT rises at 1.2 V and 3.6 V with no load
+     - serious
+     - the clamp holds VC about 100 mV below VALLEY, and a cycle that starts with VC below the
+       valley gets no high-side pulse and counts as a DCM cycle
+     - pulse_skip_tb and ea_clamp_tb; whole-circuit run no_load (own row no_load_vout)
+   * - restart with a charged output
+     - a state change out of reset would force CCM with SS near zero, and the low side would drain
+       the output
+     - serious
+     - the first agreeing S samples after reset set the state without a change event, and a change
+       within 192 cycles of the first state only moves the divider leg
+     - width_select testbench cases; whole-circuit run restart (own row restart_droop)
+   * - width hysteresis near the DCM boundary
+     - at 2.5 V and about 36 mA four segments flag DCM and two do not, so the width toggles
+     - serious
+     - the DCM flag needs a ZCD trip at least 2.9 ns before the set edge with four segments and
+       1.2 ns otherwise
+     - dcm_idle_tb; width sweeps (own rows width_changes)
+
+Changes after the reviews
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - control pin damping (leaf cell pin_damping)
+     - AVDD, DVDD, AGND and the VOUT sense pin each behind a 1 nH bond wire with only device
+       capacitance on the chip ring with a Q over 50 at every edge
+     - serious
+     - 200 pF and 100 pF MIM behind 3 ohm from AVDD and DVDD to AGND, 100 pF behind 3 ohm from AGND
+       to PGND, 100 ohm in series with the sense pin
+     - pin_damping_tb; every whole-circuit testbench
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7 reverse current in forced CCM
+     - state change from 1.8 to 1.2 V at 60 mA: the LS conducts almost the whole period, the coil
+       reaches -0.39 A at ff_cold and the runs stop with a time step too small
+     - serious
+     - in forced CCM the ZCD threshold moves to about -150 mA, its latch cuts the LS there and the HS
+       turns on after the dead time
+     - state_change at every corner, both pin orders (rows state_change_settling and
+       peak_reverse_current, at most 250 mA)
+   * - R8 device peaks beyond the supply
+     - eff_1v8_80ma at tt: LX falls to -1.7 V at each HS turn-off and the HS sees 5.0 V of VDS
+     - serious
+     - the LS turns on as soon as LX has fallen, its gate is held against the LX edge, the stage
+       never relies on the body diode
+     - device_peaks rows: the least headroom against the supply plus 1.0 V (VDS), plus 0.3 V (VGS)
+       and 0.3 V of PVIN ringing, in every whole-circuit testbench
+   * - R9 ZCD residual over the corners
+     - zcd_trim at ss_hot, 1.8 V: 38.5 mA against 25 mA
+     - serious
+     - loop delay 1.2 ns at tt and at most 1.6 ns at ss_hot, an offset term proportional to VOUT
+     - zcd_trim on 10 samples at every corner (row zcd_residual), the untrimmed figure printed
+   * - R10 the HS start waits for the ramp reset
+     - 2.5 V at 22 mA, tt: the HS starts 3 ns after the edge and no DCM flag comes, so the width
+       never narrows
+     - serious
+     - the latch sets at a delayed copy of the clock edge with OFF blanked until then, the skip is
+       decided from VC against VALLEY at the edge, the idle time counts to the set edge
+     - width sweeps at 2.5, 1.8 and 1.2 V (own rows width_changes and setting_vc_step)
+   * - R11 run cost
+     - the CI run took 69 minutes on 8 cores with whole-circuit transients at 250 to 300 s of CPU a
+       simulated microsecond
+     - serious
+     - run lengths of the plan's table, fewer devices, typed initial conditions, a faster soft start
+     - ``.ci/run`` prints the CPU seconds and wall time of ``signoff run``; notes on simulation cost
+   * - R12 start-up overshoot
+     - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
+     - serious
+     - a soft start with a fast ramp while SS is under VREF and a slow one as it hands over
+     - converter prints the start-up overshoot at every corner (own row startup_overshoot, at most
+       3%)
+   * - R13 dead time under mismatch
+     - no run showed the dead time at the power gates over corners and samples
+     - serious
+     - none needed until a run shows one
+     - dead_time testbench, both edges, 10 samples at every corner (own row dead_time, at least
+       0.1 ns)
+   * - R14 no current limit in an upward change
+     - change to 2.5 V at 90 mA, ff_cold: the coil reaches 0.55 A and the HS sees 6.1 V
+     - serious
+     - leaf cell current_limit ends the HS pulse at about 300 mA, scaled by the active width and
+       blanked at turn-on
+     - converter prints the peak coil current at every corner (own row peak_coil_current, at most
+       350 mA); current_limit_tb shows the trip point over the corners
+   * - R15 trim bits without shifters
+     - from DVDD at 1.08 V the largest trim switch gets about 0.55 V of VGS
+     - serious
+     - trim units switched at grounded sources and sized for 1.08 V, or shifters kept
+     - zcd_trim at every corner, TRIM pins driven at vdd_core through the product's input path
+   * - R16 no narrowing from four segments at light load
+     - 1.2 V at 20 mA entered with four segments: no DCM flag, 55.7% instead of 59.9%
+     - serious
+     - R10 and R9
+     - eff_1v2_20ma entered with four segments and the ccm setting, window after the logic has
+       narrowed, width printed
