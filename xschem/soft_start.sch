@@ -22,11 +22,11 @@ C {lab_pin.sym} 500 100 0 0 {name=l_MP1_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 540 70 0 1 {name=l_MP1_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 100 0 1 {name=l_MP1_B sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 100 0 0 {name=MP1 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos}
-T {0.5 uA for the last part of the ramp, 0.2 V/us at the output, so about 20 mA charges the output capacitor when the soft start hands over to VREF} 580 140 0 0 0.2 0.2 {layer=8}
+T {0.5 uA for the last part of the ramp, so about 20 mA charges the output capacitor once the soft start has handed over, and SS clears VREF by over 100 mV within 3 us} 580 140 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 940 70 0 1 {name=l_CSS_c0 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 940 130 0 1 {name=l_CSS_c1 sig_type=std_logic lab=AGND}
 C {sg13g2_pr/cap_cmim.sym} 940 100 0 0 {name=CSS w=57.7u l=57.7u m=1 model=cap_cmim}
-T {5 pF, 3.5 uA while SS is under VREF} 1000 140 0 0 0.2 0.2 {layer=8}
+T {5 pF, 3.5 uA while SS is well under VREF} 1000 140 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 130 0 1 {name=l_MI1_D sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 1340 100 0 0 {name=l_MI1_G sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1380 70 0 1 {name=l_MI1_S sig_type=std_logic lab=AVDD}
@@ -63,11 +63,11 @@ C {lab_pin.sym} 540 390 0 1 {name=l_MPA_S sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 500 420 0 0 {name=l_MPA_G sig_type=std_logic lab=SS}
 C {lab_pin.sym} 540 450 0 1 {name=l_MPA_D sig_type=std_logic lab=SS}
 C {lab_pin.sym} 540 420 0 1 {name=l_MPA_B sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 420 0 0 {name=MPA w=1u l=1u ng=1 m=1 model=sg13_hv_pmos}
-T {steers the 2 uA into SS while SS is under VREF; a quarter of MPB, so the fast part ends about 50 mV under VREF} 580 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 420 0 0 {name=MPA w=10u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {steers the 3 uA into SS while SS is under VREF; an eighth of MPB, so the fast part ends below VREF and SS passes VREF at about 0.17 V/us} 580 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 940 390 0 1 {name=l_MPB_S sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 900 420 0 0 {name=l_MPB_G sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 940 450 0 1 {name=l_MPB_D sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 940 420 0 1 {name=l_MPB_B sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 420 0 0 {name=MPB w=4u l=1u ng=1 m=1 model=sg13_hv_pmos}
-T {takes the 2 uA to AGND once SS passes VREF} 980 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 420 0 0 {name=MPB w=80u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {takes the 3 uA to AGND as SS nears VREF} 980 460 0 0 0.2 0.2 {layer=8}
