@@ -118,3 +118,31 @@ each ran slower than alone. The converter runs of the 2026-12-23 run took, over 
 887 s of CPU a microsecond for the start, 1035 to 1231 s for the change to 1.8 V and 841 to 999 s for the
 change to 2.5 V, against 490 to 630 s in the quieter `signoff sim` runs. The start runs were the last to
 finish, after about 55 to 67 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
+
+## Where the time goes
+
+A profile of a 0.3 us piece of eff_1v8_80ma at tt (copy of the deck with `.option acct`, one thread,
+2026-12-23, about six other ngspice runs on the machine) gave 6 715 accepted and 2 755 rejected time
+points, 37 076 iterations and 98 s, that is 349 accepted points a clock period and 326 s of CPU per
+simulated microsecond. Counted in 0.25 ns bins of the clock period, the points follow the events of the
+cycle:
+
+| part of the period | events | points |
+|---|---|---|
+| 0 to 4.5 ns | clock edge, ramp reset, OFF falls, PWM set, LS off, HS on, LX rises | about 110 |
+| 4.5 to 7.7 ns | HS on, quiet | about 25 |
+| 7.7 to 8.7 ns | falling clock edge (DCM flag latch, level shifter, ramp pulse gate) | about 40 |
+| 8.7 to 11 ns | quiet | about 20 |
+| 11 to 14.2 ns | OFF rises, HS off, dead time, LS on, LX falls | about 110 |
+| 14.2 to 15.6 ns | LS on, quiet | about 15 |
+
+Even the quiet parts step at about 125 ps. Allowing a maximum step of 1 ns (`tran 0.2n 0.3u 0 1n`) gave
+6 714 accepted points, the same as the default: the step is set by the local truncation error, not by the
+print step. The quiet parts ring after each edge (PVIN behind 0.5 nH against input_decap, LX behind its
+bond wire) and the ramp and coil current move throughout.
+
+The start from reset at tt (3 us, 2026-12-23) took 71 120 accepted and 30 287 rejected points, 385 353
+iterations and 1032 s, 344 s a simulated microsecond with about five ngspice runs sharing the machine.
+
+Note that a bare `ngspice -b` outside signoff runs the PSP devices on two OpenMP threads unless
+`set num_threads=1` is in its start-up file, so its user time is about twice its wall time.
