@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist logic converter signoff test clean
-all: netlist logic
+.PHONY: all netlist logic layout converter signoff test clean
+all: netlist logic layout
 
 # netlist each leaf cell
 netlist: $(NETLISTS)
@@ -27,6 +27,15 @@ logic: build/width_select.vvp
 build/width_select.vvp: rtl/width_select.sv rtl/width_select_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# drawn power segment
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/power_segment.gds
+
+build/layout/power_segment.gds: layout/power_segment.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/power_segment.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout, see build/layout/power_segment.log"; exit 1; }
 
 # converter bench at typical
 converter: all

@@ -86,6 +86,12 @@ Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
 .meas tran ls_vds_peak_v max v(xb.ls_vds) from={t_quiet}
 .meas tran pvin_ring_v max v(xb.pvin_ring) from={t_quiet}
 
+* smallest margin to the device-peak limits: |VDS| within the supply plus 1.0 V, |VGS| within the
+* supply plus 0.3 V, PVIN ringing within 0.3 V
+.meas tran vds_margin_v param='vdd + 1.0 - max(hs_vds_peak_v, ls_vds_peak_v)'
+.meas tran vgs_margin_v param='vdd + 0.3 - max(hs_vgs_peak_v, ls_vgs_peak_v)'
+.meas tran device_margin_v param='min(min(vds_margin_v, vgs_margin_v), 0.3 - pvin_ring_v)'
+
 * supplies and references
 Vsup vsup 0 {vdd}
 Vdsup dsup 0 {vdd_core}

@@ -135,75 +135,23 @@ C {lab_pin.sym} 120 870 0 1 {name=l_ML2N_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 80 900 0 0 {name=l_ML2N_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 120 930 0 1 {name=l_ML2N_S sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 120 900 0 1 {name=l_ML2N_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {taper x4} 160 940 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=8u l=0.45u ng=2 m=1 model=sg13_hv_nmos}
+T {taper x4 to the larger last stage} 160 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 930 0 1 {name=l_ML2P_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 500 900 0 0 {name=l_ML2P_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 540 870 0 1 {name=l_ML2P_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 540 900 0 1 {name=l_ML2P_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 900 0 0 {name=ML2P w=12u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {taper x4} 580 940 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 900 0 0 {name=ML2P w=20u l=0.4u ng=2 m=1 model=sg13_hv_pmos}
+T {taper x4 to the larger last stage} 580 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 870 0 1 {name=l_ML3N_D sig_type=std_logic lab=ls_gate}
 C {lab_pin.sym} 920 900 0 0 {name=l_ML3N_G sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 960 930 0 1 {name=l_ML3N_S sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 960 900 0 1 {name=l_ML3N_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 900 0 0 {name=ML3N w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos}
-T {last stage, LS gate edge near 0.2 ns} 1000 940 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 900 0 0 {name=ML3N w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos}
+T {holds the LS gate within 0.35 V of PGND as LX falls} 1000 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 930 0 1 {name=l_ML3P_D sig_type=std_logic lab=ls_gate}
 C {lab_pin.sym} 1340 900 0 0 {name=l_ML3P_G sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 1380 870 0 1 {name=l_ML3P_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 1380 900 0 1 {name=l_ML3P_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=ML3P w=50u l=0.4u ng=4 m=1 model=sg13_hv_pmos}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=ML3P w=80u l=0.4u ng=8 m=1 model=sg13_hv_pmos}
 T {last stage, LS gate edge near 0.2 ns} 1420 940 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 1030 0 1 {name=l_Cwire_HS_ON_p sig_type=std_logic lab=HS_ON}
-C {lab_pin.sym} 100 1090 0 1 {name=l_Cwire_HS_ON_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 100 1060 0 0 {name=Cwire_HS_ON value=5f m=1}
-T {estimated wire load} 160 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 520 1030 0 1 {name=l_Cwire_LS_ON_p sig_type=std_logic lab=LS_ON}
-C {lab_pin.sym} 520 1090 0 1 {name=l_Cwire_LS_ON_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 520 1060 0 0 {name=Cwire_LS_ON value=5f m=1}
-T {estimated wire load} 580 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 940 1030 0 1 {name=l_Cwire_EN_p sig_type=std_logic lab=EN}
-C {lab_pin.sym} 940 1090 0 1 {name=l_Cwire_EN_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 940 1060 0 0 {name=Cwire_EN value=5f m=1}
-T {estimated wire load} 1000 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1360 1030 0 1 {name=l_Cwire_hs_1_p sig_type=std_logic lab=hs_1}
-C {lab_pin.sym} 1360 1090 0 1 {name=l_Cwire_hs_1_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 1360 1060 0 0 {name=Cwire_hs_1 value=2f m=1}
-T {estimated wire load} 1420 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 1190 0 1 {name=l_Cwire_hs_2_p sig_type=std_logic lab=hs_2}
-C {lab_pin.sym} 100 1250 0 1 {name=l_Cwire_hs_2_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 100 1220 0 0 {name=Cwire_hs_2 value=3f m=1}
-T {estimated wire load} 160 1260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 520 1190 0 1 {name=l_Cwire_hs_3_p sig_type=std_logic lab=hs_3}
-C {lab_pin.sym} 520 1250 0 1 {name=l_Cwire_hs_3_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 520 1220 0 0 {name=Cwire_hs_3 value=5f m=1}
-T {estimated wire load} 580 1260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 940 1190 0 1 {name=l_Cwire_hs_4_p sig_type=std_logic lab=hs_4}
-C {lab_pin.sym} 940 1250 0 1 {name=l_Cwire_hs_4_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 940 1220 0 0 {name=Cwire_hs_4 value=10f m=1}
-T {estimated wire load} 1000 1260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1360 1190 0 1 {name=l_Cwire_hs_gate_p sig_type=std_logic lab=hs_gate}
-C {lab_pin.sym} 1360 1250 0 1 {name=l_Cwire_hs_gate_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 1360 1220 0 0 {name=Cwire_hs_gate value=30f m=1}
-T {estimated wire load} 1420 1260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 1350 0 1 {name=l_Cwire_ls_1_p sig_type=std_logic lab=ls_1}
-C {lab_pin.sym} 100 1410 0 1 {name=l_Cwire_ls_1_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 100 1380 0 0 {name=Cwire_ls_1 value=2f m=1}
-T {estimated wire load} 160 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 520 1350 0 1 {name=l_Cwire_ls_2_p sig_type=std_logic lab=ls_2}
-C {lab_pin.sym} 520 1410 0 1 {name=l_Cwire_ls_2_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 520 1380 0 0 {name=Cwire_ls_2 value=3f m=1}
-T {estimated wire load} 580 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 940 1350 0 1 {name=l_Cwire_ls_3_p sig_type=std_logic lab=ls_3}
-C {lab_pin.sym} 940 1410 0 1 {name=l_Cwire_ls_3_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 940 1380 0 0 {name=Cwire_ls_3 value=8f m=1}
-T {estimated wire load} 1000 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1360 1350 0 1 {name=l_Cwire_ls_gate_p sig_type=std_logic lab=ls_gate}
-C {lab_pin.sym} 1360 1410 0 1 {name=l_Cwire_ls_gate_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 1360 1380 0 0 {name=Cwire_ls_gate value=20f m=1}
-T {estimated wire load} 1420 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 1510 0 1 {name=l_Cwire_LX_p sig_type=std_logic lab=LX}
-C {lab_pin.sym} 100 1570 0 1 {name=l_Cwire_LX_m sig_type=std_logic lab=PGND}
-C {devices/capa.sym} 100 1540 0 0 {name=Cwire_LX value=50f m=1}
-T {estimated wire load} 160 1580 0 0 0.2 0.2 {layer=8}

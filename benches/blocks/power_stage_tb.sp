@@ -1,9 +1,15 @@
-* power stage testbench, open loop at 1.8 V and 80 mA
+* power stage testbench, device peaks at the high-side turn-off
 
 .option method=gear reltol=1e-4
-.param period=15.625n duty=0.6 t0=2n
+.param period=15.625n t0=2n
 
-* supply, trace and 1 uF off-chip capacitor
+* Mean coil current; 96 mA gives a turn-off near 150 mA and 246 mA one near 300 mA (the current limit).
+* The output is held at 1.8 V, so the duty sets the current. The 0.035 covers the unequal delays of
+* the set and reset paths through gate_timing and the drivers.
+.param iavg=96m
+.param duty='(1.8 + iavg*2.6)/vdd + 0.035'
+
+* supply trace and 1 uF off-chip capacitor, as on the board
 vsup sup 0 {vdd}
 lsup sup sup_l 5n
 rsup sup_l vin 50m
@@ -22,11 +28,11 @@ rpgnd1 pgnd_1 pgnd 50m
 lpgnd2 0 pgnd_2 1n
 rpgnd2 pgnd_2 pgnd 50m
 
-* control supply
+* control supply, one bond each
 vavdd_meter vin avdd_m 0
 lavdd avdd_m avdd_1 1n
 ravdd avdd_1 avdd 50m
-cavdd avdd agnd 20p
+cavdd avdd agnd 200p
 lagnd 0 agnd_1 1n
 ragnd agnd_1 agnd 50m
 
@@ -43,95 +49,56 @@ rrun run_src run 50
 
 * gate timing and four segments
 xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag en gate_timing
-xseg0 pvin pgnd lx0 hs_on ls_on en power_segment
-xseg1 pvin pgnd lx1 hs_on ls_on en power_segment
-xseg2 pvin pgnd lx2 hs_on ls_on en power_segment
-xseg3 pvin pgnd lx3 hs_on ls_on en power_segment
+xseg0 pvin pgnd lx hs_on ls_on en power_segment
+xseg1 pvin pgnd lx hs_on ls_on en power_segment
+xseg2 pvin pgnd lx hs_on ls_on en power_segment
+xseg3 pvin pgnd lx hs_on ls_on en power_segment
 ven_src en_src agnd {vdd}
 ren en_src en 1k
-vlx0 lx0 lx 0
-vlx1 lx1 lx 0
-vlx2 lx2 lx 0
-vlx3 lx3 lx 0
 xdecap pvin pgnd input_decap
 
-* LX bond wire, coil, output capacitor and 22.5 ohm load
+* LX bond wire, coil and held output
 llx lx lx_1 1n
 rlx lx_1 lx_pad 50m
 lcoil lx_pad coil_r 100n
 rcoil coil_r coil_m 1.34
 vcoil_meter coil_m vout 0
-cout vout cout_esr 100n
-rout_esr cout_esr 0 5m
-rload vout 0 22.5
+vout vout 0 1.8
 
-* start in steady state, with the coil carrying the load current
-.ic v(vout)=1.8
-ipreset 0 lx_pad pwl(0 80m 10p 0)
+* start with the coil carrying the mean current
+ipreset 0 lx_pad pwl(0 {iavg} 10p 0)
 
-* unloaded segment for the switching charge, LX open
-vq q_src 0 {vdd}
-rq q_src q_pvin 0.1
-cq q_pvin 0 1n
-vq_meter q_pvin q_in 0
-vqhs qhs_src 0 pulse(0 {vdd} {t0+0.5n} 100p 100p {duty*period-1n} {period})
-rqhs qhs_src q_hs 50
-vqls qls_src 0 pulse(0 {vdd} {t0+duty*period} 100p 100p {(1-duty)*period-1n} {period})
-rqls qls_src q_ls 50
-xq q_in 0 q_lx q_hs q_ls q_en power_segment
-vqen q_en 0 {vdd}
+.save v(pvin) v(pgnd) v(lx) v(sup) v(hs_on) v(ls_on)
++ v(xseg0.hs_gate) v(xseg0.ls_gate) i(vcoil_meter)
+.tran 10p {t0+8*period}
 
-.save v(pvin) v(pgnd) v(lx) v(vout) v(clk) v(off) v(hs_on) v(ls_on) v(dcm_flag)
-+ v(xseg0.hs_gate) v(xseg0.ls_gate) i(vlx0) i(vpvin_meter) i(vavdd_meter) i(vcoil_meter) i(vq_meter) v(vin) v(avdd)
-.tran 10p {t0+16*period}
+* window, the last four cycles
+.param tw1={t0+4*period} tw2={t0+8*period}
 
-* measurement window, the last eight cycles
-.param tw1={t0+8*period} tw2={t0+16*period}
-.param t_on={t0+8*period+0.4*duty*period} t_off={t0+8*period+(duty+0.6*(1-duty))*period}
+* coil current at the high-side turn-off
+.meas tran coil_peak_ma max par('1000*i(vcoil_meter)') from={tw1} to={tw2}
 
-* dead times at the power gates, 50 % crossings
-.meas tran dead_hs_to_ls trig par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1} rise=1 targ par('v(xseg0.ls_gate)-v(pgnd)') val='vdd/2' td={tw1} rise=1
-.meas tran dead_ls_to_hs trig par('v(xseg0.ls_gate)-v(pgnd)') val='vdd/2' td={tw1} fall=1 targ par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1} fall=1
-.meas tran hs_delay trig v(clk) val='vdd/2' td={tw1-1n} rise=1 targ par('v(xseg0.hs_gate)-v(pgnd)') val='vdd/2' td={tw1-1n} fall=1
+* dead times at the power gates, at the threshold crossings (0.6 V from the source)
+.meas tran dead_hs_to_ls trig par('v(pvin)-v(xseg0.hs_gate)') val=0.6 td={tw1} fall=1
++ targ par('v(xseg0.ls_gate)-v(pgnd)') val=0.6 td={tw1} rise=1
+.meas tran dead_ls_to_hs trig par('v(xseg0.ls_gate)-v(pgnd)') val=0.6 td={tw1} fall=1
++ targ par('v(pvin)-v(xseg0.hs_gate)') val=0.6 td={tw1} rise=1
 .meas tran dead_hs_to_ls_ps param='dead_hs_to_ls*1e12'
 .meas tran dead_ls_to_hs_ps param='dead_ls_to_hs*1e12'
-.meas tran clk_to_hs_gate_ps param='hs_delay*1e12'
 
-* on-resistance per segment, mid phase
-.meas tran hs_vds find par('v(pvin)-v(lx0)') at={t_on}
-.meas tran hs_i find i(vlx0) at={t_on}
-.meas tran ls_vds find par('v(lx0)-v(pgnd)') at={t_off}
-.meas tran ls_i find i(vlx0) at={t_off}
-.meas tran hs_ron_ohm param='hs_vds/hs_i'
-.meas tran ls_ron_ohm param='-ls_vds/ls_i'
+* device stress, as the board model prints it
+.meas tran hs_vgs_peak_v max par('abs(v(pvin)-v(xseg0.hs_gate))') from={tw1} to={tw2}
+.meas tran hs_vds_peak_v max par('abs(v(pvin)-v(lx))') from={tw1} to={tw2}
+.meas tran ls_vgs_peak_v max par('abs(v(xseg0.ls_gate)-v(pgnd))') from={tw1} to={tw2}
+.meas tran ls_vds_peak_v max par('abs(v(lx)-v(pgnd))') from={tw1} to={tw2}
+.meas tran pvin_ring_v max par('abs(v(pvin)-v(pgnd)-vdd)') from={tw1} to={tw2}
+.meas tran lx_undershoot_v min par('v(lx)-v(pgnd)') from={tw1} to={tw2}
+.meas tran ls_gate_min_v min par('v(xseg0.ls_gate)-v(pgnd)') from={tw1} to={tw2}
+.meas tran ls_on_min_v min par('v(ls_on)-v(pgnd)') from={tw1} to={tw2}
 
-* switching charge of one unloaded segment per cycle
-.meas tran q_avg avg i(vq_meter) from={tw1} to={tw2}
-.meas tran segment_charge_pc param='q_avg*period*1e12'
-
-* efficiency, output energy change included
-.meas tran pin_avg avg par('v(vin)*(i(vpvin_meter)+i(vavdd_meter))') from={tw1} to={tw2}
-.meas tran pload avg par('v(vout)*v(vout)/22.5') from={tw1} to={tw2}
-.meas tran vout1 find v(vout) at={tw1}
-.meas tran vout2 find v(vout) at={tw2}
-.meas tran il1 find i(vcoil_meter) at={tw1}
-.meas tran il2 find i(vcoil_meter) at={tw2}
-.meas tran vout_v avg v(vout) from={tw1} to={tw2}
-.meas tran iout_ma avg par('i(vcoil_meter)*1000') from={tw1} to={tw2}
-.meas tran efficiency_pct param='100*(pload+(0.5*100n*(vout2*vout2-vout1*vout1)+0.5*100n*(il2*il2-il1*il1))/(tw2-tw1))/pin_avg'
-.meas tran avdd_ma avg par('i(vavdd_meter)*1000') from={tw1} to={tw2}
-
-* device stress, die supply and ringing
-.meas tran hs_vgs_max max par('v(pvin)-v(xseg0.hs_gate)') from={tw1} to={tw2}
-.meas tran hs_vds_max max par('v(pvin)-v(lx)') from={tw1} to={tw2}
-.meas tran ls_vgs_max max par('v(xseg0.ls_gate)-v(pgnd)') from={tw1} to={tw2}
-.meas tran ls_vds_max max par('v(lx)-v(pgnd)') from={tw1} to={tw2}
-.meas tran lx_undershoot min par('v(lx)-v(pgnd)') from={tw1} to={tw2}
-.meas tran pvin_max max par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
-.meas tran pvin_min min par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
-.meas tran pvin_avg avg par('v(pvin)-v(pgnd)') from={tw1} to={tw2}
-.meas tran pvin_ringing_mv param='1000*max(pvin_max-pvin_avg,pvin_avg-pvin_min)'
-.meas tran pvin_ringing_pp_mv param='1000*(pvin_max-pvin_min)'
-.meas tran dcm_flag_max max v(dcm_flag) from={tw1} to={tw2}
+* margins against the limits of the device-peak row
+.meas tran vds_margin_v param='min(vdd+1.0-hs_vds_peak_v, vdd+1.0-ls_vds_peak_v)'
+.meas tran vgs_margin_v param='min(vdd+0.3-hs_vgs_peak_v, vdd+0.3-ls_vgs_peak_v)'
+.meas tran device_margin_v param='min(min(vds_margin_v, vgs_margin_v), 0.3-pvin_ring_v)'
 
 .end
