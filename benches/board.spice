@@ -74,6 +74,8 @@ Bhs_vds hs_vds 0 V=abs(v(PVIN) - v(LX))
 Bls_vgs ls_vgs 0 V=abs(v(xdut.xseg0.ls_gate) - v(PGND))
 Bls_vds ls_vds 0 V=abs(v(LX) - v(PGND))
 Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
+Bmargin margin 0 V=min(min(vdd + 1.0 - max(v(hs_vds), v(ls_vds)), vdd + 0.3 - max(v(hs_vgs), v(ls_vgs))),
++ 0.3 - v(pvin_ring))
 .ends board
 
 * peaks of the power devices of segment 0, which is always enabled, and
@@ -86,11 +88,11 @@ Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
 .meas tran ls_vds_peak_v max v(xb.ls_vds) from={t_quiet}
 .meas tran pvin_ring_v max v(xb.pvin_ring) from={t_quiet}
 
-* smallest margin to the device-peak limits: |VDS| within the supply plus 1.0 V, |VGS| within the
-* supply plus 0.3 V, PVIN ringing within 0.3 V
-.meas tran vds_margin_v param='vdd + 1.0 - max(hs_vds_peak_v, ls_vds_peak_v)'
-.meas tran vgs_margin_v param='vdd + 0.3 - max(hs_vgs_peak_v, ls_vgs_peak_v)'
-.meas tran device_margin_v param='min(min(vds_margin_v, vgs_margin_v), 0.3 - pvin_ring_v)'
+* Smallest margin to the device-peak limits (|VDS| within the supply plus 1.0 V, |VGS| within the
+* supply plus 0.3 V, PVIN ringing within 0.3 V), taken from a probe because measures of kind param
+* fail when a control section runs the transient.
+.save v(xb.margin)
+.meas tran device_margin_v min v(xb.margin) from={t_quiet}
 
 * supplies and references
 Vsup vsup 0 {vdd}

@@ -68,16 +68,12 @@ if {$failed} {exit 1}
 
 # device peaks and supply ringing, worst over the runs
 foreach figure {hs_vgs_peak_v hs_vds_peak_v ls_vgs_peak_v ls_vds_peak_v pvin_ring_v} {
-    set peak($figure) [runs::largest $tables $figure]
-    puts [format "%s = %.4f" $figure $peak($figure)]
+    dict set peaks $figure [runs::largest $tables $figure]
+    puts [format "%s = %.4f" $figure [dict get $peaks $figure]]
 }
 
 # smallest margin to the device-peak limits, which follow the corner's supply
-set vdd $env(SIGNOFF_VDD)
-set margin [expr {min($vdd + 1.0 - max($peak(hs_vds_peak_v), $peak(ls_vds_peak_v)),
-                      $vdd + 0.3 - max($peak(hs_vgs_peak_v), $peak(ls_vgs_peak_v)),
-                      0.3 - $peak(pvin_ring_v))}]
-puts [format "device_margin_v = %.4f" $margin]
+puts [format "device_margin_v = %.4f" [runs::device_margin $peaks $env(SIGNOFF_VDD)]]
 
 # figures from the waveforms
 if {[catch {exec tclsh [file join $root $post] 2>@1} output]} {

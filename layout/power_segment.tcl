@@ -92,8 +92,9 @@ proc stack {x y low high} {
 
 # a metal4 riser from a terminal on metal $low to the metal5 trunk of its net
 proc riser {x y low trunk} {
-    global trunks
+    global trunks reach
     set ty [dict get $trunks $trunk]
+    dict lappend reach $trunk $x
     stack $x $y $low 4
     rect metal4 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
     stack $x $ty 4 5
@@ -192,6 +193,7 @@ dict for {name ring} $power {
 
 # metal5 trunks of the two driver channels
 set trunks [dict create]
+set reach [dict create]
 set high_nets {hs_gate PVIN PGND HS_ON EN hs_1 HG_stack hs_2 hs_3 hs_4}
 set low_nets {ls_gate PVIN_low PGND_low LS_ON EN_low ls_1 LG_stack ls_2 ls_3}
 set index 0
@@ -203,9 +205,6 @@ set index 0
 foreach net $low_nets {
     dict set trunks $net [expr {-8.0 - $index}]
     incr index
-}
-dict for {net y} $trunks {
-    rect metal5 $row_left [expr {$y - 0.25}] $row_right [expr {$y + 0.25}]
 }
 
 # supplies and enable between the channels, and the two LX straps joined
@@ -221,6 +220,8 @@ stack -3.0 3.5 3 4
 rect metal4 -3.15 -1.0 -2.85 3.5
 stack -2.0 [dict get $trunks EN] 4 5
 stack -2.0 [dict get $trunks EN_low] 4 5
+dict lappend reach EN -2.0
+dict lappend reach EN_low -2.0
 rect metal4 -2.15 [dict get $trunks EN_low] -1.85 [dict get $trunks EN]
 
 # power gates: high side from the top contacts, low side from the bottom ones
@@ -317,6 +318,14 @@ set names [driver_row {
 } sg13_hv_pmos [expr {$x + 2.5}] $row_y top]
 set ring [ring_around n $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 3] - 0.18}] 1 PVIN_low
+
+# Each trunk runs only between its own risers, and the ports out to the left edge, since the
+# driver nets would otherwise carry the wiring capacitance of the whole row.
+dict for {net y} $trunks {
+    set xs [dict get $reach $net]
+    set left [expr {$net in {HS_ON LS_ON EN} ? $row_left : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect metal5 $left [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.25}]
+}
 
 # port labels on metal
 proc port_label {name layer x y} {

@@ -64,6 +64,38 @@ test largest-absent "a run without the figure fails" -body {
     runs::largest [list $a [dict create]] hs_vgs_peak_v
 } -returnCodes error -result {a run gave no hs_vgs_peak_v}
 
+# margin to the device-peak limits
+proc peak_table {hs_vds ls_vds hs_vgs ls_vgs ring} {
+    dict create hs_vds_peak_v $hs_vds ls_vds_peak_v $ls_vds hs_vgs_peak_v $hs_vgs \
+        ls_vgs_peak_v $ls_vgs pvin_ring_v $ring
+}
+
+test margin-vds "a high-side VDS of 4.6 V at 3.3 V leaves -0.3 V" -body {
+    format %.3f [runs::device_margin [peak_table 4.6 3.4 3.3 3.4 0.1] 3.3]
+} -result -0.300
+
+test margin-vds-low-side "the larger VDS counts, whichever device has it" -body {
+    list [format %.3f [runs::device_margin [peak_table 3.4 4.5 3.0 3.0 0.1] 3.3]] \
+         [format %.3f [runs::device_margin [peak_table 4.5 3.4 3.0 3.0 0.1] 3.3]]
+} -result {-0.200 -0.200}
+
+test margin-vgs "a low-side VGS of 3.8 V at 3.6 V leaves 0.1 V" -body {
+    list [format %.3f [runs::device_margin [peak_table 4.0 3.6 3.6 3.8 0.1] 3.6]] \
+         [format %.3f [runs::device_margin [peak_table 4.0 3.6 3.8 3.6 0.1] 3.6]]
+} -result {0.100 0.100}
+
+test margin-ring "ringing of 0.35 V leaves -0.05 V" -body {
+    format %.3f [runs::device_margin [peak_table 3.5 3.4 3.3 3.3 0.35] 3.3]
+} -result -0.050
+
+test margin-missing "a missing peak fails" -body {
+    runs::device_margin [dict remove [peak_table 3.5 3.4 3.3 3.3 0.1] ls_vgs_peak_v] 3.3
+} -returnCodes error -result {no ls_vgs_peak_v among the peaks}
+
+test margin-garbled "a supply that is not a number fails" -body {
+    runs::device_margin [peak_table 3.5 3.4 3.3 3.3 0.1] 3.3V
+} -returnCodes error -result {supply '3.3V' is not a number}
+
 # run deck
 test deck-text "header and cells follow the title, ROOT replaced" -body {
     set text [runs::deck_text /h/header.spice /h/cells.spice /proj [runs::slurp $cases/deck.sp]]

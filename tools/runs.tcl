@@ -75,3 +75,16 @@ proc runs::largest {tables name} {
     }
     return $largest
 }
+
+# smallest margin to the device-peak limits of a corner: |VDS| within the supply plus 1.0 V,
+# |VGS| within the supply plus 0.3 V and PVIN ringing within 0.3 V
+proc runs::device_margin {peaks vdd} {
+    if {![string is double -strict $vdd]} {error "supply '$vdd' is not a number"}
+    foreach name {hs_vds_peak_v ls_vds_peak_v hs_vgs_peak_v ls_vgs_peak_v pvin_ring_v} {
+        if {![dict exists $peaks $name]} {error "no $name among the peaks"}
+        set $name [dict get $peaks $name]
+    }
+    return [expr {min($vdd + 1.0 - max($hs_vds_peak_v, $ls_vds_peak_v),
+                      $vdd + 0.3 - max($hs_vgs_peak_v, $ls_vgs_peak_v),
+                      0.3 - $pvin_ring_v)}]
+}
