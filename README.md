@@ -24,7 +24,7 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-All figures come from the schematics (no layout is drawn yet), from the `signoff run` of a clean-clone CI run
+All figures come from the schematics (before the power segment was drawn), from the `signoff run` of a clean-clone CI run
 of 2026-12-23 on the circuit with pin_damping (commit "CI: cores from getconf"), over tt, ss_hot, ss_cold and
 ff_cold, with the mismatch samples of the locked limits; the worst value and its corner. Two extra ngspice runs
 outside CI shared the machine for most of that run. Settling figures come from the testbench's own
@@ -65,7 +65,8 @@ three runs at each corner in the same CI run (schematic):
 
 The peaks come in the changes of state, LX ringing through its bond wire. At ff_cold the PVIN ringing of the
 change to 2.5 V reaches the failing case of the plan review's R3; no row bounds these peaks yet, and they
-stand open in `signoff/pending` (device_peaks).
+stand open in `signoff/pending` (device_peaks_*). Each whole-circuit testbench now prints the smallest
+margin to these limits (device_margin_v), and the rows device_peaks_* hold it at zero or above.
 
 The CI run took 4142 s (69 minutes) from start to the last test line, against 7378 s before pin_damping
 (notes on simulation cost); the budget of the specification is 30 minutes.
@@ -93,7 +94,8 @@ xschem, Tcl, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off to
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Build the netlists and the logic (what a fresh machine needs after the tools of `.ci/run`):
+Build the netlists, the logic and the drawn power segment (what a fresh machine needs after the tools of
+`.ci/run`, with Magic for the layout):
 
     make all
 
@@ -115,6 +117,7 @@ then the project tests.
 | xschem/src | cell descriptions, one leaf cell a file, from which `tools/schgen.tcl` writes the xschem schematics |
 | xschem | the xschem schematics (generated, netlisted by the Makefile) |
 | spice | the SPICE top level `morbuck` |
+| layout | the Magic script that draws power_segment, and the script of its picture |
 | rtl | width_select in SystemVerilog, and its d_cosim wrapper |
 | benches | specification testbenches, the board fixture and block testbenches |
 | tester | the production trim procedure for the ZCD |

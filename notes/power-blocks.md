@@ -7,7 +7,8 @@ sg13_hv_pmos (980 um, 100 fingers, L 0.4 um) and a low side of sg13_hv_nmos (360
 L 0.45 um), both at the kit's minimum hv length. The low-side body is on PGND and the high-side n-well on
 PVIN. Each gate has its own tapered driver on PVIN and PGND: a NAND2 with EN followed by four inverters
 on the high side and three on the low side, with a taper near x4 and a last stage of 40/100 um (high side)
-and 20/50 um (low side). A segment with EN low keeps its high-side gate at PVIN and its low-side gate at
+and 40/80 um (low side). The low-side pull-down is as wide as the high side's, so it holds the low-side gate
+within about 0.3 V of PGND while LX falls through its Miller capacitance. A segment with EN low keeps its high-side gate at PVIN and its low-side gate at
 PGND, so it adds only its junction capacitance to LX.
 
 gate_timing runs from AVDD with static gates. A leading-edge pulse of about 0.7 ns sets the PWM latch at
@@ -34,6 +35,32 @@ level_down is two inverters on DVDD. Their thick gates take the AVDD swing direc
 
 level_up is a cross-coupled PMOS pair on AVDD with hv NMOS pull-downs and a two-inverter output buffer.
 The right-hand pull-down has its gate on DVDD and its source on IN, so no DVDD inverter is needed.
+
+## Layout
+
+`layout/power_segment.tcl` draws the segment in Magic with the kit's own device generator and no router
+(`make layout` writes build/layout/power_segment.gds). The segment is 165 by 70 um (11 400 um2, the figure
+power_segment.area_um2 of the sign-off run). doc/power_segment.png shows it.
+
+![power_segment](../doc/power_segment.png)
+
+The middle row holds the power devices: the high side in four blocks of 25 fingers, each in its own n-well
+with an n+ ring on PVIN, interleaved with the low side in four blocks of 10 fingers, each inside a p+ ring on
+PGND. Four metal3 straps run across the whole row (PVIN, LX, PGND, LX from the bottom), and via2 columns tie
+each finger's source or drain to its strap. Each ring is tied to its strap where the strap crosses the
+ring's sides. The high-side gates are joined by a metal2 bar over their top contacts, the low-side gates by
+one over their bottom contacts.
+
+The high-side drivers sit above the row and the low-side drivers below it, each with its NMOS in a p+ ring
+and its PMOS in an n-well with an n+ ring. Between each driver row and the power row lies a channel of
+metal5 trunks, one a net, with the gate strap (hs_gate or ls_gate) as the trunk next to the power row. Every
+terminal reaches its trunk through a metal4 riser, and each trunk runs only between its own risers. The ports
+are labelled at the left edge: PVIN, PGND and LX on their metal3 straps, HS_ON, LS_ON and EN on their metal5
+trunks.
+
+The configuration `signoff/power_segment.toml` holds the drawn segment to DRC, LVS and its stage-loss row,
+with capacitance-only extraction. `signoff/morbuck.toml` simulates the extracted segment in every
+whole-circuit testbench, so the schematic no longer carries estimated wire loads.
 
 ## Ports
 
@@ -93,7 +120,61 @@ high 0.5 ns before and 1 ns after the edge that ends a tripped cycle, and it sta
 TRIP came during the high-side pulse. A disabled segment's gates move by at most 0.18 V (LS) and 0.5 V
 above PVIN (HS) through the Miller capacitance when LX switches.
 
+### Device peaks and dead time
+
+These runs hold the low-side driver of 40/80 um. The power stage testbench holds the output at 1.8 V and
+sets the duty for a turn-off near 150 mA, with the bond wires of the board model. The power_stage testbench
+of the configuration prints the smallest dead time of either edge over four segments and two cycles, with
+a gate counted as on beyond 0.6 V from its source (the typical threshold at 0.1 uA/um). eff_piece is
+eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted segment.
+
+| figure | tt | ff_cold | testbench |
+|---|---|---|---|
+| coil current at the turn-off | 132 mA | 159 mA | power_stage_tb |
+| high-side VDS peak (limit: supply plus 1.0 V) | 4.85 V | 5.24 V | power_stage_tb |
+| LX undershoot below PGND | -1.55 V | -1.64 V | power_stage_tb |
+| low-side gate kick below PGND | -0.31 V | -0.34 V | power_stage_tb |
+| PVIN ringing | 0.14 V | 0.18 V | power_stage_tb |
+| high-side VDS peak | 4.43 V | 4.75 V | eff_piece, extracted |
+| low-side VGS peak | 3.45 V | 3.78 V | eff_piece, extracted |
+| PVIN ringing | 0.15 V | 0.18 V | eff_piece, extracted |
+| device margin (row device_peaks_*, at least 0) | -0.13 V | -0.15 V | eff_piece, extracted |
+| smallest dead time, either edge (at least 0.1 ns) | 0.235 ns | 0.137 ns (2 samples) | power_stage |
+
+The stage loss of four extracted segments (row stage_loss_1v8_80ma, at most 70 mW) is 21.7 mW at tt,
+19.6 mW at ss_hot, 19.1 mW at ss_cold and 23.6 mW at ff_cold, from `signoff run
+signoff/power_segment.toml`. The ideal commands of that testbench give 87, 72, 79 and 99 mA at the four
+corners, because one duty serves all of them. Before the trunks were shortened the same testbench gave
+26.4 mW at tt and 31.8 mW at ss_hot.
+
 ## Problems met
+
+**LX undershoot with the low-side gate held.** In the whole circuit at tt, LX falls in about 0.1 ns at each
+high-side turn-off and then sits near -1.06 V for 0.3 ns until the low-side gate rises. With its gate at
+PGND, the low side conducts the coil current in reverse at that voltage, because the kit's junction model
+(IMAX near 2 mA) keeps the body diode from clamping. That floor is the whole excess, so a stronger hold
+alone cannot meet the row: 3.3 V of supply, 0.05 V of ringing and 1.06 V give 4.43 V against 4.3 V. The
+first low-side last stage of 20/50 um let the gate kick to -0.55 V, which moved the floor to -1.5 V and the
+peak to 5.05 V in the power stage testbench. The last stage of 40/80 um holds the kick to -0.3 V (4.85 V in
+the same testbench). Two more attempts were simulated. A high-side pull-up cut from 100 to 40 um slows the
+LX fall enough for the present fixed dead time to overlap it (4.25 V at tt), but the high side then holds
+1 V of VGS while the low-side gate passes 0.6 V, a negative dead time at the thresholds of the dead-time
+row. A two-stage low-side driver (NAND of 6 um straight into the last stage) brings the low-side gate 0.1 ns
+earlier but leaves 0.10 ns of dead time at tt and puts five times the load on LS_ON. Neither is kept. The
+fix needs the dead time of that edge to end on LX, with the low-side driver's delay (about 0.5 ns from
+LS_ON to 0.6 V on the gate) counted in it.
+
+**Magic's device generator and small metal.** The generator puts a via1 and a metal2 pad on every gate
+contact, top and bottom, and each pad alone is under the metal2 area rule. Every device therefore gets a
+metal2 bar across its gate contacts on both sides, the unused one short. Stacked vias drawn as contact areas
+alone leave the middle metals under the area and end-cap rules, so each stack also paints a 0.4 um pad on
+every metal it passes.
+
+**A stale view in the layout folder.** `load power_segment` reads a .mag left by an earlier run, whose
+generated subcells are not on disk, and the GDS writer then stops. The script deletes that view first.
+
+**Wiring capacitance of long trunks.** With every metal5 trunk running across the whole segment, the
+driver nets carried the capacitance of 165 um of wire. Each trunk now runs only between its own risers.
 
 **MOS capacitors do nothing at the ringing frequency.** A first input_decap used 900 pF of hv gate
 capacitance and 100 pF of MIM, and PVIN rang by about 1 V peak to peak. The kit model gives each MOS
@@ -128,10 +209,13 @@ above the 1.2 ns loop-delay budget.
 
 ## Open problems
 
-- LX falls about 1.7 V below PGND during the HS-to-LS dead time before the low-side body diode and channel
-  take the coil current. The HS then sees 5.1 V VDS at tt. A shorter HS-to-LS dead time or a faster
-  low-side turn-on would reduce the time spent there. The peak itself depends on how the kit models the
-  body diode, and it should be checked again on the extracted segment.
+- The device-peak rows are unmet at tt and ff_cold by 0.13 and 0.15 V (high-side VDS), see Problems met.
+- The extracted segment holds 194 transistors, one a finger, against 24 in the schematic. Every whole-circuit
+  run now evaluates about 680 more PSP devices. The 0.3 us pieces of eff_1v8_80ma took 226 s of CPU at tt
+  and 240 s at ff_cold, about 750 s a microsecond. An extracted netlist with the fingers of each block
+  merged (`extracted =` in the configuration) would bring it back near the schematic's cost.
+- The power_stage testbench takes 17 s at tt on the schematic and 64 s a sample at ff_cold on the extracted
+  segment, so its 40 runs cost about 2 500 s, over the share of the block testbenches.
 - level_up misses the 0.5 ns delay target at tt (0.56 to 0.58 ns), and at ss_hot the high time grows by
   168 ps, close to the 0.2 ns limit.
 - PVIN ringing at ff_cold is 220 mV from the average, above 0.2 V, and the HS VDS peak is 5.6 V there.
