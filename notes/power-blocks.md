@@ -103,7 +103,9 @@ PGND, 1 nH on LX).
 | level_up high-time error | -25 ps | 168 ps | -46 ps | level_shift_tb |
 | level_down delay, rise / fall | 197 / 527 ps | 301 / 882 ps | 131 / 347 ps | level_shift_tb |
 
-The ss_hot and ff_cold rows of power_stage_tb were simulated before the last change to the low-side gate
+The power_stage_tb rows of this table come from the testbench's earlier open-loop form, with a fifth segment
+for the switching charge and the 22.5 ohm load. It now holds the output and prints the device peaks and
+dead times of the next table. The ss_hot and ff_cold rows of power_stage_tb were simulated before the last change to the low-side gate
 of gate_timing (the ZCD cut path), which moved the tt HS-to-LS dead time from 0.39 to 0.43 ns. The
 output drifts in this open-loop bench, so the tt run delivers 1.77 V and 79 mA.
 
@@ -124,7 +126,7 @@ above PVIN (HS) through the Miller capacitance when LX switches.
 
 These runs hold the low-side driver of 40/80 um. The power stage testbench holds the output at 1.8 V and
 sets the duty for a turn-off near 150 mA, with the bond wires of the board model. The power_stage testbench
-of the configuration prints the smallest dead time of either edge over four segments and two cycles, with
+of the configuration prints the smallest dead time of either edge over four segments in its second cycle, with
 a gate counted as on beyond 0.6 V from its source (the typical threshold at 0.1 uA/um). eff_piece is
 eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted segment.
 
@@ -139,7 +141,7 @@ eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted seg
 | low-side VGS peak | 3.45 V | 3.78 V | eff_piece, extracted |
 | PVIN ringing | 0.15 V | 0.18 V | eff_piece, extracted |
 | device margin (row device_peaks_*, at least 0) | -0.13 V | -0.15 V | eff_piece, extracted |
-| smallest dead time, either edge (at least 0.1 ns) | 0.235 ns | 0.137 ns (2 samples) | power_stage |
+| smallest dead time, either edge (at least 0.1 ns) | 0.337 ns | 0.225 ns (2 samples) | power_stage, extracted |
 
 The stage loss of four extracted segments (row stage_loss_1v8_80ma, at most 70 mW) is 21.7 mW at tt,
 19.6 mW at ss_hot, 19.1 mW at ss_cold and 23.6 mW at ff_cold, from `signoff run
@@ -214,8 +216,9 @@ above the 1.2 ns loop-delay budget.
   run now evaluates about 680 more PSP devices. The 0.3 us pieces of eff_1v8_80ma took 226 s of CPU at tt
   and 240 s at ff_cold, about 750 s a microsecond. An extracted netlist with the fingers of each block
   merged (`extracted =` in the configuration) would bring it back near the schematic's cost.
-- The power_stage testbench takes 17 s at tt on the schematic and 64 s a sample at ff_cold on the extracted
-  segment, so its 40 runs cost about 2 500 s, over the share of the block testbenches.
+- The power_stage testbench takes 49 s at tt and 48 s a sample at ff_cold on the extracted segment (17 s on
+  the schematic), so its 40 runs cost about 1 950 s, over the share of the block testbenches. Most of it is
+  the 776 finger devices of the four segments.
 - level_up misses the 0.5 ns delay target at tt (0.56 to 0.58 ns), and at ss_hot the high time grows by
   168 ps, close to the 0.2 ns limit.
 - PVIN ringing at ff_cold is 220 mV from the average, above 0.2 V, and the HS VDS peak is 5.6 V there.
