@@ -74,18 +74,25 @@ Bhs_vds hs_vds 0 V=abs(v(PVIN) - v(LX))
 Bls_vgs ls_vgs 0 V=abs(v(xdut.xseg0.ls_gate) - v(PGND))
 Bls_vds ls_vds 0 V=abs(v(LX) - v(PGND))
 Bpvin_ring pvin_ring 0 V=abs(v(PVIN) - v(PGND) - v(VSUP))
+Bmargin margin 0 V=min(min(v(VSUP) + 1.0 - max(v(hs_vds), v(ls_vds)), v(VSUP) + 0.3 - max(v(hs_vgs), v(ls_vgs))),
++ 0.3 - v(pvin_ring))
 .ends board
 
-* peaks of the power devices of segment 0, which is always enabled, the
-* ringing of the supply across the pads and the supply itself, after the start
-* (t_quiet, set by each testbench)
-.save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring) v(vsup)
-.meas tran supply_v avg v(vsup) from={t_quiet}
+* peaks of the power devices of segment 0, which is always enabled, and
+* the ringing of the supply across the pads, after the start (t_quiet, set by
+* each testbench)
+.save v(xb.hs_vgs) v(xb.hs_vds) v(xb.ls_vgs) v(xb.ls_vds) v(xb.pvin_ring)
 .meas tran hs_vgs_peak_v max v(xb.hs_vgs) from={t_quiet}
 .meas tran hs_vds_peak_v max v(xb.hs_vds) from={t_quiet}
 .meas tran ls_vgs_peak_v max v(xb.ls_vgs) from={t_quiet}
 .meas tran ls_vds_peak_v max v(xb.ls_vds) from={t_quiet}
 .meas tran pvin_ring_v max v(xb.pvin_ring) from={t_quiet}
+
+* Smallest margin to the device-peak limits (|VDS| within the run's supply plus 1.0 V, |VGS| within the
+* supply plus 0.3 V, PVIN ringing within 0.3 V), taken from a probe because measures of kind param
+* fail when a control section runs the transient.
+.save v(xb.margin)
+.meas tran device_margin_v min v(xb.margin) from={t_quiet}
 
 * supplies and references
 Vsup vsup 0 {vdd}

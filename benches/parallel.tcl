@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools runs.tcl]
 
 # check the sign-off environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "parallel: $name is not set"
         exit 1
@@ -68,13 +68,9 @@ if {$failed} {exit 1}
 
 # device peaks and supply ringing, worst over the runs
 foreach figure {hs_vgs_peak_v hs_vds_peak_v ls_vgs_peak_v ls_vds_peak_v pvin_ring_v} {
-    puts [format "%s = %.4f" $figure [runs::largest $tables $figure]]
+    dict set peaks $figure [runs::largest $tables $figure]
+    puts [format "%s = %.4f" $figure [dict get $peaks $figure]]
 }
-set margins {}
-foreach table $tables {
-    lappend margins [dict create device_margin_v [runs::device_margin $table]]
-}
-puts [format "device_margin_v = %.4f" [runs::smallest $margins device_margin_v]]
 
 # Peak coil current, and the peak reverse current as a magnitude, worst over the runs. A
 # testbench whose runs print one of them must print it in every run.
@@ -86,6 +82,9 @@ if {[dict exists $first reverse_coil_ma]} {
     set lowest [runs::smallest $tables reverse_coil_ma]
     puts [format "coil_reverse_ma = %.2f" [expr {max(0.0, -$lowest)}]]
 }
+
+# smallest margin to the device-peak limits, which follow the corner's supply
+puts [format "device_margin_v = %.4f" [runs::device_margin $peaks $env(SIGNOFF_VDD)]]
 
 # figures from the waveforms
 if {[catch {exec tclsh [file join $root $post] 2>@1} output]} {

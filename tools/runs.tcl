@@ -88,17 +88,15 @@ proc runs::smallest {tables name} {
     return $smallest
 }
 
-# Headroom of the power devices in one run, in volts: the least of the supply plus 1.0 V
-# over the peak |VDS|, the supply plus 0.3 V over the peak |VGS| and 0.3 V over the PVIN
-# ringing. Negative when a device or the supply is overstressed.
-proc runs::device_margin {table} {
-    foreach name {supply_v hs_vds_peak_v ls_vds_peak_v hs_vgs_peak_v ls_vgs_peak_v pvin_ring_v} {
-        if {![dict exists $table $name]} {error "the run gave no $name"}
-        set $name [dict get $table $name]
+# smallest margin to the device-peak limits of a corner: |VDS| within the supply plus 1.0 V,
+# |VGS| within the supply plus 0.3 V and PVIN ringing within 0.3 V
+proc runs::device_margin {peaks vdd} {
+    if {![string is double -strict $vdd]} {error "supply '$vdd' is not a number"}
+    foreach name {hs_vds_peak_v ls_vds_peak_v hs_vgs_peak_v ls_vgs_peak_v pvin_ring_v} {
+        if {![dict exists $peaks $name]} {error "no $name among the peaks"}
+        set $name [dict get $peaks $name]
     }
-    if {$supply_v < 1.0} {error "supply of $supply_v V is not a running supply"}
-    set drain [expr {$supply_v + 1.0 - max($hs_vds_peak_v, $ls_vds_peak_v)}]
-    set gate [expr {$supply_v + 0.3 - max($hs_vgs_peak_v, $ls_vgs_peak_v)}]
-    set ringing [expr {0.3 - $pvin_ring_v}]
-    return [expr {min($drain, $gate, $ringing)}]
+    return [expr {min($vdd + 1.0 - max($hs_vds_peak_v, $ls_vds_peak_v),
+                      $vdd + 0.3 - max($hs_vgs_peak_v, $ls_vgs_peak_v),
+                      0.3 - $pvin_ring_v)}]
 }

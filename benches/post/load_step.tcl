@@ -23,7 +23,3 @@ if {[catch {measure::settle_time $wave 0.4e-6 $final 0.01 1.5e-6} raw]} {
     puts [format "recovery_with_ripple_us = %.4f" [expr {$raw * 1e6}]]
 }
 
-# device headroom from the run's measurements
-source [file join [file dirname [info script]] .. .. tools runs.tcl]
-set table [runs::measurements [runs::slurp [file join $env(SIGNOFF_DIR) run.log]]]
-puts [format "device_margin_v = %.4f" [runs::device_margin $table]]
