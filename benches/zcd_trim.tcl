@@ -18,6 +18,7 @@ set period 15.625e-9
 set first_edge 3e-9
 set load_current 0.02
 set inductance 100e-9
+set print_step 0.1n
 
 # read a whole file
 proc slurp {file} {
@@ -69,8 +70,8 @@ proc on_time {supply vout} {
 # Deck of one DCM cycle. Code, output level and on time are parameters, so one ngspice session
 # serves a whole trim search.
 proc deck_text {header} {
-    global netlist period first_edge
-    set stop [expr {$first_edge + $period + 1.5e-9}]
+    global netlist period first_edge print_step
+    set stop [expr {$first_edge + 14e-9}]
     return "zcd_trim DCM cycle
 .include $header
 .include $netlist
@@ -78,6 +79,7 @@ proc deck_text {header} {
 
 * supply, ground and bond wires, two each on PVIN and PGND
 vsup vin 0 {vdd}
+vdvdd dvdd 0 {vdd_core}
 lpvin1 vin pvin_1 1n
 rpvin1 pvin_1 pvin 50m
 lpvin2 vin pvin_2 1n
@@ -105,16 +107,16 @@ vrun run_src agnd_b pwl(0 0 1n 0 1.1n {vdd})
 rrun run_src run 50
 vforce force agnd_b 0
 
-* trim code and width pins
-vt0 t0_src agnd_b {b0 * vdd}
+* trim pins at DVDD level, as the product drives them
+vt0 t0_src agnd_b {b0 * vdd_core}
 rt0 t0_src t0 1k
-vt1 t1_src agnd_b {b1 * vdd}
+vt1 t1_src agnd_b {b1 * vdd_core}
 rt1 t1_src t1 1k
-vt2 t2_src agnd_b {b2 * vdd}
+vt2 t2_src agnd_b {b2 * vdd_core}
 rt2 t2_src t2 1k
-vt3 t3_src agnd_b {b3 * vdd}
+vt3 t3_src agnd_b {b3 * vdd_core}
 rt3 t3_src t3 1k
-vt4 t4_src agnd_b {b4 * vdd}
+vt4 t4_src agnd_b {b4 * vdd_core}
 rt4 t4_src t4 1k
 vwide wide agnd_b 0
 
@@ -127,7 +129,7 @@ xs2 pvin pgnd lx hs_on ls_on agnd_b power_segment
 xs3 pvin pgnd lx hs_on ls_on agnd_b power_segment
 
 xgt avdd agnd clk off trip force run hs_on ls_on dcm_flag wide gate_timing
-xzcd avdd agnd lx pgnd vout_sense ls_on t0 t1 t2 t3 t4 wide wide ib_zcd trip zcd_comparator
+xzcd avdd agnd dvdd lx pgnd vout_sense ls_on force t0 t1 t2 t3 t4 wide wide ib_zcd trip zcd_comparator
 xbias avdd agnd ibias avdd avdd ib_zcd avdd avdd avdd bias
 
 * LX bond wire, coil, and the output held by 1 uF that starts at its level
@@ -141,10 +143,11 @@ vhold hold 0 {vout_set}
 rhold hold vout 1
 rsense vout vout_sense 50m
 
-* LS turn-off after the HS pulse, the first one being at the clock edge
+* last LS turn-off in the window; the bench checks that it follows the HS pulse
 .save i(vcoil) v(xs0.ls_gate)
-.tran 20p $stop
-.meas tran ls_off_a find i(vcoil) when v(xs0.ls_gate)='vdd/2' fall=1 td=[expr {$first_edge + 1e-9}]
+.tran $print_step $stop
+.meas tran ls_off_a find i(vcoil) when v(xs0.ls_gate)='vdd/2' fall=last
+.meas tran ls_off_t when v(xs0.ls_gate)='vdd/2' fall=last
 .end
 "
 }
@@ -167,11 +170,14 @@ proc session_close {session} {
     close $log
 }
 
-# run one cycle and return the current at LS turn-off in mA, empty when not measured
+# Run one cycle and return the current at LS turn-off in mA, empty when not measured. A failed
+# measure keeps its value from the run before, so its time is checked against this cycle.
 proc simulate {session supply vout code} {
+    global first_edge
     lassign $session pipe log tag
     set bits [split [zcd_trim::bits $code] ""]
-    set command "alterparam vout_set=$vout\nalterparam on_time=[on_time $supply $vout]"
+    set pulse [on_time $supply $vout]
+    set command "alterparam vout_set=$vout\nalterparam on_time=$pulse"
     foreach bit {4 3 2 1 0} digit $bits {
         append command "\nalterparam b$bit=$digit"
     }
@@ -180,6 +186,8 @@ proc simulate {session supply vout code} {
     puts $pipe run
     puts $pipe "echo zcd_trim_run_done"
     set current ""
+    set time ""
+    set failed 0
     while {1} {
         if {[gets $pipe line] < 0} {
             error "ngspice on $tag ended early"
@@ -187,49 +195,70 @@ proc simulate {session supply vout code} {
         puts $log $line
         if {$line eq "zcd_trim_run_done"} break
         if {[regexp {^\s*((Error|ERROR|Fatal)\b|error:)|Timestep too small|simulation\(s\) aborted|interrupted due to error} $line]} {
-            if {![string match "*measure*ls_off_a*" $line]} {
+            if {![string match "*measure*ls_off_*" $line]} {
                 error "ngspice on $tag: [string trim $line]"
             }
+            set failed 1
         }
         regexp {^\s*ls_off_a\s*=\s*(\S+)} $line -> current
+        regexp {^\s*ls_off_t\s*=\s*(\S+)} $line -> time
     }
     flush $log
+    if {$failed || ![string is double -strict $time] || $time < $first_edge + $pulse} {
+        return ""
+    }
     if {[string is double -strict $current]} {
         return [format %.3f [expr {$current * 1000.0}]]
     }
     return $current
 }
 
-# measurement command for the tester procedure
-proc measure_typical {session vout code} {
-    set current [simulate $session 3.3 $vout $code]
-    puts "zcd_trim: code [zcd_trim::bits $code] at tt, $vout V: $current mA"
-    return $current
+# measurement command for the tester procedure: both output levels at tt
+proc measure_typical {session code} {
+    global typical_runs
+    set currents {}
+    foreach vout {1.2 1.8} {
+        set current [simulate $session 3.3 $vout $code]
+        puts "zcd_trim: code [zcd_trim::bits $code] at tt, $vout V: $current mA"
+        lappend currents $current
+    }
+    dict set typical_runs $code $currents
+    return $currents
 }
 
 set status [catch {
     # trim at tt and 27 C on this sample
+    set typical_text [typical_header [slurp $env(SIGNOFF_HEADER)]]
     set header [file join $folder header_tt.spice]
-    spill $header [typical_header [slurp $env(SIGNOFF_HEADER)]]
-    puts "zcd_trim: trimming $sample at tt, 27 C, 1.2 V"
+    spill $header $typical_text
+    puts "zcd_trim: trimming $sample at tt, 27 C, on the worse of 1.2 V and 1.8 V"
+    set typical_runs [dict create]
     set session [session_open typical $header]
-    lassign [zcd_trim::search [list measure_typical $session 1.2]] code trimmed
-    session_close $session
-    puts "zcd_trim: trimmed to code [zcd_trim::bits $code], $trimmed mA"
-
-    # residual at the corner, trimmed and at mid code
-    set session [session_open corner $env(SIGNOFF_HEADER)]
-    set residual {}
-    set untrimmed {}
-    foreach vout {1.2 1.8} {
-        set current [zcd_trim::measure [list simulate $session $env(SIGNOFF_VDD) $vout] $code]
-        puts "zcd_trim: $corner, $vout V, code [zcd_trim::bits $code]: $current mA"
-        lappend residual $current
-        set current [zcd_trim::measure [list simulate $session $env(SIGNOFF_VDD) $vout] 16]
-        puts "zcd_trim: $corner, $vout V, code 10000: $current mA"
-        lappend untrimmed $current
+    lassign [zcd_trim::search [list measure_typical $session]] code trimmed
+    if {![dict exists $typical_runs 16]} {
+        measure_typical $session 16
     }
     session_close $session
+    puts "zcd_trim: trimmed to code [zcd_trim::bits $code], [join $trimmed { and }] mA"
+
+    # residual at the corner, trimmed and at mid code; at tt the trim runs are the corner's own
+    set residual {}
+    set untrimmed {}
+    if {$typical_text eq [slurp $env(SIGNOFF_HEADER)]} {
+        set residual [dict get $typical_runs $code]
+        set untrimmed [dict get $typical_runs 16]
+    } else {
+        set session [session_open corner $env(SIGNOFF_HEADER)]
+        foreach vout {1.2 1.8} {
+            lappend residual [zcd_trim::measure [list simulate $session $env(SIGNOFF_VDD) $vout] $code]
+            lappend untrimmed [zcd_trim::measure [list simulate $session $env(SIGNOFF_VDD) $vout] 16]
+        }
+        session_close $session
+    }
+    foreach vout {1.2 1.8} trimmed_current $residual mid_current $untrimmed {
+        puts "zcd_trim: $corner, $vout V, code [zcd_trim::bits $code]: $trimmed_current mA"
+        puts "zcd_trim: $corner, $vout V, code 10000: $mid_current mA"
+    }
     puts "residual_ma = [format %.3f [zcd_trim::worst $residual]]"
     puts "untrimmed_ma = [format %.3f [zcd_trim::worst $untrimmed]]"
 } message]

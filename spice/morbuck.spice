@@ -41,11 +41,6 @@ xup_leg2 DVDD AVDD AGND leg2_d leg2_a level_up
 xup_dcm DVDD AVDD AGND dcm_mode_d dcm_mode_a level_up
 xup_force DVDD AVDD AGND force_ccm_d force_ccm_a level_up
 xup_run DVDD AVDD AGND run_d run_a level_up
-xup_trim0 DVDD AVDD AGND TRIM0 trim0_a level_up
-xup_trim1 DVDD AVDD AGND TRIM1 trim1_a level_up
-xup_trim2 DVDD AVDD AGND TRIM2 trim2_a level_up
-xup_trim3 DVDD AVDD AGND TRIM3 trim3_a level_up
-xup_trim4 DVDD AVDD AGND TRIM4 trim4_a level_up
 
 * level shifters down
 xdown_dcm AVDD DVDD AGND dcm_flag_a dcm_flag_d level_down
@@ -62,7 +57,7 @@ xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp
 xramp AVDD AGND clk_a run_a ib_ramp ramp valley ramp_generator
 xpwm AVDD AGND ramp vc ib_pwm off pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
-xzcd AVDD AGND LX PGND vsense ls_on trim0_a trim1_a trim2_a trim3_a trim4_a
+xzcd AVDD AGND DVDD LX PGND vsense ls_on force_ccm_a TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + en1_a en3_a ib_zcd trip zcd_comparator
 xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a gate_timing
 

@@ -2,10 +2,12 @@
 
 namespace eval zcd_trim {
     variable codes 32
+    variable step_ma 1.5
 }
 
 # Measure the coil current at low-side turn-off for one code. The command is a prefix that is
-# called with the code (0 to 31) and returns the current in mA, negative for reverse current.
+# called with the code (0 to 31) and returns one current in mA for each case it measures,
+# negative for reverse current.
 proc zcd_trim::measure {command code} {
     if {[catch {uplevel #0 [linsert $command end $code]} value]} {
         error "measurement at code $code failed: $value"
@@ -14,43 +16,68 @@ proc zcd_trim::measure {command code} {
     if {$value eq ""} {
         error "measurement at code $code is missing"
     }
-    if {![string is double -strict $value]} {
-        error "measurement at code $code is not a number: '$value'"
+    foreach current $value {
+        if {![string is double -strict $current]} {
+            error "measurement at code $code is not a number: '$value'"
+        }
     }
     return $value
 }
 
-# Search TRIM[4:0] for the current closest to zero. The current rises with the code, since a
-# higher code trips the detector earlier. Returns the code and its current.
+# Centre of the spread of the cases, the figure that the search drives to zero
+proc zcd_trim::centre {currents} {
+    set sorted [lsort -real $currents]
+    return [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+}
+
+# Search TRIM[4:0] for the smallest worst-case current over the measured cases. Every current
+# rises with the code, since a higher code trips the detector earlier, so the centre of their
+# spread does too. The search brackets the zero of that centre between a code below zero and
+# one at or above it, guessing each next code by interpolation (by the nominal step of a code
+# until both ends are measured), then keeps the better of the two. Returns the code and its
+# currents.
 proc zcd_trim::search {command} {
     variable codes
+    variable step_ma
     set measured [dict create]
+    set low -1
+    set high $codes
+    set code [expr {$codes / 2}]
 
-    # binary search for the lowest code with no reverse current
-    set low 0
-    set high [expr {$codes - 1}]
-    while {$low < $high} {
-        set middle [expr {($low + $high) / 2}]
-        dict set measured $middle [measure $command $middle]
-        if {[dict get $measured $middle] < 0} {
-            set low [expr {$middle + 1}]
+    while {$high - $low > 1} {
+        dict set measured $code [measure $command $code]
+        set centre [centre [dict get $measured $code]]
+        if {$centre < 0} {
+            set low $code
         } else {
-            set high $middle
+            set high $code
         }
-    }
-    if {![dict exists $measured $low]} {
-        dict set measured $low [measure $command $low]
+        if {$high - $low <= 1} break
+
+        # guess the next code inside the bracket
+        if {$low >= 0 && $high < $codes} {
+            set low_centre [centre [dict get $measured $low]]
+            set high_centre [centre [dict get $measured $high]]
+            set guess [expr {$low + ($high - $low) * (-$low_centre) / ($high_centre - $low_centre)}]
+        } else {
+            set guess [expr {$code - $centre / $step_ma}]
+        }
+        set code [expr {int(round($guess))}]
+        if {$code <= $low} {
+            set code [expr {$low + 1}]
+        } elseif {$code >= $high} {
+            set code [expr {$high - 1}]
+        }
     }
 
-    # check the neighbour below it
-    set best $low
-    set below [expr {$low - 1}]
-    if {$below >= 0} {
-        if {![dict exists $measured $below]} {
-            dict set measured $below [measure $command $below]
-        }
-        if {abs([dict get $measured $below]) < abs([dict get $measured $low])} {
-            set best $below
+    # keep the better end of the bracket
+    set best ""
+    foreach candidate [list $low $high] {
+        if {![dict exists $measured $candidate]} continue
+        set magnitude [worst [dict get $measured $candidate]]
+        if {$best eq "" || $magnitude < $best_magnitude} {
+            set best $candidate
+            set best_magnitude $magnitude
         }
     }
     return [list $best [dict get $measured $best]]

@@ -15,7 +15,7 @@ proc table_measure {file code} {
     foreach line $lines {
         if {[string match #* $line] || [llength $line] < 2} continue
         if {[lindex $line 0] == $code} {
-            return [lindex $line 1]
+            return [lrange $line 1 end]
         }
     }
     return ""
@@ -41,11 +41,30 @@ test search-end "reverse current at every code ends at the top code" -body {
     zcd_trim::search [list table_measure $cases/all_reverse.dat]
 } -result {31 -18.00}
 
-test search-probes "the search measures at most seven codes" -body {
+test search-probes "the search measures at most four codes on a straight table, none twice" -body {
     set probes {}
     zcd_trim::search [list table_measure $cases/crossing_above.dat]
-    expr {[llength [lsort -unique $probes]] <= 7}
+    list [expr {[llength $probes] <= 4}] [expr {[llength [lsort -unique $probes]] == [llength $probes]}]
+} -result {1 1}
+
+test search-probes-below "far from the mid code the search still measures at most four codes" -body {
+    set probes {}
+    zcd_trim::search [list table_measure $cases/crossing_below.dat]
+    expr {[llength $probes] <= 4}
 } -result 1
+
+# worst of two output levels
+test search-two-cases "the code balances the worse of two cases, not the first" -body {
+    zcd_trim::search [list table_measure $cases/two_cases.dat]
+} -result {17 {4.00 -3.20}}
+
+test search-two-cases-swapped "the same cases in the other order give the same code" -body {
+    zcd_trim::search [list table_measure $cases/two_cases_swapped.dat]
+} -result {17 {-3.20 4.00}}
+
+test centre-sign "the centre of a spread keeps its sign" -body {
+    list [zcd_trim::centre {-5.0 1.0}] [zcd_trim::centre {1.0 -5.0}] [zcd_trim::centre {3.0}]
+} -result {-2.0 -2.0 3.0}
 
 test bits-mid "mid code on the pins" -body {
     zcd_trim::bits 16
@@ -69,17 +88,21 @@ test worst-first "largest value first" -body {
 } -result 9.5
 
 # inputs that must fail
+test search-garbled-second "a garbled second case fails" -body {
+    zcd_trim::measure {apply {{code} {return {1.5 x2}}}} 16
+} -returnCodes error -match glob -result "*code 16 is not a number*"
+
 test search-missing "a missing measurement fails" -body {
     zcd_trim::search [list table_measure $cases/missing.dat]
-} -returnCodes error -match glob -result "*code 15 is missing*"
+} -returnCodes error -match glob -result "*code 16 is missing*"
 
 test search-garbled "a garbled measurement fails" -body {
     zcd_trim::search [list table_measure $cases/garbled.dat]
-} -returnCodes error -match glob -result "*code 15 is not a number*"
+} -returnCodes error -match glob -result "*code 16 is not a number*"
 
 test search-no-table "a measurement that cannot run fails" -body {
     zcd_trim::search [list table_measure $cases/no_such_table.dat]
-} -returnCodes error -match glob -result "*code 15 failed*"
+} -returnCodes error -match glob -result "*code 16 failed*"
 
 test worst-empty "no values fails" -body {
     zcd_trim::worst {}

@@ -23,22 +23,15 @@ Problems met:
 
 ## ZCD trim
 
-`tester/zcd_trim.tcl` is the production trim procedure. You pass it a measurement command that takes a code from 0 to 31 and returns the coil current at low-side turn-off in mA (negative for reverse current). It expects the current to rise with the code, since a higher code trips the detector earlier. It searches for the lowest code with no reverse current, compares it with the code below, and returns the code with the smaller magnitude and that current. A measurement that fails, is empty or is not a number stops the search with an error. The tests are in `tests/zcd_trim.test`.
+`tester/zcd_trim.tcl` is the production trim procedure. You pass it a measurement command that takes a code from 0 to 31 and returns the coil current at low-side turn-off in mA (negative for reverse current), one value for each case it measures. Every current rises with the code, since a higher code trips the detector earlier. The search drives the centre of the spread of the cases to zero: it brackets that zero between a code below it and one at or above it, guessing each next code by interpolation (by a nominal 1.5 mA a code until both ends of the bracket are measured), and returns the end of the bracket whose worst case is smaller, with its currents. On a straight table it measures three or four codes, against six or seven for a binary search. A measurement that fails, is empty or holds anything that is not a number stops the search with an error. The tests are in `tests/zcd_trim.test`.
 
-`benches/zcd_trim.tcl` trims each mismatch sample at tt, 27 C and 3.3 V (the corner's header rewritten, seed kept) at 1.2 V, then measures at the corner at 1.2 V and 1.8 V with the trimmed code and with the mid code 10000. Each measurement is one DCM cycle from zero coil current, with one segment enabled and the PWM off pulse timed for a 20 mA average. The bench holds gate_timing, four power_segment instances, zcd_comparator and bias, and its netlist carries only the cells named in the bench's `cell` key, so that key must list all four.
+`benches/zcd_trim.tcl` trims each mismatch sample at tt, 27 C and 3.3 V (the corner's header rewritten, seed kept) on the worse of 1.2 V and 1.8 V, then measures at the corner at both levels with the trimmed code and with the mid code 10000. At tt the trim runs are the corner's own, so the bench reuses them. Each measurement is one DCM cycle with one segment enabled and the PWM off pulse timed for a 20 mA average. The TRIM pins are driven at vdd_core, as the product's pins are. The bench holds gate_timing, four power_segment instances, zcd_comparator and bias, and its netlist carries only the cells named in the bench's `cell` key, so that key must list all four.
 
-| run | trimmed code | residual (mA) | untrimmed (mA) |
-|---|---|---|---|
-| tt, nominal devices | 11101 | 18.6 | 33.8 |
-| ss_hot, nominal devices | 11101 | 37.5 | 46.7 |
-| ff_cold, nominal devices | 11101 | 8.1 | 28.1 |
-| tt, mismatch sample 1 | 11011 | 18.7 | 34.1 |
-| tt, mismatch sample 2 | 11010 | 23.1 | 32.8 |
-
-Every worst case is reverse current at 1.8 V. At tt the trim leaves -0.3 mA at 1.2 V, but 1.8 V keeps about -19 mA, since this detector's threshold does not follow VOUT. At ss_hot the loop is slower and the trimmed code leaves -12.4 mA at 1.2 V and -37.5 mA at 1.8 V, which misses the 25 mA limit. A threshold that rises with VOUT (about 12 mA of coil current per volt for a 1.2 ns loop) would remove most of the 1.8 V error.
+The figures of each design are in the notes on the ZCD.
 
 Problems met:
 
-- Starting the bench with `uic` rang the 1 nF decap against the bond wires, and the LS gate swung from -1.5 V to 4.6 V. The bench now starts from an operating point, with the output held by a source through 1 ohm into 1 uF.
-- Each ngspice start cost about 12 s of model loading, and a trim needs up to seven runs. The bench drives one ngspice session per header through a pipe (`alterparam`, `reset`, `run`), and one cycle takes about 8 s.
+- Starting the bench with `uic` rang the 1 nF decap against the bond wires, and the LS gate swung from -1.5 V to 4.6 V. The bench starts from an operating point, with the output held by a source through 1 ohm into 1 uF.
+- Each ngspice start cost about 12 s of model loading, and a trim needs several runs. The bench drives one ngspice session per header through a pipe (`alterparam`, `reset`, `run`).
+- RUN rises 2 ns before the first clock edge, and gate_timing turns the low side on at once, so the measured cycle starts with the coil near -16 mA after a short ZCD cut of its own. A measure of the first LS turn-off after a fixed delay caught that cut once the first edge moved earlier. The bench now takes the last LS turn-off in the window and checks that it comes after the HS pulse.
 - A `.meas` cannot take another measurement's result as its `val`, so the ramp bench reads RAMP at a fixed time after the clock edge instead.

@@ -1,0 +1,64 @@
+# Zero-current detector
+
+## Design
+
+The sense node follows LX through the sampling switch while LS_ON is high. The offsets are set by currents
+into two matched rsil networks (4 kohm with one segment, 2 and 1 kohm with two and four, switched like the
+stage): sense_top sits above the sense node by the trim current and a current from VOUT through a 19 kohm
+rppd, and ref sits above PGND by a fixed 56 uA. A PMOS pair compares sense_top with ref. Its gates take no
+current, so the sense resistors shift the level without dividing the signal, which the common-gate input
+of the first comparator did (it saw LX through 2 kohm against its own 1 kohm). The pair has a 100 uA tail
+and a mirror load, and its output o1 drives a low-threshold inverter and a NOR with the blanking delay.
+
+While the low side is off, sense_top is held at AGND, below ref, so every pulse starts untripped and o1 is
+held low. Clamping the sense node to PGND instead placed sense_top above ref (the tripped side), and o1
+charged up during the blanking time and tripped the comparator at the end of it.
+
+The trim units are NMOS sinks of 2 uA a unit, switched at their grounded sources by TRIM at DVDD level. The
+sink diode has a series switch whose gate is on DVDD as well, so every unit and the diode see the same
+switch drop, and the ratio of the units holds at 1.08 V. The summed sink current is turned around by a
+PMOS mirror into sense_top, because the sinks on ref would have had no headroom: ref is only 56 mV with
+four segments. The TRIM pins reach the comparator without level shifters, which removes five level_up
+instances from the circuit.
+
+FORCE opens the switch at the bottom of the reference network, so the 56 uA also flow through a 2.5 kohm
+rsil and lift ref by about 140 mV. With four segments the comparator then trips at a reverse coil current
+near -150 mA.
+
+| figure (one segment, mid code 10000, 1.2 V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| static threshold, 4 ohm low side (mA) | 26.7 | 26.3 | 22.1 | 24.5 |
+| trip at the 12 mA/ns slope (mA) | 7.1 | 4.0 | 2.6 | 6.9 |
+| threshold to TRIP (ns) | 1.63 | 1.85 | 1.63 | 1.46 |
+| forced CCM threshold, 1 ohm low side, four segments (mA) | -138 | -181 | | |
+| AVDD current (uA) | 251 | 247 | 247 | 255 |
+
+These come from `benches/blocks/zcd_comparator_tb.sp` (the forced CCM threshold at ss_cold and ff_cold was
+taken before RF was cut from 3 to 2.5 kohm, at -163 and -129 mA). The block testbench holds the low side at
+a fixed resistance, so its figures in mA do not show the drift of the low side's resistance over the
+corners; zcd_trim does.
+
+## Attempts on the residual
+
+The first circuit reached 38.5 mA at ss_hot (notes on the ramp generator and ZCD trim, and the review
+table). Each attempt below is `signoff sim signoff/morbuck.toml zcd_trim --corner C --samples 10`.
+
+### Attempt 1: PMOS pair, VOUT term, trim on the worse of both levels
+
+| corner | residual, worst of 10 (mA) | untrimmed, worst of 10 (mA) | CPU for 10 samples |
+|---|---|---|---|
+| tt | 2.1 and 2.9 on samples 1 and 2 (two-sample run) | 8.5 | 68 s for 2 samples |
+| ss_hot | 30.9 (all 10 over 25) | 33.2 | 439 s |
+| ss_cold | 16.5 | 19.5 | 471 s |
+| ff_cold | 16.3 | 14.1 | 465 s |
+
+At tt the trimmed code leaves about +2 mA at 1.2 V and -2 mA at 1.8 V. Over the corners the error moves in
+proportion to VOUT: at ss_hot sample 1 reads -13.7 mA at 1.2 V and -27.0 mA at 1.8 V, at ss_cold -3.8 and
+-16.5 mA, at ff_cold +11.7 and +15.6 mA. Two causes add up at ss_hot. The loop is slower: the comparator
+takes 0.22 ns more than at tt and gate_timing with the LS driver about 0.4 ns more (TRIP to LS gate low
+1.08 ns at tt, 1.49 ns at ss_hot, notes on the power stage), which at 18 mA/ns is about -11 mA at 1.8 V.
+And the VOUT term is a current VOUT/RV from rppd against fixed bias currents: rppd is 10% high at the
+slow corners and rsil, which carries both terms, 35% high at ss_hot, so the VOUT term loses about 9 mA at
+1.8 V against the fixed reference term. A threshold that rises with the loop delay over the corners is
+what is missing. No kit resistor gives it: every one is high at the slow corners, and rhigh's negative
+temperature coefficient is outweighed by its 25% process spread at ss_cold.
