@@ -60,6 +60,7 @@ xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND DVDD LX PGND vsense ls_on force_ccm_a TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + en1_a en3_a ib_zcd trip zcd_comparator
 xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a gate_timing
+xilim AVDD AGND PVIN PGND LX hs_on en3_a ib_zcd ilim current_limit
 
 * power stage, four segments
 xseg0 PVIN PGND LX hs_on ls_on en0_a power_segment

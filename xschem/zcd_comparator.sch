@@ -183,11 +183,11 @@ C {lab_pin.sym} 120 1220 0 1 {name=l_MRW4_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1220 0 0 {name=MRW4 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos}
 T {matches MSW4} 160 1260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 1190 0 1 {name=l_MSAMPLE_D sig_type=std_logic lab=LX}
-C {lab_pin.sym} 500 1220 0 0 {name=l_MSAMPLE_G sig_type=std_logic lab=LS_ON}
+C {lab_pin.sym} 500 1220 0 0 {name=l_MSAMPLE_G sig_type=std_logic lab=ls_late}
 C {lab_pin.sym} 540 1250 0 1 {name=l_MSAMPLE_S sig_type=std_logic lab=sense}
 C {lab_pin.sym} 540 1220 0 1 {name=l_MSAMPLE_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1220 0 0 {name=MSAMPLE w=40u l=0.45u ng=4 m=1 model=sg13_hv_nmos}
-T {about 60 ohm, small against 4 kohm} 580 1260 0 0 0.2 0.2 {layer=8}
+T {about 60 ohm, small against 4 kohm; closes after the blanking time, so the dead-time dip of LX never reaches sense_top} 580 1260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 1190 0 1 {name=l_MREFSW_D sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 920 1220 0 0 {name=l_MREFSW_G sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 960 1250 0 1 {name=l_MREFSW_S sig_type=std_logic lab=ref_bottom}
@@ -211,23 +211,23 @@ C {lab_pin.sym} 540 1380 0 1 {name=l_MFP_B sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 1380 0 0 {name=MFP w=1.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
 T {static, small} 580 1420 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 1350 0 1 {name=l_MCLAMP_D sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 920 1380 0 0 {name=l_MCLAMP_G sig_type=std_logic lab=ls_off}
+C {lab_pin.sym} 920 1380 0 0 {name=l_MCLAMP_G sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 960 1410 0 1 {name=l_MCLAMP_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 960 1380 0 1 {name=l_MCLAMP_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 1380 0 0 {name=MCLAMP w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {holds sense_top below the reference while the low side is off, so each pulse starts untripped} 1000 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1380 1350 0 1 {name=l_MLSIN_D sig_type=std_logic lab=ls_off}
-C {lab_pin.sym} 1340 1380 0 0 {name=l_MLSIN_G sig_type=std_logic lab=LS_ON}
+T {holds sense_top below the reference until sampling starts, so each pulse starts untripped} 1000 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 1350 0 1 {name=l_MLSIN_D sig_type=std_logic lab=ls_late}
+C {lab_pin.sym} 1340 1380 0 0 {name=l_MLSIN_G sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 1380 1410 0 1 {name=l_MLSIN_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 1380 1380 0 1 {name=l_MLSIN_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1380 0 0 {name=MLSIN w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {clamp gate} 1420 1420 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 120 1570 0 1 {name=l_MLSIP_D sig_type=std_logic lab=ls_off}
-C {lab_pin.sym} 80 1540 0 0 {name=l_MLSIP_G sig_type=std_logic lab=LS_ON}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1380 0 0 {name=MLSIN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {drives the wide sampling switch, opens it fast at LS turn-off} 1420 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 1570 0 1 {name=l_MLSIP_D sig_type=std_logic lab=ls_late}
+C {lab_pin.sym} 80 1540 0 0 {name=l_MLSIP_G sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 120 1510 0 1 {name=l_MLSIP_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 120 1540 0 1 {name=l_MLSIP_B sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1540 0 0 {name=MLSIP w=1.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {clamp gate} 160 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1540 0 0 {name=MLSIP w=3u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
+T {sampling switch gate} 160 1580 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 1570 0 1 {name=l_MP1_D sig_type=std_logic lab=od}
 C {lab_pin.sym} 500 1540 0 0 {name=l_MP1_G sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 540 1510 0 1 {name=l_MP1_S sig_type=std_logic lab=tail}
@@ -253,11 +253,11 @@ C {lab_pin.sym} 120 1700 0 1 {name=l_MN2_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1700 0 0 {name=MN2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
 T {matches MN1} 160 1740 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 1670 0 1 {name=l_MHOLD_D sig_type=std_logic lab=o1}
-C {lab_pin.sym} 500 1700 0 0 {name=l_MHOLD_G sig_type=std_logic lab=ls_off}
+C {lab_pin.sym} 500 1700 0 0 {name=l_MHOLD_G sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 540 1730 0 1 {name=l_MHOLD_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 540 1700 0 1 {name=l_MHOLD_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1700 0 0 {name=MHOLD w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {holds o1 low while the low side is off} 580 1740 0 0 0.2 0.2 {layer=8}
+T {holds o1 low until the blanking time is over} 580 1740 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 1670 0 1 {name=l_MO1N_D sig_type=std_logic lab=trip_b}
 C {lab_pin.sym} 920 1700 0 0 {name=l_MO1N_G sig_type=std_logic lab=o1}
 C {lab_pin.sym} 960 1730 0 1 {name=l_MO1N_S sig_type=std_logic lab=AGND}
@@ -280,8 +280,8 @@ C {lab_pin.sym} 540 1890 0 1 {name=l_MBD1P_D sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 500 1860 0 0 {name=l_MBD1P_G sig_type=std_logic lab=LS_ON}
 C {lab_pin.sym} 540 1830 0 1 {name=l_MBD1P_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 1860 0 1 {name=l_MBD1P_B sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1860 0 0 {name=MBD1P w=0.6u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {weak stage of the blanking delay} 580 1900 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1860 0 0 {name=MBD1P w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
+T {strong, so sampling stops at once at LS turn-off} 580 1900 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 940 1830 0 1 {name=l_CBD_c0 sig_type=std_logic lab=ls_late_b}
 C {lab_pin.sym} 940 1890 0 1 {name=l_CBD_c1 sig_type=std_logic lab=AGND}
 C {sg13g2_pr/cap_cmim.sym} 940 1860 0 0 {name=CBD w=5u l=5u m=1 model=cap_cmim}

@@ -84,7 +84,7 @@ The CI run took 4142 s (69 minutes) from start to the last test line, against 73
 | CLK | input | DVDD | 64 MHz clock, 50% duty |
 | RST_N | input | DVDD | reset, active low, asserts at once and releases on a clock edge, holds the macro off |
 | S1, S0 | input | DVDD | 00 1.2 V, 01 1.8 V, 11 2.5 V, 10 1.2 V |
-| TRIM4 to TRIM0 | input | DVDD | ZCD offset code, static after production trim |
+| TRIM4 to TRIM0 | input | DVDD | ZCD offset code, static after production trim; switches the ZCD's trim sinks directly, without level shifters |
 
 ## Getting started
 

@@ -20,7 +20,8 @@ diode of its own. Port order is the order of the table.
 | bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
 | ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low |
 | pwm_comparator | AVDD AGND RAMP VC IB OFF | OFF high when RAMP is above VC |
-| zcd_comparator | AVDD AGND LX PGND VOUT LS_ON T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND while LS_ON is high; TRIP high when the coil current reaches the trimmed threshold; T0..T4 trim code (AVDD level); WIDE2, WIDE4 tell that two or four segments are on |
+| zcd_comparator | AVDD AGND DVDD LX PGND VOUT LS_ON FORCE T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND once the blanking time after LS_ON rising is over; TRIP high when the coil current falls to the trimmed threshold, which rises with VOUT; T0..T4 trim code at DVDD level (the TRIM pins, no level shifters), DVDD for the matched trim switch; FORCE high (AVDD level) moves the threshold to a reverse current near -150 mA with four segments; WIDE2, WIDE4 tell that two or four segments are on |
+| current_limit | AVDD AGND PVIN PGND LX HS_ON WIDE4 IB ILIM | compares the HS drop (PVIN to LX) with a replica of the high side once 1.3 ns of blanking after HS_ON rising is over; ILIM high while the coil current is above about 300 mA with four segments (WIDE4 high) or 150 mA a segment with one or two; IB is the ZCD's bias line (the gate of its PMOS diode), mirrored without a diode of its own |
 | level_detector | AVDD AGND VC VALLEY IB HIGH | HIGH when VC is above VALLEY + 0.3 V, with about 50 mV of hysteresis |
 | pin_damping | AVDD AGND DVDD PGND VOUT VSENSE | 200 pF behind 3 ohm from AVDD and 100 pF behind 3 ohm from DVDD to AGND, 100 pF behind 3 ohm from AGND to PGND (no DC path), 100 ohm from the VOUT pin to VSENSE, which feeds feedback_divider, compensation and zcd_comparator |
 
