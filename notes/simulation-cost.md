@@ -118,3 +118,32 @@ each ran slower than alone. The converter runs of the 2026-12-23 run took, over 
 887 s of CPU a microsecond for the start, 1035 to 1231 s for the change to 1.8 V and 841 to 999 s for the
 change to 2.5 V, against 490 to 630 s in the quieter `signoff sim` runs. The start runs were the last to
 finish, after about 55 to 67 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
+
+## Trim search
+
+The trim search gets 1 000 s of CPU over its 40 sample-corner runs. As first built, one sample at tt took
+65 s of CPU for nine cycles of about 20 ns, each at a 20 ps print step. The bench now:
+
+- steps at 0.1 ns. ngspice's own step control still places about 550 points in a cycle, so the cost of a
+  cycle fell only from about 5.7 s to 4.1 s (one code at tt, run alone). The current at LS turn-off moved
+  by 0.05 mA against the 20 ps run (-3.43 against -3.48 mA); 0.25 and 0.5 ns moved it by 0.25 and 0.3 mA.
+- stops 14 ns after the first clock edge instead of 17 ns.
+- searches by interpolation, three or four codes against six or seven, and measures 1.2 V and 1.8 V at
+  each code.
+- reuses the trim runs at tt as the corner's runs.
+
+The three disabled segments cost nothing measurable: a cycle without them took as long, with a slightly
+different current. The operating point and model loading take about 1.5 s of each session's start.
+
+| run (10 samples, one ngspice at a time unless noted) | CPU | per sample |
+|---|---|---|
+| ss_hot, two at a time | 439 s | 44 s |
+| ss_cold, two at a time | 471 s | 47 s |
+| ff_cold, two at a time | 465 s | 46 s |
+| tt, two samples | 68 s | 34 s |
+| tt, one at a time (sampling after blanking) | 285 s | 28.5 s |
+| ss_hot, one at a time (sampling after blanking) | 426 s | 43 s |
+
+Over the 40 runs that is about 1 600 s, against 1 000 s. Each corner run is two loads and ten to twelve
+cycles of about 3.5 s, of which four are the corner's own measurements. Trimming on 1.2 V alone would save
+three or four cycles a sample but gives up the worse-case search.

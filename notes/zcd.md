@@ -10,9 +10,12 @@ current, so the sense resistors shift the level without dividing the signal, whi
 of the first comparator did (it saw LX through 2 kohm against its own 1 kohm). The pair has a 100 uA tail
 and a mirror load, and its output o1 drives a low-threshold inverter and a NOR with the blanking delay.
 
-While the low side is off, sense_top is held at AGND, below ref, so every pulse starts untripped and o1 is
-held low. Clamping the sense node to PGND instead placed sense_top above ref (the tripped side), and o1
-charged up during the blanking time and tripped the comparator at the end of it.
+The sampling switch closes only when the blanking time after LS_ON rising is over (ls_late). Until then
+sense_top is held at AGND, below ref, so every pulse starts untripped, and o1 is held low. Clamping the
+sense node to PGND instead placed sense_top above ref (the tripped side), and o1 charged up during the
+blanking time and tripped the comparator at the end of it. Sampling from LS_ON itself passed the dead-time
+dip of LX (near -1.1 V at ss_hot) to sense_top, which then needed most of a nanosecond to recover through
+the 4 kohm network (attempt 2 below).
 
 The trim units are NMOS sinks of 2 uA a unit, switched at their grounded sources by TRIM at DVDD level. The
 sink diode has a series switch whose gate is on DVDD as well, so every unit and the diode see the same
@@ -28,15 +31,16 @@ near -150 mA.
 | figure (one segment, mid code 10000, 1.2 V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | static threshold, 4 ohm low side (mA) | 26.7 | 26.3 | 22.1 | 24.5 |
-| trip at the 12 mA/ns slope (mA) | 7.1 | 4.0 | 2.6 | 6.9 |
+| trip at the 12 mA/ns slope (mA) | 7.1 | 4.1 | 2.6 | 6.9 |
 | threshold to TRIP (ns) | 1.63 | 1.85 | 1.63 | 1.46 |
-| forced CCM threshold, 1 ohm low side, four segments (mA) | -138 | -181 | | |
+| forced CCM threshold, 1 ohm low side, four segments (mA) | -138 | -181 | -135 | -108 |
 | AVDD current (uA) | 251 | 247 | 247 | 255 |
 
-These come from `benches/blocks/zcd_comparator_tb.sp` (the forced CCM threshold at ss_cold and ff_cold was
-taken before RF was cut from 3 to 2.5 kohm, at -163 and -129 mA). The block testbench holds the low side at
-a fixed resistance, so its figures in mA do not show the drift of the low side's resistance over the
-corners; zcd_trim does.
+These come from `benches/blocks/zcd_comparator_tb.sp`, which holds the low side at a fixed resistance, so
+its figures in mA do not show the drift of the low side's resistance over the corners; zcd_trim does. The
+forced CCM threshold in the converter is the lift of ref over the low side of four segments, about 1 ohm
+at tt and 1.3 ohm at ss_hot, so it lies near -140 mA at both. The comparator replaces the first circuit's
+383 uA, and the five trim shifters go, so the control current falls.
 
 ## Attempts on the residual
 
@@ -62,3 +66,37 @@ slow corners and rsil, which carries both terms, 35% high at ss_hot, so the VOUT
 1.8 V against the fixed reference term. A threshold that rises with the loop delay over the corners is
 what is missing. No kit resistor gives it: every one is high at the slow corners, and rhigh's negative
 temperature coefficient is outweighed by its 25% process spread at ss_cold.
+
+### Attempt 2: sampling after the blanking time
+
+A cycle of attempt 1 at ss_hot (sample 7, 1.8 V, code 10100, run with the waveforms saved) showed the
+coil peaking at only 49 mA: the cycle starts at -16 mA after the bench's own short cycle at RUN, and the
+HS pulse is timed from ideal slopes. The low-side phase then lasts under 3 ns. LS_ON rose while LX was still
+at -1.1 V in the dead time, sense_top followed it to -0.5 V, and by the time it had recovered it was
+already above ref. TRIP came 0.9 ns later at -2 mA and the LS gate fell at -31 mA. The sampling switch now
+closes after the blanking time and the clamp holds sense_top until then.
+
+| corner | residual, worst of 10 (mA) | untrimmed, worst of 10 (mA) | CPU for 10 samples |
+|---|---|---|---|
+| tt | 3.4 | 11.4 | 285 s |
+| ss_hot | 31.0 (5 of 10 over 25) | 32.7 | 426 s |
+
+At ss_hot the 1.8 V figure now falls in two groups, near -21 mA and near -31 mA, on neighbouring codes. The
+waveforms of sample 9 (1.8 V, code 10010) show why. The coil peaks at 37 mA, so the threshold (about
+25 mA) is crossed at 13.0 ns, just after sampling starts at 12.8 ns, and o1 has to rise from its held
+level: TRIP follows at 14.4 ns, LS_ON falls at 14.8 ns and the LS gate at 15.6 ns with -31 mA in the coil.
+That is 2.6 ns from the crossing to the LS gate, 1.4 ns in the comparator and 1.2 ns in gate_timing and
+the LS driver. Where the crossing comes later in the low-side phase the comparator is already tracking and
+the result is near -21 mA.
+
+This is the best figure reached. What is left open:
+
+- The loop delay is about twice the 1.2 ns of the plan at tt. gate_timing and the LS driver alone take
+  1.08 ns at tt and 1.49 ns at ss_hot from TRIP, and o1 of the comparator must swing about 1 V on the
+  pair's 50 uA.
+- The bench's 1.8 V cycle at ss_hot delivers well under 20 mA (peak 37 mA against 67 mA for a cycle from
+  zero current): the off pulse is timed from ideal slopes and the edge, while the HS starts about 2.6 ns
+  after the edge at ss_hot and the coil starts at -16 mA. A cycle timed to the delivered 20 mA would give
+  the comparator a longer low-side phase.
+- The VOUT term is VOUT over an rppd resistor against fixed bias currents, so it loses about 10% at the
+  slow corners (attempt 1).
