@@ -126,7 +126,7 @@ The trim search gets 1 000 s of CPU over its 40 sample-corner runs. As first bui
 
 - steps at 0.1 ns. ngspice's own step control still places about 550 points in a cycle, so the cost of a
   cycle fell only from about 5.7 s to 4.1 s (one code at tt, run alone). The current at LS turn-off moved
-  by 0.05 mA against the 20 ps run (-3.43 against -3.48 mA); 0.25 and 0.5 ns moved it by 0.25 and 0.3 mA.
+  by 0.05 mA against the 20 ps run (-3.43 against -3.48 mA); 0.25 and 0.5 ns moved it by 0.25 and 0.3 mA. At ss_hot (sample 9, 1.8 V, codes 10010 and 10100) the 0.1 ns runs read -31.00 and -30.04 mA against -30.75 and -29.66 mA at 20 ps.
 - stops 14 ns after the first clock edge instead of 17 ns.
 - searches by interpolation, three or four codes against six or seven, and measures 1.2 V and 1.8 V at
   each code.
@@ -143,7 +143,9 @@ different current. The operating point and model loading take about 1.5 s of eac
 | tt, two samples | 68 s | 34 s |
 | tt, one at a time (sampling after blanking) | 285 s | 28.5 s |
 | ss_hot, one at a time (sampling after blanking) | 426 s | 43 s |
+| ss_cold, one at a time (sampling after blanking) | 498 s | 50 s |
+| ff_cold, one at a time (sampling after blanking) | 459 s | 46 s |
 
-Over the 40 runs that is about 1 600 s, against 1 000 s. Each corner run is two loads and ten to twelve
+Over the 40 runs of the last design that is 1 668 s, against 1 000 s. Each corner run is two loads and ten to twelve
 cycles of about 3.5 s, of which four are the corner's own measurements. Trimming on 1.2 V alone would save
 three or four cycles a sample but gives up the worse-case search.

@@ -80,6 +80,8 @@ closes after the blanking time and the clamp holds sense_top until then.
 |---|---|---|---|
 | tt | 3.4 | 11.4 | 285 s |
 | ss_hot | 31.0 (5 of 10 over 25) | 32.7 | 426 s |
+| ss_cold | 17.3 | 18.7 | 498 s |
+| ff_cold | 20.9 | 17.8 | 459 s |
 
 At ss_hot the 1.8 V figure now falls in two groups, near -21 mA and near -31 mA, on neighbouring codes. The
 waveforms of sample 9 (1.8 V, code 10010) show why. The coil peaks at 37 mA, so the threshold (about
