@@ -31,11 +31,8 @@ proc zcd_trim::centre {currents} {
 }
 
 # Search TRIM[4:0] for the smallest worst-case current over the measured cases. Every current
-# rises with the code, since a higher code trips the detector earlier, so the centre of their
-# spread does too. The search brackets the zero of that centre between a code below zero and
-# one at or above it, guessing each next code by interpolation (by the nominal step of a code
-# until both ends are measured), then keeps the better of the two. Returns the code and its
-# currents.
+# rises with the code, so the centre of their spread does too; the search brackets its zero and
+# guesses each next code by interpolation. Returns the code and its currents.
 proc zcd_trim::search {command} {
     variable codes
     variable step_ma
