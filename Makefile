@@ -30,12 +30,18 @@ build/width_select.vvp: rtl/width_select.sv rtl/width_select_cosim.sv
 
 # drawn power segment
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/power_segment.gds
+layout: build/layout/power_segment.gds build/layout/power_segment_merged.spice
 
 build/layout/power_segment.gds: layout/power_segment.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/power_segment.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no layout, see build/layout/power_segment.log"; exit 1; }
+
+# Magic's extraction has one transistor a finger; the simulated netlist joins the fingers of each
+# block into one device, which keeps the whole-circuit runs near the schematic's cost.
+build/layout/power_segment_merged.spice: build/layout/power_segment.gds tools/fingers.tcl tools/merge_fingers.tcl
+	signoff extract layout/extract.toml power_segment
+	tclsh tools/merge_fingers.tcl build/extracted/power_segment.spice $@
 
 # converter bench at typical
 converter: all

@@ -1,0 +1,4 @@
+* garbled, extracted by Magic
+.subckt inv VDD VSS A Y
+X0 Y A VSS VSS sg13_hv_nmos ad=1x pd=4u as=2p ps=6u w=2u l=0.45u pre_layout=0
+.ends inv
