@@ -20,7 +20,8 @@ NMOS of the drivers sit inside p+ rings on PGND, so the low side's body current 
 
 `make layout` runs `layout/power_segment.tcl` in Magic and writes build/layout/power_segment.gds. The
 script uses the kit's device generator for every transistor and draws the straps, rings, risers and trunks
-itself. To check the drawn segment, run:
+itself. The same target extracts the segment and writes build/layout/power_segment_merged.spice, in which
+the fingers of each block are one device. The testbenches simulate that netlist. To check the drawn segment, run:
 
     signoff run signoff/power_segment.toml
 

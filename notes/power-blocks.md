@@ -58,6 +58,12 @@ terminal reaches its trunk through a metal4 riser, and each trunk runs only betw
 are labelled at the left edge: PVIN, PGND and LX on their metal3 straps, HS_ON, LS_ON and EN on their metal5
 trunks.
 
+Magic extracts one transistor a finger, 194 in all, which would make every whole-circuit run evaluate
+about 680 more PSP devices than the schematic. `make layout` therefore also extracts the segment
+(`layout/extract.toml`) and joins the fingers of each block into one device with ng fingers and summed
+junction areas (`tools/merge_fingers.tcl`). Both configurations simulate that netlist through their
+`extracted` key, and the sign-off still checks it against the schematic and Magic's capacitance.
+
 The configuration `signoff/power_segment.toml` holds the drawn segment to DRC, LVS and its stage-loss row,
 with capacitance-only extraction. `signoff/morbuck.toml` simulates the extracted segment in every
 whole-circuit testbench, so the schematic no longer carries estimated wire loads.
@@ -141,13 +147,15 @@ eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted seg
 | low-side VGS peak | 3.45 V | 3.78 V | eff_piece, extracted |
 | PVIN ringing | 0.15 V | 0.18 V | eff_piece, extracted |
 | device margin (row device_peaks_*, at least 0) | -0.13 V | -0.15 V | eff_piece, extracted |
-| smallest dead time, either edge (at least 0.1 ns) | 0.337 ns | 0.225 ns (2 samples) | power_stage, extracted |
+| smallest dead time, either edge (at least 0.1 ns) | 0.320 ns | 0.211 ns (2 samples) | power_stage, merged |
 
-The stage loss of four extracted segments (row stage_loss_1v8_80ma, at most 70 mW) is 21.7 mW at tt,
-19.6 mW at ss_hot, 19.1 mW at ss_cold and 23.6 mW at ff_cold, from `signoff run
-signoff/power_segment.toml`. The ideal commands of that testbench give 87, 72, 79 and 99 mA at the four
-corners, because one duty serves all of them. Before the trunks were shortened the same testbench gave
-26.4 mW at tt and 31.8 mW at ss_hot.
+The stage loss of four extracted segments (row stage_loss_1v8_80ma, at most 70 mW) is 22.4 mW at tt,
+20.1 mW at ss_hot, 19.6 mW at ss_cold and 24.2 mW at ff_cold, from `signoff run
+signoff/power_segment.toml` on the merged netlist. The ideal commands of that testbench give 88, 73, 80
+and 101 mA at the four corners, because one duty serves all of them. Magic's netlist with one transistor a
+finger gave 21.7, 19.6, 19.1 and 23.6 mW, within 3% of the merged one, and took 120 to 130 s a corner
+against 14 to 18 s. Before the trunks were shortened the same testbench gave 26.4 mW at tt and 31.8 mW at
+ss_hot.
 
 ## Problems met
 
@@ -212,13 +220,10 @@ above the 1.2 ns loop-delay budget.
 ## Open problems
 
 - The device-peak rows are unmet at tt and ff_cold by 0.13 and 0.15 V (high-side VDS), see Problems met.
-- The extracted segment holds 194 transistors, one a finger, against 24 in the schematic. Every whole-circuit
-  run now evaluates about 680 more PSP devices. The 0.3 us pieces of eff_1v8_80ma took 226 s of CPU at tt
-  and 240 s at ff_cold, about 750 s a microsecond. An extracted netlist with the fingers of each block
-  merged (`extracted =` in the configuration) would bring it back near the schematic's cost.
-- The power_stage testbench takes 49 s at tt and 48 s a sample at ff_cold on the extracted segment (17 s on
-  the schematic), so its 40 runs cost about 1 950 s, over the share of the block testbenches. Most of it is
-  the 776 finger devices of the four segments.
+- The eff_piece figures at ff_cold above come from Magic's netlist with one transistor a finger (194
+  against 24), before the merge, and took 240 s of CPU for 0.3 us. power_stage took 48 s a sample on that
+  netlist (0.337 ns at tt, 0.225 ns at ff_cold) and takes 15 to 18 s on the merged one, so its 40 runs
+  cost about 700 s.
 - level_up misses the 0.5 ns delay target at tt (0.56 to 0.58 ns), and at ss_hot the high time grows by
   168 ps, close to the 0.2 ns limit.
 - PVIN ringing at ff_cold is 220 mV from the average, above 0.2 V, and the HS VDS peak is 5.6 V there.
