@@ -134,7 +134,8 @@ These runs hold the low-side driver of 40/80 um. The power stage testbench holds
 sets the duty for a turn-off near 150 mA, with the bond wires of the board model. The power_stage testbench
 of the configuration prints the smallest dead time of either edge over four segments in its second cycle, with
 a gate counted as on beyond 0.6 V from its source (the typical threshold at 0.1 uA/um). eff_piece is
-eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted segment.
+eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted segment, either as Magic
+writes it (one device a finger) or with the fingers merged, as the configurations now simulate it.
 
 | figure | tt | ff_cold | testbench |
 |---|---|---|---|
@@ -143,10 +144,11 @@ eff_1v8_80ma cut to 0.3 us, run outside the configuration with the extracted seg
 | LX undershoot below PGND | -1.55 V | -1.64 V | power_stage_tb |
 | low-side gate kick below PGND | -0.31 V | -0.34 V | power_stage_tb |
 | PVIN ringing | 0.14 V | 0.18 V | power_stage_tb |
-| high-side VDS peak | 4.43 V | 4.75 V | eff_piece, extracted |
-| low-side VGS peak | 3.45 V | 3.78 V | eff_piece, extracted |
-| PVIN ringing | 0.15 V | 0.18 V | eff_piece, extracted |
-| device margin (row device_peaks_*, at least 0) | -0.13 V | -0.15 V | eff_piece, extracted |
+| high-side VDS peak, merged fingers | 4.94 V | | eff_piece, merged |
+| high-side VDS peak, one device a finger | 4.43 V | 4.75 V | eff_piece, Magic's netlist |
+| low-side VGS peak | 3.45 V | 3.78 V | eff_piece, Magic's netlist |
+| PVIN ringing | 0.15 V | 0.18 V | eff_piece, Magic's netlist |
+| device margin (row device_peaks_*, at least 0) | -0.64 V merged, -0.13 V per finger | -0.15 V per finger | eff_piece |
 | smallest dead time, either edge (at least 0.1 ns) | 0.320 ns | 0.211 ns (2 samples) | power_stage, merged |
 
 The stage loss of four extracted segments (row stage_loss_1v8_80ma, at most 70 mW) is 22.4 mW at tt,
@@ -173,6 +175,12 @@ row. A two-stage low-side driver (NAND of 6 um straight into the last stage) bri
 earlier but leaves 0.10 ns of dead time at tt and puts five times the load on LS_ON. Neither is kept. The
 fix needs the dead time of that edge to end on LX, with the low-side driver's delay (about 0.5 ns from
 LS_ON to 0.6 V on the gate) counted in it.
+
+**Body diodes of single fingers.** The same 0.3 us at tt gives 4.43 V of high-side VDS on Magic's netlist
+and 4.94 V on the merged one, with LX at -1.06 V against -1.23 V while the low-side gate is low. The
+junction current limit IMAX of the model applies to each instance, so 40 fingers of the low side, each its
+own instance, clamp with 40 times the current of one device of 40 fingers. The merged netlist behaves
+like the schematic and does not rest on that effect, so the configurations simulate it.
 
 **Magic's device generator and small metal.** The generator puts a via1 and a metal2 pad on every gate
 contact, top and bottom, and each pad alone is under the metal2 area rule. Every device therefore gets a
