@@ -40,5 +40,5 @@ Three further cases were raised by reading the plan. Each is listed with what th
 | change | failing case | severity | fix | covered by |
 |---|---|---|---|---|
 | control pin damping (new leaf cell pin_damping) | AVDD, DVDD, AGND and the VOUT sense pin each behind a 1 nH bond wire with only device capacitance on the chip: loops with a Q over 50 near 1 to several GHz, struck at every edge, so the control supplies and the feedback input ring and the whole-circuit run follows the ringing with picosecond steps | serious | 200 pF and 100 pF MIM behind 3 ohm from AVDD and DVDD to AGND, 100 pF behind 3 ohm from AGND to PGND (no DC path), 100 ohm in series with the sense pin with R1 and R3 shortened by as much | pin_damping_tb (peak loop impedance with and without the cell); every whole-circuit testbench, which now carries it |
-| R8 device peaks beyond the supply | eff_1v8_80ma at tt: LX falls to -1.7 V at each high-side turn-off, 5.0 V on the high side's VDS | serious | low-side last stage of 40/80 um holds the low-side gate within 0.3 V of PGND; still open, since LX sits near -1.06 V until the low-side gate rises | rows device_peaks_* (device_margin_v of every whole-circuit testbench, at least 0); power_stage_tb at tt and ff_cold |
+| R8 device peaks beyond the supply | eff_1v8_80ma at tt: LX falls to -1.7 V at each high-side turn-off, 5.0 V on the high side's VDS | serious | low-side last stage of 40/80 um holds the low-side gate within 0.3 V of PGND; still open, since LX sits near -1.2 V until the low-side gate rises | rows device_peaks_* (device_margin_v of every whole-circuit testbench, at least 0); power_stage_tb at tt and ff_cold |
 | R13 dead time under mismatch | no run showed the dead time at the power gates over corners and samples | serious | none needed so far | row dead_time (power_stage testbench, 10 samples at every corner, at least 0.1 ns) |

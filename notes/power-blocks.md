@@ -161,11 +161,12 @@ ss_hot.
 
 ## Problems met
 
-**LX undershoot with the low-side gate held.** In the whole circuit at tt, LX falls in about 0.1 ns at each
+**LX undershoot with the low-side gate held.** In the whole circuit at tt (Magic's netlist), LX falls in about 0.1 ns at each
 high-side turn-off and then sits near -1.06 V for 0.3 ns until the low-side gate rises. With its gate at
 PGND, the low side conducts the coil current in reverse at that voltage, because the kit's junction model
 (IMAX near 2 mA) keeps the body diode from clamping. That floor is the whole excess, so a stronger hold
-alone cannot meet the row: 3.3 V of supply, 0.05 V of ringing and 1.06 V give 4.43 V against 4.3 V. The
+alone cannot meet the row: 3.3 V of supply, 0.05 V of ringing and 1.06 V give 4.43 V against 4.3 V
+(-1.23 V and 4.94 V with the fingers merged). The
 first low-side last stage of 20/50 um let the gate kick to -0.55 V, which moved the floor to -1.5 V and the
 peak to 5.05 V in the power stage testbench. The last stage of 40/80 um holds the kick to -0.3 V (4.85 V in
 the same testbench). Two more attempts were simulated. A high-side pull-up cut from 100 to 40 um slows the
