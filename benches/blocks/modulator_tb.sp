@@ -19,7 +19,7 @@ Cvc vc 0 2p
 
 xramp avdd agnd clk run ib_ramp ramp valley ramp_generator
 xpwm avdd agnd ramp vc ib_pwm off pwm_comparator
-xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag wide gate_timing
+xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd agnd gate_timing
 Vwide wide 0 0
 Chs hs_on 0 200f
 Cls ls_on 0 200f

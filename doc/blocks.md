@@ -9,7 +9,7 @@ diode of its own. Port order is the order of the table.
 | cell | ports | notes |
 |---|---|---|
 | power_segment | PVIN PGND LX HS_ON LS_ON EN | HS_ON high turns the high side on, LS_ON high the low side; EN low holds HS gate at PVIN and LS gate at PGND. LS body and rings on PGND |
-| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE | PWM latch set once OFF falls within 3.1 ns of CLK rising, else the cycle is skipped; reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before CLK rising, or by a cycle without a high-side pulse, and valid across the next CLK rising edge; WIDE high while four segments are on |
+| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX | PWM latch set once OFF falls within 3.1 ns of CLK rising, else the cycle is skipped; reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before CLK rising, or by a cycle without a high-side pulse, and valid across the next CLK rising edge; WIDE high while four segments are on; ILIM high resets the PWM latch for the rest of the cycle (current_limit, blanked there at turn-on); LX is the switch node, sensed for the low-side turn-on |
 | input_decap | PVIN PGND | 1 nF, part behind damping rsil |
 | level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
 | level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |

@@ -42,7 +42,7 @@ Ports are as listed in doc/blocks.md, in the same order.
 | cell | ports |
 |---|---|
 | power_segment | PVIN PGND LX HS_ON LS_ON EN |
-| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG |
+| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX |
 | input_decap | PVIN PGND |
 | level_up | DVDD AVDD AGND IN OUT |
 | level_down | AVDD DVDD AGND IN OUT |
