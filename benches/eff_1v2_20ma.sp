@@ -4,9 +4,10 @@ morbuck efficiency at 1.2 V and 20 mA
 .include $ROOT/benches/board.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* logic starts in regulation at 1.2 V with one segment, in DCM
+* The logic enters the point with four segments and the ccm setting, as after a load step down
+* or a state change, and must narrow by itself before the window.
 .model ws_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/width_select.vvp" "+start_state=0" "+start_width=0"]
++ sim_args=["$ROOT/build/width_select.vvp" "+start_state=0" "+start_width=2"]
 
 * reset released, 1.2 V
 Vrst rst_src 0 {vdd_core}
@@ -25,7 +26,7 @@ Vrload rload 0 60
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
-save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter)
+save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter) v(xb.xdut.en1_a) v(xb.xdut.en3_a)
 tran 0.2n 1.51u
 
 * power over 48 whole cycles (clock edges at 5 ns + n * 15.625 ns)
@@ -46,6 +47,15 @@ print efficiency_pct stored_w
 meas tran coil_min_a min i(v.xb.vcoil_meter) from=0.755u to=1.505u
 let coil_min_ma = 1000 * coil_min_a
 print coil_min_ma
+
+* width in the window: segments on, from the level-shifted enables (1, 2 or 4)
+meas tran en1_avg avg v(xb.xdut.en1_a) from=0.755u to=1.505u
+meas tran en3_avg avg v(xb.xdut.en3_a) from=0.755u to=1.505u
+let segments = 1 + (en1_avg gt 1.5) + 2 * (en3_avg gt 1.5)
+print segments
+meas tran en1_last_fall when v(xb.xdut.en1_a)=1.5 fall=last
+let narrowed_us = en1_last_fall * 1e6
+print narrowed_us
 
 * DCM: the coil current must rest near zero in every cycle
 meas tran coil_max_a max i(v.xb.vcoil_meter) from=0.755u to=1.505u

@@ -126,7 +126,7 @@ xs1 pvin pgnd lx hs_on ls_on agnd_b power_segment
 xs2 pvin pgnd lx hs_on ls_on agnd_b power_segment
 xs3 pvin pgnd lx hs_on ls_on agnd_b power_segment
 
-xgt avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd lx gate_timing
+xgt avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd lx agnd gate_timing
 xzcd avdd agnd lx pgnd vout_sense ls_on t0 t1 t2 t3 t4 wide wide ib_zcd trip zcd_comparator
 xbias avdd agnd ibias avdd avdd ib_zcd avdd avdd avdd bias
 

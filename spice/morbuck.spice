@@ -60,11 +60,11 @@ xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp
 
 * modulator
 xramp AVDD AGND clk_a run_a ib_ramp ramp valley ramp_generator
-xpwm AVDD AGND ramp vc ib_pwm off pwm_comparator
+xpwm AVDD AGND ramp vc ib_pwm off valley skip pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND LX PGND vsense ls_on trim0_a trim1_a trim2_a trim3_a trim4_a
 + en1_a en3_a ib_zcd trip zcd_comparator
-xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a ilim LX gate_timing
+xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a ilim LX skip gate_timing
 * current limit input, held low until current_limit drives it
 xilim_tie ilim AGND AGND rsil w=0.5u l=0.5u m=1 b=0
 

@@ -11,6 +11,54 @@ C {iopin.sym} 240 -60 0 0 {name=p_RAMP lab=RAMP}
 C {iopin.sym} 360 -60 0 0 {name=p_VC lab=VC}
 C {iopin.sym} 480 -60 0 0 {name=p_IB lab=IB}
 C {iopin.sym} 600 -60 0 0 {name=p_OFF lab=OFF}
+C {iopin.sym} 720 -60 0 0 {name=p_VALLEY lab=VALLEY}
+C {iopin.sym} 840 -60 0 0 {name=p_SKIP lab=SKIP}
+C {lab_pin.sym} 120 1110 0 1 {name=l_MST_D sig_type=std_logic lab=stail}
+C {lab_pin.sym} 80 1080 0 0 {name=l_MST_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 120 1050 0 1 {name=l_MST_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 120 1080 0 1 {name=l_MST_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1080 0 0 {name=MST w=2u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {skip tail, 5 uA} 160 1120 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 1110 0 1 {name=l_MSA_D sig_type=std_logic lab=sa}
+C {lab_pin.sym} 500 1080 0 0 {name=l_MSA_G sig_type=std_logic lab=VC}
+C {lab_pin.sym} 540 1050 0 1 {name=l_MSA_S sig_type=std_logic lab=stail}
+C {lab_pin.sym} 540 1080 0 1 {name=l_MSA_B sig_type=std_logic lab=stail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1080 0 0 {name=MSA w=4u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {skip pair, weak inversion, long for offset} 580 1120 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 960 1110 0 1 {name=l_MSB_D sig_type=std_logic lab=sb}
+C {lab_pin.sym} 920 1080 0 0 {name=l_MSB_G sig_type=std_logic lab=VALLEY}
+C {lab_pin.sym} 960 1050 0 1 {name=l_MSB_S sig_type=std_logic lab=stail}
+C {lab_pin.sym} 960 1080 0 1 {name=l_MSB_B sig_type=std_logic lab=stail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1080 0 0 {name=MSB w=4u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {skip pair, weak inversion, long for offset} 1000 1120 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 1050 0 1 {name=l_MSC_D sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1340 1080 0 0 {name=l_MSC_G sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1380 1110 0 1 {name=l_MSC_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 1380 1080 0 1 {name=l_MSC_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1080 0 0 {name=MSC w=1u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {skip mirror load} 1420 1120 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 1210 0 1 {name=l_MSD_D sig_type=std_logic lab=sb}
+C {lab_pin.sym} 80 1240 0 0 {name=l_MSD_G sig_type=std_logic lab=sa}
+C {lab_pin.sym} 120 1270 0 1 {name=l_MSD_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 120 1240 0 1 {name=l_MSD_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1240 0 0 {name=MSD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {skip mirror load} 160 1280 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 1210 0 1 {name=l_MSON_D sig_type=std_logic lab=SKIP}
+C {lab_pin.sym} 500 1240 0 0 {name=l_MSON_G sig_type=std_logic lab=sb}
+C {lab_pin.sym} 540 1270 0 1 {name=l_MSON_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 540 1240 0 1 {name=l_MSON_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1240 0 0 {name=MSON w=1u l=1u ng=1 m=1 model=sg13_hv_nmos}
+T {SKIP high while VC is under VALLEY} 580 1280 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 960 1270 0 1 {name=l_MSOP_D sig_type=std_logic lab=SKIP}
+C {lab_pin.sym} 920 1240 0 0 {name=l_MSOP_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 960 1210 0 1 {name=l_MSOP_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 960 1240 0 1 {name=l_MSOP_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1240 0 0 {name=MSOP w=2u l=1u ng=1 m=1 model=sg13_hv_pmos}
+T {5 uA pull-up, slow is fine: VC moves slowly} 1000 1280 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1360 1210 0 1 {name=l_Cwire_SKIP_p sig_type=std_logic lab=SKIP}
+C {lab_pin.sym} 1360 1270 0 1 {name=l_Cwire_SKIP_m sig_type=std_logic lab=AGND}
+C {devices/capa.sym} 1360 1240 0 0 {name=Cwire_SKIP value=5f m=1}
+T {estimated wire load} 1420 1280 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 130 0 1 {name=l_MB_D sig_type=std_logic lab=IB}
 C {lab_pin.sym} 80 100 0 0 {name=l_MB_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 120 70 0 1 {name=l_MB_S sig_type=std_logic lab=AVDD}

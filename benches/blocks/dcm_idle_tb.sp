@@ -19,8 +19,8 @@ vtrip trip 0 pulse(0 {vdd} {t_edge+period-idle_first-50p} 100p 100p 1n {period-i
 * two segments and four segments
 vnarrow narrow 0 0
 vwide wide 0 {vdd}
-xnarrow avdd 0 clk off trip force_ccm run hs_narrow ls_narrow flag_narrow narrow 0 0 gate_timing
-xwide avdd 0 clk off trip force_ccm run hs_wide ls_wide flag_wide wide 0 0 gate_timing
+xnarrow avdd 0 clk off trip force_ccm run hs_narrow ls_narrow flag_narrow narrow 0 0 0 gate_timing
+xwide avdd 0 clk off trip force_ccm run hs_wide ls_wide flag_wide wide 0 0 0 gate_timing
 chs_narrow hs_narrow 0 200f
 cls_narrow ls_narrow 0 200f
 chs_wide hs_wide 0 200f

@@ -18,8 +18,8 @@ Cvc vc 0 2p
 .param vc1=0.95 vc2=1.30 vc3=1.65
 
 xramp avdd agnd clk run ib_ramp ramp valley ramp_generator
-xpwm avdd agnd ramp vc ib_pwm off pwm_comparator
-xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd agnd gate_timing
+xpwm avdd agnd ramp vc ib_pwm off valley skip pwm_comparator
+xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd agnd skip gate_timing
 Vwide wide 0 0
 Chs hs_on 0 200f
 Cls ls_on 0 200f

@@ -50,7 +50,7 @@ ven en_source 0 {vdd}
 ren en_source en 50
 voff_en en_off 0 0
 
-xtiming avdd 0 clk off trip force_ccm run hs_on ls_on dcm_flag en_off 0 lx gate_timing
+xtiming avdd 0 clk off trip force_ccm run hs_on ls_on dcm_flag en_off 0 lx 0 gate_timing
 cflag dcm_flag 0 10f
 xs1 pvin pgnd lx hs_on ls_on en power_segment
 xs2 pvin pgnd lx hs_on ls_on en_off power_segment

@@ -42,7 +42,7 @@ vrun run_src agnd pwl(0 0 1n 0 1.1n {vdd})
 rrun run_src run 50
 
 * gate timing and four segments
-xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag en agnd lx gate_timing
+xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag en agnd lx agnd gate_timing
 xseg0 pvin pgnd lx0 hs_on ls_on en power_segment
 xseg1 pvin pgnd lx1 hs_on ls_on en power_segment
 xseg2 pvin pgnd lx2 hs_on ls_on en power_segment

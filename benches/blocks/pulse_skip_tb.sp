@@ -19,8 +19,8 @@ evc vc_source 0 valley 0 1
 voffset vc_offset vc_source {offset}
 rvc vc_offset vc 10k
 cvc vc 0 1p
-xpwm avdd 0 ramp vc ib_pwm off pwm_comparator
-xtiming avdd 0 clk off low low run hs_on ls_on dcm_flag low low low gate_timing
+xpwm avdd 0 ramp vc ib_pwm off valley skip pwm_comparator
+xtiming avdd 0 clk off low low run hs_on ls_on dcm_flag low low low skip gate_timing
 chs hs_on 0 200f
 cls ls_on 0 200f
 cflag dcm_flag 0 10f

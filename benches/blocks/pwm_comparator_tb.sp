@@ -11,7 +11,7 @@ Cvc vc 0 1p
 Vramp ramp_src 0 pwl(0 1.0 20n 1.0 20.1n 1.22 40n 1.22 40.1n 1.18 60n 1.18 60.1n 1.22 80n 1.22)
 Rramp ramp_src ramp 100
 
-xdut avdd 0 ramp vc ib off pwm_comparator
+xdut avdd 0 ramp vc ib off 0 skip pwm_comparator
 
 * next stage: one gate input of the PWM latch
 Cload off 0 10f
