@@ -9,7 +9,7 @@ diode of its own. Port order is the order of the table.
 | cell | ports | notes |
 |---|---|---|
 | power_segment | PVIN PGND LX HS_ON LS_ON EN | HS_ON high turns the high side on, LS_ON high the low side; EN low holds HS gate at PVIN and LS gate at PGND. LS body and rings on PGND |
-| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX | PWM latch set once OFF falls within 3.1 ns of CLK rising, else the cycle is skipped; reset by OFF high; break-before-make; ZCD latch set by TRIP while LS_ON, ignored when FORCE_CCM is high; RUN low holds both commands off; DCM_FLAG set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before CLK rising, or by a cycle without a high-side pulse, and valid across the next CLK rising edge; WIDE high while four segments are on; ILIM high resets the PWM latch for the rest of the cycle (current_limit, blanked there at turn-on); LX is the switch node, sensed for the low-side turn-on |
+| gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX SKIP | PWM latch set at a copy of CLK rising delayed about 1 ns at tt, set dominant for a window of about 1 ns in which OFF is ignored; no set in a cycle when SKIP was high at CLK rising, unless FORCE_CCM is high; reset by OFF or ILIM for the rest of the cycle; HS_ON after LS_ON has fallen and a dead time; LS_ON once LX has fallen after HS_ON (a fallback timer turns it on when LX stays high); ZCD latch set by TRIP while LS_ON, cleared by the set; with FORCE_CCM high it also turns the HS on until the next set; RUN low holds both commands off; DCM_FLAG sampled at the set edge, set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before it or by a skipped cycle, held for a whole period |
 | input_decap | PVIN PGND | 1 nF, part behind damping rsil |
 | level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
 | level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |
@@ -19,7 +19,7 @@ diode of its own. Port order is the order of the table.
 | soft_start | AVDD AGND RUN IB SS | SS at AGND while RUN is low, rises past 1.2 V in 2 to 4 us after RUN rises |
 | bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
 | ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low |
-| pwm_comparator | AVDD AGND RAMP VC IB OFF | OFF high when RAMP is above VC |
+| pwm_comparator | AVDD AGND RAMP VC IB OFF VALLEY SKIP | OFF high when RAMP is above VC; SKIP high when VC is under VALLEY (5 uA pair, slow) |
 | zcd_comparator | AVDD AGND LX PGND VOUT LS_ON T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND while LS_ON is high; TRIP high when the coil current reaches the trimmed threshold; T0..T4 trim code (AVDD level); WIDE2, WIDE4 tell that two or four segments are on |
 | level_detector | AVDD AGND VC VALLEY IB HIGH | HIGH when VC is above VALLEY + 0.3 V, with about 50 mV of hysteresis |
 | pin_damping | AVDD AGND DVDD PGND VOUT VSENSE | 200 pF behind 3 ohm from AVDD and 100 pF behind 3 ohm from DVDD to AGND, 100 pF behind 3 ohm from AGND to PGND (no DC path), 100 ohm from the VOUT pin to VSENSE, which feeds feedback_divider, compensation and zcd_comparator |

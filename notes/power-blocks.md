@@ -141,3 +141,18 @@ above the 1.2 ns loop-delay budget.
 - Dead time at ss_hot is 0.74 ns on the LS-to-HS edge, above 0.6 ns. The delay chains scale with process
   and supply like the drivers do, so a delay that tracks them would be needed to hold 0.2 to 0.6 ns at
   every corner.
+
+## Low-side turn-on on LX
+
+gate_timing now turns the low side on once LX has fallen, and a fallback timer covers a high-side
+turn-off with reverse current, when LX stays high. The LX sense is one NMOS gate, so LX never reaches a
+junction of the control blocks. The dead time on that edge now ends on LX rather than on a fixed delay,
+but the low-side command still passes the four stages of the segment driver after LX has fallen. In
+power_stage_tb (open loop, tt and ss_hot, 2026-12-23) the HS-off to LS-on dead time at the power gates
+is 0.86 ns at tt and 1.41 ns at ss_hot, against 0.43 ns and 0.56 ns with the fixed delay, and the LS-off
+to HS-on dead time is 0.38 ns and 0.48 ns (0.54 ns and 0.74 ns before). In a 0.45 us piece of the
+1.8 V, 80 mA testbench at tt, LX falls 0.10 ns after the high-side gate passes PVIN/2, the low-side gate
+follows 0.85 ns later, and LX stays under -0.5 V for 0.97 ns in every cycle (lowest -1.75 V), where the
+fixed delay left it there for about 0.25 ns. That time costs efficiency at every load. It can only be
+shortened in the segment driver: an LX-qualified last stage, with the earlier stages started by the
+high-side turn-off, would end the dead time within one stage delay of LX falling.

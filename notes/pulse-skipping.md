@@ -2,30 +2,71 @@
 
 ## Design
 
-The PWM latch in gate_timing is no longer set at the clock edge. A set window opens at the CLK rising
-edge and closes about 3.1 ns later, and the latch is set only once OFF has fallen inside it. The high-side
-pulse therefore starts when the PWM comparator has recovered from the ramp reset, which takes 0.8 ns to
-2 ns after the edge depending on how far VC sits above the ramp valley. When OFF is still high as the
-window closes, the cycle is skipped and the high side gets no pulse at all. The ZCD latch is cleared by
-the same set, so in a skipped DCM cycle it stays set and the low side stays off.
+The PWM latch is set at a fixed point of every cycle, a copy of the CLK rising edge delayed by one
+MIM-loaded inverter (about 1 ns at tt), whatever the duty. The set is dominant for a window of about
+1 ns, so OFF, still high while the ramp resets and the comparator recovers, cannot cut the pulse; after
+the window OFF or ILIM reset the latch for the rest of the cycle. The window is also the minimum on
+time: HS_ON lasts 0.67 ns at tt when OFF is high as the window ends.
 
-A pulse record latch is cleared between 0.4 ns and 0.8 ns after every CLK rising edge and set by any
-high-side request. A cycle that ends with the record still clear sets DCM_FLAG, whatever the ZCD latch did.
-The clear starts after the flag latch has closed and ends before the comparator can release OFF.
+Whether a cycle gets a pulse is decided before the edge. pwm_comparator compares VC with VALLEY in a
+5 uA pair (SKIP high while VC is under VALLEY), and gate_timing samples SKIP in a latch that is open
+while CLK is low and holds from the rising edge. A sampled skip blocks the set, so the ZCD latch is not
+cleared either and the low side stays off for the whole skipped cycle. In forced CCM the skip is
+ignored, so every cycle gets at least the minimum pulse.
 
-The ZCD latch output reaches the flag latch through one-sided delay filters, so DCM_FLAG needs a
-minimum idle time between the ZCD trip and the next CLK rising edge. With WIDE low the short filter
-applies. With WIDE high the long filter is added. Both filters return at once when the latch clears.
+DCM_FLAG is captured from CLK rising until the set edge and held for a whole period, across the next
+edge at width_select. It is set when the ZCD latch has been set for longer than the idle filter or when
+the sampled skip is high. The skip sampled at an edge belongs to the cycle that starts there, so a
+skipped cycle is counted one cycle early, which the 16-cycle window of width_select does not see. The
+idle filter is one inverter into a MIM capacitor, and WIDE adds a second capacitor through an NMOS switch,
+so the idle time is counted to the set edge, not to CLK.
 
-The error amplifier clamp now holds VC about 100 mV under VALLEY. The VC sense device is one eighth of
-the VALLEY sense device, so the pair balances well below VALLEY. The ramp never reaches the clamp
-level, so a clamped VC always skips.
+The high side turns on after LS_ON has fallen and a dead time (ls_late_b). The low side turns on once LX
+has fallen: a ratioed node is pulled down by an NMOS whose gate is LX while the high side was on
+recently, and pulled up once LX is low. A fallback timer started by the high-side request turns the low
+side on when LX stays high, which happens when the coil current is negative at the high-side turn-off.
 
-The skip filter is unchanged. Because the latch is set only when OFF falls, the shortest low pulse of the
-latch is now about 1 ns (OFF rising at the clock edge), and the filter leaves a high-side off time of
-about 0.5 ns at 96.7% duty. Shorter off pulses are swallowed as before.
+In forced CCM the ZCD latch also requests the high side, so after TRIP (moved to the reverse threshold
+by zcd_comparator) cuts the low side, the high side turns on after the dead time and carries the reverse
+current until the next set.
 
-## Ports
+## Results of the delayed set
+
+Block testbenches in build/dev with the netlist that the schematic now gives (transistor ramp_generator,
+pwm_comparator and gate_timing, VC at a fixed offset from VALLEY, HS_ON and LS_ON loaded by 60 fF),
+2026-12-23:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CLK to the PWM latch set | 0.99 ns | 1.62 ns | 0.83 ns |
+| CLK to HS_ON rising, VC 400 mV over VALLEY | 1.98 ns | 2.80 ns | 1.47 ns |
+| end of the set window (OFF ignored until then) | 1.97 ns | 2.84 ns | 1.43 ns |
+| OFF falling after CLK, VC 400 mV over VALLEY | 1.18 ns | 1.61 ns | 0.95 ns |
+| shortest HS_ON pulse, VC 30 mV over VALLEY | 0.67 ns | 0.98 ns | 0.48 ns |
+| HS_ON pulses, VC 30 mV under VALLEY | none | not read | not read |
+| DCM_FLAG idle threshold to the set, WIDE low | 1.10 to 1.20 ns | 1.59 to 1.70 ns | 0.78 to 0.89 ns |
+| DCM_FLAG idle threshold to the set, WIDE high | 2.77 to 2.87 ns | 2.66 to 2.76 ns | 2.37 to 2.47 ns |
+| dead time LS off to HS on, power gates (power_stage_tb) | 0.38 ns | 0.48 ns | |
+| dead time HS off to LS on, power gates (power_stage_tb) | 0.86 ns | 1.41 ns | |
+
+The duty with VC above the ramp peak is 100%, and with VC just under the peak about 88%, since the high
+side cannot start before the set: duties between are reached by alternating cycles.
+
+Problems met while tuning:
+
+- With a set window of 0.5 ns the high side never turned on: the request passes the break-before-make
+  chain (LS_ON falling, then ls_late_b) before HS_ON rises, which takes about 0.8 ns, so the window must
+  be longer than that chain.
+- The flag latch first closed on the slow MIM-loaded tap, so its NMOS stack weakened long before the set
+  and both idle thresholds came out near 1.4 ns. A sharp inverted copy of the set edge (c1_b) fixed it.
+- A 2 um switch to the WIDE capacitor let the filter node run ahead of the capacitor, adding only 0.1 ns;
+  a 6 um switch gives the full delay.
+
+## Results before the delayed set
+
+The sections below describe the circuit in which the latch was set when OFF fell.
+
+### Ports
 
 | cell | ports |
 |---|---|
@@ -34,7 +75,7 @@ about 0.5 ns at 96.7% duty. Shorter off pulses are swallowed as before.
 
 WIDE is high at AVDD level while all four segments are enabled (the level-shifted en3).
 
-## Results
+### Results
 
 All figures are at tt (27 C, 3.3 V) from the schematics with estimated wire loads, through
 `signoff sim benches/blocks/blocks.toml BENCH --corner tt`.
@@ -88,7 +129,7 @@ CLK edge as follows.
 | 600 mV | 1.04 ns |
 | 950 mV | 0.84 ns |
 
-## Problems met
+### Problems met
 
 **The first set window was too short.** Its end came from one MIM-loaded inverter with a 2 ns ramp, and
 the NAND stack stopped pulling down while that ramp was still near 1.5 V. At 100 mV above VALLEY, OFF
@@ -116,7 +157,7 @@ is not an operator. Use `gt` and `ne`.
 shared machine. ngspice limits its internal step to the print step, so the bench uses 20 ps and takes
 about 7 minutes.
 
-## Open points
+### Open points
 
 - Every figure is at tt only. The comparator recovery and the set window both slow down at ss_hot, and
   the window must stay longer than the recovery at 100 mV above VALLEY.
@@ -127,3 +168,21 @@ about 7 minutes.
 - The error_amp figures in notes/loop-blocks.md other than gain, gm and bandwidth were taken with the
   previous clamp.
 - The HS on-resistance sample time in power_stage_tb must move later to stay inside the conduction phase.
+
+## Whole-circuit pieces with the delayed set
+
+`signoff sim signoff/morbuck.toml BENCH --corner tt`, schematic, 2026-12-23:
+
+| testbench | before | after |
+|---|---|---|
+| eff_1v8_80ma efficiency | 77.69% | 76.09% |
+| eff_1v8_80ma peak HS VDS / LX lowest in the 0.45 us piece | 5.01 V | 5.06 V / -1.75 V |
+| eff_1v8_80ma CPU for 1.51 us | 578 s | 490 s |
+| eff_1v2_20ma efficiency | 59.9% entered with one segment | 56.85% entered with four segments and the ccm setting |
+| eff_1v2_20ma width in the window | (entered at one segment) | one segment, narrowed at 0.15 us |
+| eff_1v2_20ma coil current, lowest / highest in the window | | -18.9 mA / 75.1 mA |
+
+Entered with four segments, the 1.2 V, 20 mA point now narrows by itself, which it did not before
+(55.7% with four segments throughout). The efficiency is 3 points under the one-segment entry of the
+earlier circuit, which is about the loss of the longer HS-off to LS-on dead time (notes on the power
+stage blocks, "Low-side turn-on on LX").

@@ -118,3 +118,24 @@ each ran slower than alone. The converter runs of the 2026-12-23 run took, over 
 887 s of CPU a microsecond for the start, 1035 to 1231 s for the change to 1.8 V and 841 to 999 s for the
 change to 2.5 V, against 490 to 630 s in the quieter `signoff sim` runs. The start runs were the last to
 finish, after about 55 to 67 minutes of wall time each, inside the testbench's 90-minute limit but not by much.
+
+## Modulator timing
+
+gate_timing was rebuilt around the delayed set (notes on pulse skipping) with 109 MOS instead of 142,
+and the skip comparator added 7 small devices to pwm_comparator. The one-sided idle filters share one
+inverter whose second capacitor is switched in by WIDE, the fired record latch is gone because the
+sampled skip decision tells a cycle without a pulse, and the PWM latch takes RUN inside its hold gate,
+so no RUN inverter is needed.
+
+A 0.45 us piece of the 1.8 V, 80 mA testbench at tt, copies of the run deck with `.option acct` and
+`rusage all`, each alone on its core with two or three other ngspice runs on the machine (2026-12-23):
+
+| circuit | accepted time points | per clock period | rejected | iterations | CPU (user) | CPU per simulated us |
+|---|---|---|---|---|---|---|
+| before | 10 226 | 355 | 4 214 | 56 376 | 174 s | 386 s |
+| after | 9 875 | 343 | 3 842 | 51 529 | 146 s | 325 s |
+
+The second run also saved LX, both gates of segment 0, the gate commands and the coil current. The step
+count fell by only 3.4%, so most of the 16% comes from the devices removed. The whole circuit stays at
+about three times the target of 100 s a simulated microsecond; the edges of the power stage and LX, not
+gate_timing, set the step.
