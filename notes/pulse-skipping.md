@@ -186,3 +186,8 @@ Entered with four segments, the 1.2 V, 20 mA point now narrows by itself, which 
 (55.7% with four segments throughout). The efficiency is 3 points under the one-segment entry of the
 earlier circuit, which is about the loss of the longer HS-off to LS-on dead time (notes on the power
 stage blocks, "Low-side turn-on on LX").
+
+The same two testbenches at ss_hot: eff_1v8_80ma 73.45% (75.04% in the CI run before), eff_1v2_20ma
+52.74% (56.85% before, entered then with one segment), narrowed to one segment at 0.15 us. At ss_hot
+both outputs were still rising through the window (1.171 to 1.182 V and 1.757 to 1.800 V), so the stored
+energy term carries part of the figure. The lowest coil current at 1.2 V was -26.0 mA.
