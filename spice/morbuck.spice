@@ -55,11 +55,11 @@ xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp
 
 * modulator
 xramp AVDD AGND clk_a run_a ib_ramp ramp valley ramp_generator
-xpwm AVDD AGND ramp vc ib_pwm off pwm_comparator
+xpwm AVDD AGND ramp vc ib_pwm off valley skip pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND DVDD LX PGND vsense ls_on force_ccm_a TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + en1_a en3_a ib_zcd trip zcd_comparator
-xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a gate_timing
+xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a ilim LX skip gate_timing
 xilim AVDD AGND PVIN PGND LX hs_on en3_a ib_zcd ilim current_limit
 
 * power stage, four segments

@@ -177,3 +177,24 @@ different current. The operating point and model loading take about 1.5 s of eac
 Over the 40 runs of the last design that is 1 668 s, against 1 000 s. Each corner run is two loads and ten to twelve
 cycles of about 3.5 s, of which four are the corner's own measurements. Trimming on 1.2 V alone would save
 three or four cycles a sample but gives up the worse-case search.
+
+## Modulator timing
+
+gate_timing was rebuilt around the delayed set (notes on pulse skipping) with 109 MOS instead of 142,
+and the skip comparator added 7 small devices to pwm_comparator. The one-sided idle filters share one
+inverter whose second capacitor is switched in by WIDE, the fired record latch is gone because the
+sampled skip decision tells a cycle without a pulse, and the PWM latch takes RUN inside its hold gate,
+so no RUN inverter is needed.
+
+A 0.45 us piece of the 1.8 V, 80 mA testbench at tt, copies of the run deck with `.option acct` and
+`rusage all`, each alone on its core with two or three other ngspice runs on the machine (2026-12-23):
+
+| circuit | accepted time points | per clock period | rejected | iterations | CPU (user) | CPU per simulated us |
+|---|---|---|---|---|---|---|
+| before | 10 226 | 355 | 4 214 | 56 376 | 174 s | 386 s |
+| after | 9 875 | 343 | 3 842 | 51 529 | 146 s | 325 s |
+
+The second run also saved LX, both gates of segment 0, the gate commands and the coil current. The step
+count fell by only 3.4%, so most of the 16% comes from the devices removed. The whole circuit stays at
+about three times the target of 100 s a simulated microsecond; the edges of the power stage and LX, not
+gate_timing, set the step.
