@@ -37,18 +37,22 @@ ipreset 0 lx pwl(0 {iavg} 10p 0)
 
 .save v(pvin) v(pgnd) v(xseg0.hs_gate) v(xseg1.hs_gate) v(xseg2.hs_gate) v(xseg3.hs_gate)
 + v(xseg0.ls_gate) v(xseg1.ls_gate) v(xseg2.ls_gate) v(xseg3.ls_gate)
-.tran 10p {t0+2*period}
+.tran 10p {t0+2*period+4n}
 
 * Shoot-through can run from any segment's high side to any segment's low side, so each edge is
 * taken from the last high side to turn off (largest VGS) and the first low side to turn on.
 * A gate counts as on beyond 0.6 V from its source, the typical threshold at 0.1 uA/um.
 .param tw={t0+period-1n}
+* The low side turns on when LX has fallen, which at ss_hot can come after the next clock edge,
+* so its edge is looked for only after the second cycle's OFF edge.
+.param toff={t0+period+duty*period}
 .meas tran hs_off_1 when par('max(max(v(pvin)-v(xseg0.hs_gate), v(pvin)-v(xseg1.hs_gate)), max(v(pvin)-v(xseg2.hs_gate), v(pvin)-v(xseg3.hs_gate)))')=0.6 td={tw} fall=1
-.meas tran ls_on_1 when par('max(max(v(xseg0.ls_gate), v(xseg1.ls_gate)), max(v(xseg2.ls_gate), v(xseg3.ls_gate)))-v(pgnd)')=0.6 td={tw} rise=1
+.meas tran ls_on_1 when par('max(max(v(xseg0.ls_gate), v(xseg1.ls_gate)), max(v(xseg2.ls_gate), v(xseg3.ls_gate)))-v(pgnd)')=0.6 td={toff} rise=1
 .meas tran ls_off_1 when par('max(max(v(xseg0.ls_gate), v(xseg1.ls_gate)), max(v(xseg2.ls_gate), v(xseg3.ls_gate)))-v(pgnd)')=0.6 td={tw} fall=1
 .meas tran hs_on_1 when par('max(max(v(pvin)-v(xseg0.hs_gate), v(pvin)-v(xseg1.hs_gate)), max(v(pvin)-v(xseg2.hs_gate), v(pvin)-v(xseg3.hs_gate)))')=0.6 td={tw} rise=1
 
-* dead time of each edge in the second cycle, the first after the start
+* dead time of each edge in the second cycle, the first after the start; the run goes 4 ns
+* into the third cycle, since the low side turns off only at the delayed set edge
 .meas tran dead_hs_to_ls_ns param='1e9*(ls_on_1-hs_off_1)'
 .meas tran dead_ls_to_hs_ns param='1e9*(hs_on_1-ls_off_1)'
 .meas tran dead_time_min_ns param='min(dead_hs_to_ls_ns, dead_ls_to_hs_ns)'
