@@ -60,3 +60,12 @@ ramp is steep, is the next step.
   has a low trip point, so only a real decision, d1 near AGND, sets ILIM.
 - The sampling switch drops about 50 mV at the 21 uA of MS, which moved the limit by 40 mA with four
   segments until the replica branch got a matched switch.
+- Windup in the whole circuit. With ILIM wired into gate_timing, the converter's change from 1.8 V at
+  60 mA to 2.5 V at 90 mA at ss_cold (signoff sim of 2026-12-23, and a copy of its deck with VC, the
+  ramp and ILIM saved) held the coil current near the limit, about 250 mA, for 0.4 us. The error
+  amplifier has a lower clamp but no upper one, so VC wound up to 2.26 V against a ramp peak of
+  1.79 V, the high side stayed on through whole cycles, and the output overshot to 2.67 V and was still
+  above 2.6 V when the run ended at 1.5 us (regulation 6.0%, the 2.5 V change never settled). Without the
+  limit the coil current rises higher and the output reaches 2.5 V before VC has wound up. ILIM is held
+  low in the top level until VC has an upper clamp near the ramp peak, or the limit releases the
+  integrator; the cell and its block testbench stay as built.

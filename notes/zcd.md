@@ -102,3 +102,13 @@ This is the best figure reached. What is left open:
   the comparator a longer low-side phase.
 - The VOUT term is VOUT over an rppd resistor against fixed bias currents, so it loses about 10% at the
   slow corners (attempt 1).
+
+## With the delayed-set gate_timing
+
+The same ZCD in the integrated circuit, whose gate_timing now sets the PWM latch at a delayed clock copy and
+turns the low side on when LX has fallen (signoff sim of zcd_trim, 10 samples a corner, 2026-12-23): worst
+residual 18.6 mA at tt, 45.4 mA at ss_hot, 31.3 mA at ss_cold and 19.5 mA at ff_cold, untrimmed 25.8, 50.6,
+37.7 and 8.7 mA. The slow corners are worse than with the earlier gate_timing (31.0 and 17.3 mA). Counting
+the first circuit's fixed-offset ZCD (38.5 mA at ss_hot), that is the third recorded attempt, and the row
+stays pending with the loop delay as its cause: the threshold crossing reaches the LS gate about 2.6 ns
+later at ss_hot, against the 1.6 ns of the plan.
