@@ -192,18 +192,21 @@ Review of the first circuit
      - in forced CCM the ZCD threshold moves to about -150 mA, its latch cuts the LS there and the HS
        turns on after the dead time
      - state_change at every corner, both pin orders (rows state_change_settling and
-       peak_reverse_current, at most 250 mA)
+       peak_reverse_current, at most 250 mA); both met at every corner in signoff sim runs of
+       2026-12-23 (1.23 to 1.70 us, 151 to 153 mA)
    * - R8 device peaks beyond the supply
      - eff_1v8_80ma at tt: LX falls to -1.7 V at each HS turn-off and the HS sees 5.0 V of VDS
      - serious
-     - the LS turns on as soon as LX has fallen, its gate is held against the LX edge, the stage
-       never relies on the body diode
+     - the LS turns on once LX has fallen, sensed in gate_timing, and its last driver stage
+       (40/80 um) holds the gate within 0.3 V of PGND; still open, because the low side's driver
+       adds about 0.5 ns after LX falls and LX sits near -1.2 V until the gate rises
      - device_peaks rows: the least headroom against the supply plus 1.0 V (VDS), plus 0.3 V (VGS)
        and 0.3 V of PVIN ringing, in every whole-circuit testbench
    * - R9 ZCD residual over the corners
      - zcd_trim at ss_hot, 1.8 V: 38.5 mA against 25 mA
      - serious
-     - loop delay 1.2 ns at tt and at most 1.6 ns at ss_hot, an offset term proportional to VOUT
+     - an offset term proportional to VOUT and a search on the worse of 1.2 and 1.8 V; the loop
+       delay is still about 2.6 ns at ss_hot, so the row stays open (45.4 mA at ss_hot)
      - zcd_trim on 10 samples at every corner (row zcd_residual), the untrimmed figure printed
    * - R10 the HS start waits for the ramp reset
      - 2.5 V at 22 mA, tt: the HS starts 3 ns after the edge and no DCM flag comes, so the width
@@ -222,25 +225,31 @@ Review of the first circuit
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
      - serious
      - a soft start with a fast ramp while SS is under VREF and a slow one as it hands over
+       (9% down to 4.4% at tt); still open, because after the hand-over the stage runs in DCM with
+       four segments and the ccm setting and the integrator unwinds slowly
      - converter prints the start-up overshoot at every corner (own row startup_overshoot, at most
        3%)
    * - R13 dead time under mismatch
      - no run showed the dead time at the power gates over corners and samples
      - serious
-     - none needed until a run shows one
+     - none needed: the smallest dead time over 10 samples is 0.15 ns at ff_cold and 0.23 to
+       0.37 ns at the other corners (signoff sim of 2026-12-23)
      - dead_time testbench, both edges, 10 samples at every corner (own row dead_time, at least
        0.1 ns)
    * - R14 no current limit in an upward change
      - change to 2.5 V at 90 mA, ff_cold: the coil reaches 0.55 A and the HS sees 6.1 V
      - serious
      - leaf cell current_limit ends the HS pulse at about 300 mA, scaled by the active width and
-       blanked at turn-on
+       blanked at turn-on; built and shown in its block testbench, but held low in the top level,
+       because with it acting VC winds up above the ramp peak in the change to 2.5 V at ss_cold and
+       the output overshoots by 7%; an upper clamp of VC is the open fix
      - converter prints the peak coil current at every corner (own row peak_coil_current, at most
        350 mA); current_limit_tb shows the trip point over the corners
    * - R15 trim bits without shifters
      - from DVDD at 1.08 V the largest trim switch gets about 0.55 V of VGS
      - serious
-     - trim units switched at grounded sources and sized for 1.08 V, or shifters kept
+     - trim units are NMOS sinks switched at their grounded sources by the TRIM pins at DVDD level,
+       and the five trim level shifters are gone
      - zcd_trim at every corner, TRIM pins driven at vdd_core through the product's input path
    * - R16 no narrowing from four segments at light load
      - 1.2 V at 20 mA entered with four segments: no DCM flag, 55.7% instead of 59.9%

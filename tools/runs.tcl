@@ -64,28 +64,24 @@ proc runs::analysis_seconds {text} {
     return $seconds
 }
 
-# largest value of one figure over the runs' tables
-proc runs::largest {tables name} {
+# the largest or smallest value of one figure over the runs' tables
+proc runs::extreme {tables name compare} {
     if {[llength $tables] == 0} {error "no runs to compare"}
-    set largest ""
+    set found ""
     foreach table $tables {
         if {![dict exists $table $name]} {error "a run gave no $name"}
         set value [dict get $table $name]
-        if {$largest eq "" || $value > $largest} {set largest $value}
+        if {$found eq "" || [expr [list $value $compare $found]]} {set found $value}
     }
-    return $largest
+    return $found
 }
 
-# smallest value of one figure over the runs' tables
+proc runs::largest {tables name} {
+    return [runs::extreme $tables $name >]
+}
+
 proc runs::smallest {tables name} {
-    if {[llength $tables] == 0} {error "no runs to compare"}
-    set smallest ""
-    foreach table $tables {
-        if {![dict exists $table $name]} {error "a run gave no $name"}
-        set value [dict get $table $name]
-        if {$smallest eq "" || $value < $smallest} {set smallest $value}
-    }
-    return $smallest
+    return [runs::extreme $tables $name <]
 }
 
 # smallest margin to the device-peak limits of a corner: |VDS| within the supply plus 1.0 V,
