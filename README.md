@@ -24,52 +24,69 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-All figures come from the schematics (before the power segment was drawn), from the `signoff run` of a clean-clone CI run
-of 2026-12-23 on the circuit with pin_damping (commit "CI: cores from getconf"), over tt, ss_hot, ss_cold and
-ff_cold, with the mismatch samples of the locked limits; the worst value and its corner. Two extra ngspice runs
-outside CI shared the machine for most of that run. Settling figures come from the testbench's own
-measurement, which averages the output over each clock period. Rows missed stand in `signoff/pending` with
-their reason.
+Every figure below comes from one clean-clone CI run of 2026-12-23 (`bash .ci/run` on commit "Current limit
+held low in the top level", `signoff run` over tt, ss_hot, ss_cold and ff_cold with the mismatch samples of
+the limits). Whole-circuit testbenches hold every block as transistors from its schematic, except the four
+power segments, which are the extracted layout (capacitance only, each block's fingers merged into one
+device). Block testbenches are schematic. Settling and start-up are judged on the output averaged over
+each clock period. Rows missed stand in `signoff/pending` with their reason.
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt | at most 2% | 0.885% (1.189 V, 1.801 V, 2.500 V) | (tt only) | converter | met |
-| regulation | at most 2% | 0.885% | 1.162% at ss_hot | converter | met |
-| startup | at most 10 us | 2.83 us | 3.56 us at ss_hot | converter | met |
-| efficiency_1v8_80ma (stretch 72%) | at least 62% | 77.7% | 75.04% at ss_hot | eff_1v8_80ma | met, stretch met |
-| efficiency_1v2_20ma | at least 48% | 59.9% | 56.85% at ss_hot | eff_1v2_20ma | met |
-| zcd_residual | at most 25 mA | 23.0 mA, worst of 10 mismatch samples | 38.5 mA at ss_hot; 20 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
-| zcd_untrimmed | none | 37.2 mA | 47.7 mA | zcd_trim | printed |
-| load_step_recovery | at most 1.0 us | 0.80 us | 0.90 us at ss_hot | load_step | met |
-| state_change_settling | at most 2.0 us | stopped with a time step too small | 1.38 us at ss_hot, 1.06 us at ss_cold; tt and ff_cold stopped (ff_cold 0.69 us with reltol 1e-4, copies of the CI decks run outside signoff) | state_change | open at tt and ff_cold (pending) |
-| phase_margin | at least 45 deg | 67.8 deg, worst of 6 cases | 61.4 deg at ff_cold, worst of 24 | loop_gain (transistor amplifier, averaged stage) | met |
-| control_current | at most 2 mA | 1.42 mA from AVDD and DVDD, gate drive excluded | (tt only) | control_current | met |
-| restart_droop (own row) | at least 1.764 V | 1.788 V | (tt only) | restart | met |
-| no_load_vout (own row) | at most 1.224 V | 1.200 V | (tt only) | no_load | met |
-| width_changes (own row) | at most 2 | 0 | (tt only) | width_sweep | met, but no narrowing at 2.5 V (pending) |
-| setting_vc_step (own row) | at most 20 mV | not measured: no setting change | (tt only) | width_sweep | open (pending) |
+| regulation_tt, regulation | at most 2% | 1.001% (1.209, 1.818, 2.535 V) | 1.001% at tt (0.55 to 0.76% elsewhere) | converter | met |
+| startup | at most 10 us | 1.70 us | 2.27 us at ss_hot | converter | met |
+| state_change_settling | at most 2.0 us | 1.44 us | 1.69 us at ss_hot | state_change, both pin orders | met |
+| efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.2% | 74.2% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
+| efficiency_1v2_20ma | at least 48% | 60.1% | 54.4% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one in the window | met |
+| load_step_recovery | at most 1.0 us | 0.86 us | 0.89 us at ss_hot | load_step | met |
+| zcd_residual | at most 25 mA | 18.6 mA, worst of 10 samples | 45.4 mA at ss_hot, 18 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
+| zcd_untrimmed | none | 25.8 mA | 50.6 mA at ss_hot | zcd_trim | printed |
+| phase_margin | at least 45 deg | 67.8 deg, worst of 6 cases | 61.4 deg at ff_cold | loop_gain (transistor amplifier, averaged stage) | met |
+| control_current | at most 2 mA | 1.33 mA from AVDD and DVDD | (tt only) | control_current | met |
+| restart_droop (own row) | at least 1.764 V | 1.791 V | (tt only) | restart | met |
+| no_load_vout (own row) | at most 1.224 V | 1.2239 V | (tt only) | no_load | met, with 0.1 mV of margin |
+| width_changes (own row) | at most 2 | 0 | (tt only) | width_sweep at 2.5 V | met, but no narrowing (pending) |
+| setting_vc_step (own row) | at most 20 mV | not measured, no setting change | (tt only) | width_sweep | open (pending) |
+| ea_divider_error (own row) | at most 1% | 0.42%, worst of 10 samples | 0.48% at ff_cold | ea_match | met |
+| clamp_phase_margin (own row) | at least 45 deg | 49.6 deg | 48.8 deg at ff_cold | ea_clamp_loop | met |
+| dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
+| peak_reverse_current (own row) | at most 250 mA | 151 mA | 154 mA at ss_cold | state_change | met |
+| startup_overshoot (own row) | at most 3% | 4.36% | 5.27% at ss_hot | converter | missed (pending) |
+| peak_coil_current (own row) | at most 350 mA | 424 mA | 500 mA at ff_cold | converter | missed, current limit held low (pending) |
+| device_peaks_* (own rows) | margin at least 0 V | -0.27 to -1.42 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
+| stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
 | model_agreement, logic and flow rows | | not built yet | | | open (pending) |
 
-Output levels over the corners in the same CI run (1.2, 1.8, 2.5 V settings): tt 1.189/1.801/2.500 V, ss_hot
-1.214/1.800/2.500 V, ss_cold 1.186/1.802/2.499 V, ff_cold 1.196/1.800/2.499 V.
-
-Peak voltages printed by the converter testbench (start, change to 1.8 V, change to 2.5 V), the worst of its
-three runs at each corner in the same CI run (schematic):
+The device margin is the least of the corner's supply plus 1.0 V less the peak |VDS| of a power device, the
+supply plus 0.3 V less its peak |VGS|, and 0.3 V less the PVIN ringing. Peak voltages of the converter
+testbench in the same run, worst of its three runs (start, change to 1.8 V, change to 2.5 V):
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.62 V | 4.59 V | 3.46 V | 3.72 V | 0.43 V |
-| ss_hot | 5.07 V | 4.42 V | 3.08 V | 3.25 V | 0.28 V |
-| ss_cold | 4.86 V | 4.39 V | 3.10 V | 3.24 V | 0.27 V |
-| ff_cold | 6.14 V | 4.65 V | 3.94 V | 4.18 V | 0.69 V |
+| tt | 5.72 V | 4.25 V | 3.46 V | 3.71 V | 0.41 V |
+| ss_hot | 5.20 V | 4.17 V | 3.09 V | 3.23 V | 0.30 V |
+| ss_cold | 5.18 V | 4.15 V | 3.10 V | 3.27 V | 0.27 V |
+| ff_cold | 6.20 V | 3.93 V | 3.89 V | 4.12 V | 0.61 V |
 
-The peaks come in the changes of state, LX ringing through its bond wire. At ff_cold the PVIN ringing of the
-change to 2.5 V reaches the failing case of the plan review's R3; no row bounds these peaks yet, and they
-stand open in `signoff/pending` (device_peaks_*). Each whole-circuit testbench now prints the smallest
-margin to these limits (device_margin_v), and the rows device_peaks_* hold it at zero or above.
+The high side's VDS peaks when LX falls below PGND at each high-side turn-off, before the low-side gate has
+risen, and when a change of state commutates a large coil current into the supply loop. The current limit
+that would bound that current is built (current_limit, block testbench current_limit_tb) but held low in the
+top level, because with it acting the error amplifier winds up in the change to 2.5 V (notes on the current
+limit).
 
-The CI run took 4142 s (69 minutes) from start to the last test line, against 7378 s before pin_damping
-(notes on simulation cost); the budget of the specification is 30 minutes.
+`signoff run signoff/morbuck.toml` took 3 423 s of wall time and 22 910 s of CPU (user plus system of all its
+ngspice runs) on 8 cores; `signoff/power_segment.toml` took 23 s. The whole CI run took 3 453 s (58 minutes).
+The run-cost budget is 10 000 s of CPU, so a 2-core machine would need over three hours: the whole-circuit
+transient still costs about 310 to 330 s of CPU a simulated microsecond alone (notes on simulation cost).
+
+## Layout
+
+![power_segment layout](doc/power_segment.png)
+
+One power_segment is 165 by 70 um (11 407 um2, `signoff run signoff/power_segment.toml`). `make layout`
+draws it with `layout/power_segment.tcl` in Magic, and the same target extracts it. DRC and LVS pass, and its
+planted fault (an open gate strap) is caught by LVS. The drawing is described in the power segment's
+document (doc/power_segment.md).
 
 ## Pins
 
@@ -114,8 +131,7 @@ then the project tests.
 
 | folder | contents |
 |---|---|
-| xschem/src | cell descriptions, one leaf cell a file, from which `tools/schgen.tcl` writes the xschem schematics |
-| xschem | the xschem schematics (generated, netlisted by the Makefile) |
+| xschem | the xschem schematics of the leaf cells, one cell a file, the sources netlisted by the Makefile |
 | spice | the SPICE top level `morbuck` |
 | layout | the Magic script that draws power_segment, and the script of its picture |
 | rtl | width_select in SystemVerilog, and its d_cosim wrapper |
@@ -124,4 +140,4 @@ then the project tests.
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | project tests and their cases |
 | notes | design notes: each failure met, with its cause and fix |
-| doc | block interfaces and the design review table |
+| doc | block interfaces, the power segment's layout and the design review table (design_review.rst) |

@@ -198,3 +198,23 @@ The second run also saved LX, both gates of segment 0, the gate commands and the
 count fell by only 3.4%, so most of the 16% comes from the devices removed. The whole circuit stays at
 about three times the target of 100 s a simulated microsecond; the edges of the power stage and LX, not
 gate_timing, set the step.
+
+## CI run of the second circuit
+
+A clean clone's `bash .ci/run` with an empty HOME on commit "Current limit held low in the top level"
+(2026-12-23) ended with exit 0 after 3 453 s: `signoff run signoff/morbuck.toml` 3 423 s of wall time and
+22 910 s of CPU (user plus system, from the shell's `times` around the run), `signoff/power_segment.toml`
+23 s, then `97 passed, 0 failed`. The printed CPU line of that run was negative, because a second `mktemp`
+inside the loop replaced the file of the first `times`; the figure above is the user and system time of
+the whole run, which is the two sign-off runs and a few seconds of builds and tests. With eight jobs, the
+converter and state change runs shared the cores with up to 19 processes and reported 540 to 790 s of wall
+time a simulated microsecond.
+
+The CPU is 2.3 times the 10 000 s of the budget, so a 2-core machine would need about three hours.
+Simulated time is 15.1 us a corner and 7.4 us at tt alone, within the plan's table; the cost a microsecond
+is the shortfall. Attempts recorded: the pin damping of the first circuit (490 to 630 s down to 250 to 300 s
+a microsecond), a larger maximum step (no change, the step is set by the truncation error), and fewer
+devices (gate_timing from 142 to 109 MOS, the five trim level shifters removed), which moved a 0.45 us piece
+of eff_1v8_80ma at tt from 386 to 325 s a microsecond and 355 to 343 points a clock period. The time points
+follow the edges of each cycle and the ringing after them; fewer distinct edges in gate_timing and the
+drivers, and a faster trim search (about 1 670 s against 1 000 s), are what remains.
