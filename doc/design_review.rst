@@ -214,13 +214,17 @@ Review of the first circuit
      - serious
      - the latch sets at a delayed copy of the clock edge with OFF blanked until then, the skip is
        decided from VC against VALLEY at the edge, the idle time counts to the set edge
-     - width sweeps at 2.5, 1.8 and 1.2 V (own rows width_changes and setting_vc_step)
+     - width sweeps at 2.5, 1.8 and 1.2 V (own rows width_changes and setting_vc_step); the
+       sweep at 2.5 V still shows no narrowing and the sweeps at 1.8 and 1.2 V are not built, so
+       both stand open
    * - R11 run cost
      - the CI run took 69 minutes on 8 cores with whole-circuit transients at 250 to 300 s of CPU a
        simulated microsecond
      - serious
      - run lengths of the plan's table, fewer devices, typed initial conditions, a faster soft start
-     - ``.ci/run`` prints the CPU seconds and wall time of ``signoff run``; notes on simulation cost
+     - ``.ci/run`` prints the CPU seconds and wall time of ``signoff run``; notes on simulation
+       cost. The clean-clone CI run of 2026-12-23 took 22 910 s of CPU against 10 000 s, so the
+       budget stands open
    * - R12 start-up overshoot
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
      - serious
@@ -256,4 +260,4 @@ Review of the first circuit
      - serious
      - R10 and R9
      - eff_1v2_20ma entered with four segments and the ccm setting, window after the logic has
-       narrowed, width printed
+       narrowed, width printed: one segment from about 0.15 us at every corner, 54.4 to 61.2%
