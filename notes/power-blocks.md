@@ -257,3 +257,13 @@ follows 0.85 ns later, and LX stays under -0.5 V for 0.97 ns in every cycle (low
 fixed delay left it there for about 0.25 ns. That time costs efficiency at every load. It can only be
 shortened in the segment driver: an LX-qualified last stage, with the earlier stages started by the
 high-side turn-off, would end the dead time within one stage delay of LX falling.
+
+## Dead time testbench after the delayed set
+
+With the PWM latch set at a delayed clock copy and the low side turned on once LX has fallen, the power
+stage testbench read -14.5 ns of dead time on every sample at ss_hot (signoff sim of 2026-12-23). Cause:
+at ss_hot the first cycle's low side turned on only 0.1 ns after the start of the measurement window, so
+that edge was taken as the second cycle's, and the run ended before the second cycle's low side had turned
+off. Fix: the low-side edge is looked for after the second cycle's OFF edge, and the run goes 4 ns into the
+third cycle. The smallest dead time over 10 samples is then 0.15 ns at ff_cold and 0.23 to 0.37 ns at the
+other corners, with 0.86 to 1.4 ns on the high-side-off edge, which the LX-ended turn-on lengthens.
