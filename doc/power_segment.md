@@ -2,7 +2,8 @@
 
 ![power_segment layout](power_segment.png)
 
-One power_segment is 165 by 70 um (11 400 um2). The power devices lie in the middle row, with the high side
+One power_segment is 165 by 70 um (11 407 um2, the drawn layout's area in the `signoff run` of
+signoff/power_segment.toml in the clean-clone CI run of 2026-12-23). The power devices lie in the middle row, with the high side
 in four blocks of 25 fingers interleaved with the low side in four blocks of 10 fingers. The high-side drivers
 sit above the row and the low-side drivers below it, each beside the metal5 trunk that carries its gate
 strap. Every high-side block has its own n-well with an n+ ring on PVIN, and every low-side block and the

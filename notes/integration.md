@@ -222,3 +222,21 @@ stop is a solver fragility at that commutation that small changes move, not a fa
 3290 s of wall time while sharing the machine with the CI run. Not yet fixed; the row stays pending. Next:
 the commutation itself (a low-side turn-off that does not cut -0.35 A in a fraction of a nanosecond), or a
 tighter tolerance for this testbench alone, now that its runs cost half as much.
+
+## Waveforms at ss_hot, second circuit
+
+Copies of four CI decks were run at ss_hot with the netlist of the clean-clone CI run of 2026-12-23 (extracted
+segments), saving LX, segment 0's gates, PVIN and the coil current (2026-12-23, outside CI):
+
+| testbench | window | coil current | LX | LX under -0.5 V a cycle | both power gates on |
+|---|---|---|---|---|---|
+| eff_1v8_80ma | 0.75 to 1.5 us | 31 to 141 mA, CCM, four segments | -1.76 to 2.88 V | 1.72 ns | never |
+| eff_1v2_20ma | 0.75 to 1.5 us | -24 to 74 mA, DCM, one segment | -1.30 to 3.72 V | 1.83 ns | never |
+| load_step | 0.4 to 1.5 us | -26 to 162 mA, output down to 1.60 V at the step | -1.86 to 3.76 V | 1.58 ns | never |
+| state_change, S1 first | 0.3 to 1.35 us | -151 to 234 mA in forced CCM | -2.10 to 4.88 V | 0.82 ns | never |
+
+The gates never overlap, and in forced CCM the reverse current stops at -151 mA as designed. Two things the
+figures alone do not show: the low side waits for LX, so LX sits more than 0.5 V below PGND for 1.6 to 1.8 ns
+of every cycle, with the low side conducting in reverse, which costs efficiency (74.2% at 1.8 V and 80 mA
+against 75.0% before) and is the device-peak failure; and in DCM at 1.2 V the ZCD cuts the low side at about
+-24 mA, so LX flies more than 0.5 V above PVIN for 0.6 ns a cycle (the ZCD residual).
