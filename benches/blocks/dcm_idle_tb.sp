@@ -30,12 +30,14 @@ cflag_narrow flag_narrow 0 10f
 cflag_wide flag_wide 0 10f
 
 .control
-save v(trip) v(xnarrow.pwm) v(flag_narrow) v(flag_wide)
+save v(avdd) v(trip) v(xnarrow.pwm) v(flag_narrow) v(flag_wide)
 echo "dcm_idle_tb: 36 cycles, idle time stepped by 0.1 ns"
 tran 20p 600n
 
 * idle is TRIP rising to the PWM latch set of the next cycle; the flag is read 3 ns after the edge
-let half = vdd/2
+* take the half level from AVDD, since a .param is no vector here
+meas tran avdd_v find v(avdd) at=1n
+let half = avdd_v/2
 let threshold_narrow = 0
 let threshold_wide = 0
 let changes_narrow = 0

@@ -17,13 +17,14 @@ rrun run_s run 1k
 vrunlow runlow_s 0 0
 rrunlow runlow_s runlow 1k
 
-* open loop at 1.2 V output: DC feedback of VC/2 through a 1 Gohm resistor
+* open-loop gain at 1.2 V output, VC/2 fed back and the test signal injected in series
+* behind the ideal feedback source, so -VC/FB is the loaded gain with the DC loop closed
+* (a 1 Gohm and 1 F loop break left the transient operating point with VC at AVDD at
+* the slow crossings)
 xamp avdd 0 vref ss fb vc valley run ib_ea error_amp
 cload vc 0 1p
 efb fbd 0 vc 0 0.5
-rfb fbd fb 1g
-cfb fb inj 1
-vinj inj 0 dc 0 ac 1
+vinj fb fbd dc 0 ac 1
 
 * transconductance with VC held
 xgm avdd 0 vref ss fbgm vcgm valley run ib_gm error_amp
@@ -53,7 +54,7 @@ cswing vcswing 0 1p
 
 .control
 set noaskquit
-save vc fb inj vcgm vhold#branch vcclamp vcrun vcss vcswing vavdd#branch valley
+save vc fb vcgm vhold#branch vcclamp vcrun vcss vcswing vavdd#branch valley
 op
 let offset = (v(vc)/2 - 0.6)*1000
 let clampmv = (v(vcclamp) - v(valley))*1000

@@ -35,5 +35,7 @@ iload pvin pgnd pulse(0 150m 2n 0.3n 0.3n 9.1n {period})
 .meas tran pvin_ringing_mv param='(pvin_max-pvin_min)*1e3'
 .meas tran pvin_overshoot_mv param='(pvin_max-pvin_avg)*1e3'
 .meas tran pvin_droop_mv param='(pvin_avg-pvin_min)*1e3'
+* largest excursion from the supply, as the device-peak rows take it (at most 0.3 V; 0.2 V for the block)
+.meas tran pvin_excursion_mv param='max(pvin_max-vdd, vdd-pvin_min)*1e3'
 
 .end

@@ -20,8 +20,8 @@ the PMOS-pair ZCD and the two-rate soft start (schematic). Of 64 runs, 10 failed
 | bias_tb | mirror outputs | 10.13 to 10.16 uA, compliance current 9.87 to 9.93 uA: works |
 | ea_clamp_loop | clamp loop phase margin | 48.2 to 51.6 deg: works |
 | loop_gain | loop phase margin at 1.2 V, 90 mA | 62 to 72 deg, loaded gain 8.6 to 11.9: works |
-| error_amp_tb | open-loop amplifier into 1 pF | at ss_cold_low and ss_bcs the unity-gain measure finds no crossing and the run fails; at ff_hot_low and ff_wcs the amplifier alone has 20 to 24 deg at 60 to 64 MHz. The loop itself keeps 62 deg or more (loop_gain), so this is the amplifier without its network, but the testbench's failed measure is open |
-| input_decap_tb | PVIN ringing at a current step | 318 to 336 mV against the 300 mV of the device-peak limit: missed at every crossing |
+| error_amp_tb | open-loop amplifier into 1 pF | gain 80.2 to 81.4 dB, offset under 0.13 mV, unity gain at 61 to 67 MHz with 20.5 to 28.1 deg (the amplifier alone; the loop keeps 62 deg or more in loop_gain): works, after the testbench fix below |
+| input_decap_tb | PVIN at 150 mA high-side pulses | largest excursion from the supply 167 to 184 mV (the device-peak rows allow 0.3 V, the block 0.2 V), 318 to 336 mV peak to peak: works, see below |
 | level_detector_tb | threshold and hysteresis | 305 to 349 mV, 52 to 56 mV: works |
 | level_shift_tb | delays | up 441 to 1199 ps (the clock path's 0.5 ns budget is missed at the slow crossings, as at ss_hot and ss_cold), down 141 to 942 ps |
 | pwm_comparator_tb | delays | rise 1.4 to 2.6 ns, fall 1.0 to 1.7 ns: slower than the 1 ns budget at every crossing |
@@ -31,11 +31,27 @@ the PMOS-pair ZCD and the two-rate soft start (schematic). Of 64 runs, 10 failed
 | pin_damping_tb | peak loop impedances | 3.9 to 5.2 ohm on AVDD and DVDD, 88 to 115 ohm on the sense pin: works |
 | power_stage | smallest dead time | 0.114 ns at ff_wcs, 0.19 to 0.23 ns elsewhere: works, with little margin at ff_wcs |
 | pulse_skip_tb | skip, minimum and full pulses | skips and flags at every crossing; at ff_hot_low the minimum pulse is 0.33 ns against about 2 ns elsewhere |
-| dcm_idle_tb | DCM flag idle thresholds | the measures trip_time and set_time find nothing at any crossing, and the runs fail |
+| dcm_idle_tb | DCM flag idle thresholds | idle to the set for the flag 1.07 to 1.47 ns with one or two segments and 2.64 to 2.89 ns with four, one flag change each: works, after the testbench fix below |
 | current_limit_tb | trip point | every run stops with a time step too small in its first picoseconds |
+
+## Testbench fixes
+
+The crossing runs of 2026-12-23 found three testbench faults, which these runs of 2026-12-24 (`signoff sim
+benches/blocks/crossings.toml BENCH --corner C`, each crossing, schematic) no longer show:
+
+- dcm_idle_tb took its half-supply level from `vdd`, a parameter that the control section cannot read as a
+  vector, so every measure failed at every corner, the sign-off corners included. The level is now measured
+  on AVDD.
+- error_amp_tb broke its DC feedback with 1 Gohm and 1 F. At the slow crossings gmin and source stepping
+  failed, and the transient operating point that ngspice falls back on held FB on the 1 F at 0 V, so VC sat
+  at AVDD and no gain was left to measure. The test signal is now injected in series behind the ideal
+  feedback source, so the DC loop is closed and -VC/FB is still the loaded open-loop gain (81.0 dB and
+  64.9 MHz at tt, as before).
+- input_decap_tb printed only the peak-to-peak swing of PVIN, which the notes compared with the 0.3 V that
+  the device-peak rows allow for the excursion from the supply. It now also prints that excursion
+  (177 mV at tt, 167 to 184 mV at the crossings).
 
 ## Open
 
-The testbenches that fail to run (dcm_idle_tb, current_limit_tb at these corners, error_amp_tb's gain
-crossing at the slow ones) and the PVIN ringing of input_decap stand in `signoff/pending` under
-crossings.
+current_limit_tb stops with a time step too small at these corners and stands in `signoff/pending` under
+crossings, with the amplifier alone at 20.5 to 28.1 deg of phase margin.
