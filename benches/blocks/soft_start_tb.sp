@@ -33,6 +33,9 @@ css ss 0 1p
 .meas tran t_run when v(run)={vdd/2} rise=1
 .meas tran t_ss when v(ss)=0.6 rise=1
 .meas tran rise_us param='(t_ss - t_run)*1e6'
+.meas tran t_below when v(ss)=0.58 rise=1
+.meas tran t_above when v(ss)=0.62 rise=1
+.meas tran vref_slope_v_per_us param='0.04/(t_above - t_below)*1e-6'
 .meas tran ss_final_v find v(ss) at=6.9u
 .meas tran ss_late find v(ss) at=4u
 .meas tran ss_early find v(ss) at=3.5u

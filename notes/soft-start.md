@@ -30,3 +30,26 @@ did not narrow because the DCM flag with four segments needs the ZCD trip 2.9 ns
 Cause at ff_cold: the fast ramp is 0.7 V/us there and the first cycles after reset release surge before
 the loop takes hold; the first circuit's ramp also reached 170 mA in the same cycles (same deck, same
 corner). Fix: the wider 1:8 pair and the current limit that ends each HS pulse near 300 mA.
+
+## Slower approach to VREF (third attempt, not kept)
+
+The output overshoots because the soft start still rises at 0.145 V/us as it passes VREF (soft_start_tb
+at tt, new figure vref_slope_v_per_us), so the output capacitor takes about 26 mA above the load when
+the reference stops. With MP1 at 1 um by 6 um (0.33 uA) and MPB at 160 um (pair 1:16), SS passes VREF at
+0.079 to 0.097 V/us and reaches it 1.54 to 2.15 us after RUN over the four corners (soft_start_tb,
+2026-12-24). A copy of the converter's start deck with SS, VC, the coil current and the enables saved
+(scratch configuration, schematic blocks and extracted segments, 2026-12-24) then gave:
+
+| figure (period means) | tt | ss_hot |
+|---|---|---|
+| overshoot over 1.2 V | 0.62% (4.36% before) | 1.07% (5.27% before) |
+| lowest output after the width narrows | 1.170 V | 1.166 V |
+| last period outside 2% of 1.2 V | 2.37 us | still outside when the run ends at 3.0 us (1.167 V) |
+
+The overshoot row would be met, but at ss_hot the start-up row would no longer be decided in the 3 us of
+the start run. Cause: about 0.1 us after the hand-over the logic narrows from four segments to one and
+the compensation changes to its dcm setting. VC falls by 85 mV at ss_hot and 109 mV at tt in that step
+(the setting change of the width sweeps, limit 20 mV), the stage skips cycles, and the dcm loop then
+lifts VC by only about 0.2 V/us. With the faster soft start the same dip cancels the overshoot. The
+change is not kept; the remaining cause is the VC step at the setting change and the slow recovery
+in DCM, which the width logic and the compensation must mend together.
