@@ -27,8 +27,19 @@ module width_select_cosim (
     logic [2:0] leg;
     logic       dcm_mode, force_ccm, run;
 
+    // The input bridges report a level between their thresholds as unknown, so a clock
+    // edge arrives as 0 to x and then x to 1, which Verilog counts as two rising edges.
+    // Each input is taken as high only when it is known to be high.
+    wire clk_in      = (clk === 1'b1);
+    wire rst_n_in    = (rst_n === 1'b1);
+    wire s0_in       = (s0 === 1'b1);
+    wire s1_in       = (s1 === 1'b1);
+    wire dcm_flag_in = (dcm_flag === 1'b1);
+    wire ea_high_in  = (ea_high === 1'b1);
+
     width_select core (
-        .clk, .rst_n, .s({s1, s0}), .dcm_flag, .ea_high,
+        .clk(clk_in), .rst_n(rst_n_in), .s({s1_in, s0_in}), .dcm_flag(dcm_flag_in),
+        .ea_high(ea_high_in),
         .en, .leg, .dcm_mode, .force_ccm, .run
     );
 
