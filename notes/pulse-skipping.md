@@ -191,3 +191,128 @@ The same two testbenches at ss_hot: eff_1v8_80ma 73.45% (75.04% in the CI run be
 52.74% (56.85% before, entered then with one segment), narrowed to one segment at 0.15 us. At ss_hot
 both outputs were still rising through the window (1.171 to 1.182 V and 1.757 to 1.800 V), so the stored
 energy term carries part of the figure. The lowest coil current at 1.2 V was -26.0 mA.
+
+## Width sweeps through the DCM boundary
+
+Each width sweep (width_sweep at 2.5 V, width_sweep_1v8, width_sweep_1v2) starts near steady state
+from `.ic`, with the logic started in regulation at a chosen width, and moves the load once through the
+DCM boundary of four segments and once through the end of DCM with the narrowed stage. The post script
+prints each change of width with its time, load and new number of segments, and the VC step at each
+change of the compensation setting. Every run below is `signoff sim signoff/morbuck.toml BENCH --corner
+tt` on the schematic (extracted power segment) of 2026-12-23 or 2026-12-24, unless it is named a
+piece. The three kept runs are the last of each testbench (2.5 V ended and 1.2 V ran on 2026-12-24).
+
+### Results
+
+| testbench | load path (mA) | width changes | VC step at each setting change | output | CPU (user) |
+|---|---|---|---|---|---|
+| width_sweep (2.5 V) | 30 down to 12, dwell, up to 46, dwell; four segments at the start | 2: four to two at 0.835 us (12.3 mA), two to four at 1.507 us (45.3 mA) | -11.79 mV, -62.58 mV | 2.381 to 2.573 V | 668 s |
+| width_sweep_1v8 | two segments at the start, 50 up to 64 in 0.9 us, down to 24, dwell | 2: two to four at 0.569 us (56.2 mA), four to two at 1.788 us (25.2 mA) | -52.66 mV, -20.11 mV | 1.722 to 1.915 V | 609 s |
+| width_sweep_1v2 | 52 down to 14, dwell, up to 60, dwell; four segments at the start | 3: four to one at 0.585 us (14.3 mA), one to two at 1.335 us (58.6 mA), two to four at 1.413 us (58.3 mA) | -9.10 mV, -47.68 mV | 1.115 to 1.252 V | 589 s |
+
+Each run lasts 1.85 us, 5.55 us for the three. width_changes is met at 2.5 V and 1.8 V and missed at
+1.2 V (3 against 2), and setting_vc_step is missed in all three (47.7 to 62.6 mV against 20 mV), each
+time at the widening. device_margin_v is -0.23, -0.62 and -0.63 V, the LX undershoot of the pending
+device-peak rows. At 1.2 V the stage widens in two steps 78 ns apart: once the output droops with one
+segment, ea_high rises and the next DCM window picks two segments, and four cycles of CCM then pick four.
+The same load path started at 40 mA (attempt 2) gives 2 changes, but four segments already flag DCM at
+40 mA there, so the narrowing comes 0.15 us after the start and the sweep does not cross the boundary.
+
+### Why the first sweep at 2.5 V kept four segments
+
+A 0.6 us piece of the first deck at a fixed 22 mA (build/dev, tt, schematic, 2026-12-23, four segments)
+shows the timing of each cycle once settled:
+
+| figure | value |
+|---|---|
+| HS_ON rising after CLK | 1.60 ns |
+| HS_ON high | 9.4 ns |
+| TRIP rising after CLK | 14.0 ns |
+| coil current, lowest (ZCD residual) | -24 mA |
+| idle time, TRIP to the next set edge | 2.50 ns, growing to 2.60 ns by 0.47 us |
+| DCM_FLAG | set from 0.47 us, with the idle time at 2.60 ns |
+
+The high side no longer waits 3 ns for the ramp reset (notes on integration, "No DCM at 2.5 V"): with
+the delayed set it starts 1.6 ns after CLK. The stage is in DCM at 22 mA, but the ZCD trips about 1 ns
+after the zero crossing (the residual of -24 mA at 25 mA/ns), and that eats the idle time. In the whole
+circuit the flag with four segments needs about 2.6 ns, which 22 mA only reaches as the output creeps
+up. The first deck bottomed out at 22 mA, so it sat at the boundary for a moment only and never gave 16
+flagged cycles in a row. The load range, not the circuit, kept it at four segments.
+
+### Behaviour seen in the sweeps
+
+- The loop follows the load slowly in DCM. With the load falling at 20 mA/us the on time hardly
+  changed (coil peak 70 mA at 28 mA and 67 mA at 14 mA at 2.5 V), and the surplus raised the output
+  by up to 1.8%. The flag comes only once VC has caught up, so the narrowing needs the load to dwell
+  under the boundary for about 0.3 us plus the window.
+- Once narrowed, the stage stays in DCM far above the narrowing point. The flag of two segments at
+  1.8 V and of one segment at 1.2 V stayed set up to about 56 to 60 mA, where the coil current
+  stops reaching zero, so the hysteresis is about 20 to 25 mA wide. At 1.8 V with two segments the
+  coil peak stayed near 110 mA from 49 to 56 mA while VC rose 80 mV and the peak moved 1.2 ns later,
+  and the output drooped about 2% before the widening. A 0.35 us piece at 55 mA with two segments,
+  started with VC at 1.25 V (build/dev, tt, schematic, 2026-12-23), ran in CCM with a valley of
+  about 0 mA and no flag, so the droop belongs to the slow approach, not to the steady state.
+- ea_high was high throughout at 2.5 V and 1.8 V, so those sweeps narrow to two segments, and low at
+  1.2 V, which narrows to one.
+- The VC step at a setting change follows the error the loop carries. At the narrowing the output
+  sits near its target and the step was 3.5 to 12 mV where the narrowing came during a slow fall or
+  a dwell, and about 20 mV right after a fast fall. At the widening the output had drooped 1.3 to
+  2.7% and VC fell 48 to 63 mV in the first cycle and about as much again in the next, which cut the
+  coil current while the output was already low. At 1.2 V the output was still 5.5% low (1.134 V)
+  at the end of the run, 0.44 us after the widening.
+
+### Attempts
+
+| attempt | load path (mA) | result |
+|---|---|---|
+| 1 | 2.5 V: 28 to 14 in 0.7 us, dwell 0.1 us, up to 38 in 0.8 us; 1.8 V: 34 to 18 to 46 the same way; four segments at the start | width_changes 1 each (four to two segments at 0.96 us and 16 mA, and at 0.15 us and 33 mA); no widening; vc_step_max_mv 8.88 and 7.36 |
+| 2 | 1.8 V: 44 to 20 in 0.4 us, dwell 0.4 us, up to 62 in 0.4 us, dwell 0.55 us; 1.2 V: 40 to 14 to 60 the same way; four segments at the start | width_changes 2 each; vc_step_max_mv 61.16 (1.8 V) and 50.99 (1.2 V), both at the widening |
+| 3 | up first and slowly, started narrowed: 1.8 V two segments 50 to 64 in 0.9 us, then to 24 in 0.35 us and a 0.5 us dwell; 1.2 V one segment 46 to 62 then 20; 2.5 V two segments 36 to 50 then 10 | 1.8 V (kept): width_changes 2, VC step 52.66 mV at the widening (0.57 us, 56 mA) and 20.11 mV at the narrowing; 1.2 V: width_changes 2, 39.68 mV, but the widening came at 0.13 us in the start transient; 2.5 V: widened at 0.16 us in the start transient and never narrowed in 0.5 us at 10 mA, with VC wound up to 1.55 V after the output drooped 3.5% near 45 mA |
+| 4 | 1.2 V one segment 36 to 58 in 0.9 us, then 20; 2.5 V the path of attempt 2 (30 to 12 to 46) | 1.2 V: width_changes 5 (one to two segments at 0.15 us, back to one at 0.27 us, two at 0.52 us, four at 0.79 us, one at 1.73 us), VC step 25.73 mV; 2.5 V: width_changes 2 (four to two at 0.84 us and 12.3 mA, two to four at 1.51 us and 45.3 mA), VC step 11.79 mV at the narrowing and 62.58 mV at the widening (kept) |
+| 5 | 1.2 V four segments 52 to 14 in 0.4 us, dwell 0.4 us, up to 60 in 0.4 us, dwell 0.55 us | width_changes 3, VC step 9.10 mV at the narrowing and 47.68 mV at the widening (kept) |
+
+In attempt 4 at 1.2 V the stage went between one and two segments three times before it widened to
+four. While narrowed, width_select chooses one or two segments again at the end of every DCM window
+from the synchronised ea_high, so ea_high near its threshold moves the width back and forth with no
+hysteresis of its own. The directed testbench asks for that choice ("one segment after a DCM window
+without ea_high"), so the logic was left as it is. The sweep at 1.2 V therefore starts with four
+segments. ea_high then stays low through the dwell and rises only as the output droops near 58 mA.
+
+The first post script counted the edges of en1 and en3 apart. A change between one and four segments
+moves both on the same clock edge and counted two, so a clean narrowing and widening would have given
+4 against the limit of 2. The script now counts width changes, taking enable edges within one clock
+period as one change, and every figure above comes from it.
+
+Attempts 3 and 4 at 2.5 V also show that with four segments at 45 mA the output drooped
+to 2.405 V (3.8% low) while VC rose at about 0.5 V/us and the coil peak stayed near 75 mA. The cause
+was not read (the high-side gate and LX were not saved in the sweep).
+
+### The logic counts two edges a clock cycle
+
+The width logic narrowed earlier than its window allows: 9 to 10 cycles after the flag rose, not 18
+(two synchroniser stages and 16 DCM cycles). A small ngspice deck with the same input bridge (adc_bridge,
+in_low 0.4 V, in_high 0.7 V, 20 ps delays) feeding a counter in Icarus through d_cosim (build/dev, 2026-12-23)
+shows why: every rising CLK edge reaches the logic as 0 to x and, 30 ps later, x to 1, and Verilog takes
+both as a posedge. In every whole-circuit testbench the window of width_select is therefore 8 clock
+cycles, the CCM run 2, the forced-CCM hold 32 and the start-up count 96. The wrapper of the logic must
+hand it a clean clock, for example `clk === 1'b1`, or the bridge must have no undefined band. Neither
+is changed yet, because every whole-circuit figure of the configuration was taken with the present
+counts. The width sweeps above were all run with them.
+
+### Open points
+
+- setting_vc_step is missed at every voltage, at the widening. The change from the dcm to the ccm
+  setting shorts the series segment of R2 while the loop carries the error of a drooping output, and
+  VC falls 48 to 63 mV in the first cycle. A slower approach to the end of DCM would need more than the
+  1.9 us each run may take, because the loop settles in about 0.3 us in DCM and the output still
+  drooped 2% at 15 mA/us (attempt 3). Either the compensation must change its setting without a step
+  (for example by holding the charge of the segment), or the width must widen before the output droops.
+- width_changes at 1.2 V counts the two-step widening (one, two, then four segments) as two changes.
+  Whether a widening through two segments is wanted is a question for width_select, together with the
+  re-selection by ea_high at every DCM window (attempt 4).
+- The window counts are half their design values in every whole-circuit testbench (above). Once the
+  wrapper passes a clean clock, the narrowing needs twice the time, and each sweep must be run again.
+- The droop at 45 mA with four segments at 2.5 V and at 55 mA with two segments at 1.8 V, with VC
+  rising while the coil peak stays put, was not explained. A piece saving the high-side gates, LX and
+  OFF over a few cycles at that point comes next.
+- Only tt was run, as the rows ask.
