@@ -312,7 +312,12 @@ counts. The width sweeps above were all run with them.
   re-selection by ea_high at every DCM window (attempt 4).
 - The window counts are half their design values in every whole-circuit testbench (above). Once the
   wrapper passes a clean clock, the narrowing needs twice the time, and each sweep must be run again.
-- The droop at 45 mA with four segments at 2.5 V and at 55 mA with two segments at 1.8 V, with VC
-  rising while the coil peak stays put, was not explained. A piece saving the high-side gates, LX and
-  OFF over a few cycles at that point comes next.
+- At 2.5 V the stage is near its largest duty at 45 mA. A 0.35 us piece with four segments at 45 mA,
+  started with VC at 1.50 V (build/dev, tt, schematic, 2026-12-24), shows the low side on across the
+  clock edge until about 2.5 ns after CLK, HS_ON rising 3.0 ns after CLK and OFF rising 14.1 ns after
+  CLK with VC at 1.54 V, so the high side conducts about 12 ns of the 15.6 ns period (77%). The output
+  sat at 2.48 V while the coil current still rose (mean 36 to 52 mA over 0.19 us). In DCM the high side
+  starts 1.6 ns after CLK, so the duty limit only bites once the coil current no longer reaches zero.
+  The droop at 55 mA with two segments at 1.8 V, with VC rising while the coil peak stays put, was
+  not explained.
 - Only tt was run, as the rows ask.
