@@ -60,25 +60,25 @@ C {lab_pin.sym} 1380 290 0 1 {name=l_MD_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1340 260 0 0 {name=l_MD_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1380 230 0 1 {name=l_MD_S sig_type=std_logic lab=rep_s}
 C {lab_pin.sym} 1380 260 0 1 {name=l_MD_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 260 0 0 {name=MD w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 260 0 0 {name=MD w=4u l=0.8u ng=1 m=1 model=sg13_hv_pmos}
 T {common-gate diode, carries the replica current} 1420 300 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 450 0 1 {name=l_MS_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 80 420 0 0 {name=l_MS_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 120 390 0 1 {name=l_MS_S sig_type=std_logic lab=sense}
 C {lab_pin.sym} 120 420 0 1 {name=l_MS_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 420 0 0 {name=MS w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {sensing device, matches MD} 160 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 420 0 0 {name=MS w=4u l=0.8u ng=1 m=1 model=sg13_hv_pmos}
+T {sensing device, matches MD; narrow, so its drop under the sink current shows starvation early} 160 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 390 0 1 {name=l_MKD_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 500 420 0 0 {name=l_MKD_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 450 0 1 {name=l_MKD_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 540 420 0 1 {name=l_MKD_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 420 0 0 {name=MKD w=5.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
-T {21 uA through the replica: 300 mA with four segments} 580 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 420 0 0 {name=MKD w=5.8u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
+T {23 uA through the replica: 300 mA with four segments, the trip centred over the corners} 580 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 390 0 1 {name=l_MKD2_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 920 420 0 0 {name=l_MKD2_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 960 450 0 1 {name=l_MKD2_S sig_type=std_logic lab=kd2}
 C {lab_pin.sym} 960 420 0 1 {name=l_MKD2_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 420 0 0 {name=MKD2 w=5.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 420 0 0 {name=MKD2 w=5.8u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
 T {second unit below four segments: 150 mA a segment} 1000 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 390 0 1 {name=l_MWD_D sig_type=std_logic lab=kd2}
 C {lab_pin.sym} 1340 420 0 0 {name=l_MWD_G sig_type=std_logic lab=wide4_n}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 120 550 0 1 {name=l_MKS_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 80 580 0 0 {name=l_MKS_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 120 610 0 1 {name=l_MKS_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 120 580 0 1 {name=l_MKS_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 580 0 0 {name=MKS w=5.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 580 0 0 {name=MKS w=5.8u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
 T {matches MKD} 160 620 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 550 0 1 {name=l_MKS2_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 500 580 0 0 {name=l_MKS2_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 610 0 1 {name=l_MKS2_S sig_type=std_logic lab=ks2}
 C {lab_pin.sym} 540 580 0 1 {name=l_MKS2_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 580 0 0 {name=MKS2 w=5.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 580 0 0 {name=MKS2 w=5.8u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
 T {matches MKD2} 580 620 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 550 0 1 {name=l_MWS_D sig_type=std_logic lab=ks2}
 C {lab_pin.sym} 920 580 0 0 {name=l_MWS_G sig_type=std_logic lab=wide4_n}
@@ -158,16 +158,16 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=MHP w=2u l=0.4u ng=1 m=1 model
 T {restores the edge} 1420 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 1090 0 1 {name=l_MTP_D sig_type=std_logic lab=trip}
 C {lab_pin.sym} 80 1060 0 0 {name=l_MTP_G sig_type=std_logic lab=d1}
-C {lab_pin.sym} 120 1030 0 1 {name=l_MTP_S sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 120 1060 0 1 {name=l_MTP_B sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1060 0 0 {name=MTP w=0.6u l=1u ng=1 m=1 model=sg13_hv_pmos}
-T {low trip point: d1 follows sense down by up to 1.5 V before a real trip} 160 1100 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 1030 0 1 {name=l_MTP_S sig_type=std_logic lab=sense}
+C {lab_pin.sym} 120 1060 0 1 {name=l_MTP_B sig_type=std_logic lab=sense}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1060 0 0 {name=MTP w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
+T {trips once d1 is a threshold under sense, at any level of sense; its current pulls sense down, which speeds the trip} 160 1100 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 1030 0 1 {name=l_MTN_D sig_type=std_logic lab=trip}
-C {lab_pin.sym} 500 1060 0 0 {name=l_MTN_G sig_type=std_logic lab=d1}
+C {lab_pin.sym} 500 1060 0 0 {name=l_MTN_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 1090 0 1 {name=l_MTN_S sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 540 1060 0 1 {name=l_MTN_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1060 0 0 {name=MTN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {low trip point} 580 1100 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1060 0 0 {name=MTN w=1.3u l=0.5u ng=1 m=1 model=sg13_hv_nmos}
+T {5 uA pull-down of trip} 580 1100 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 1090 0 1 {name=l_MUP_D sig_type=std_logic lab=trip_b}
 C {lab_pin.sym} 920 1060 0 0 {name=l_MUP_G sig_type=std_logic lab=trip}
 C {lab_pin.sym} 960 1030 0 1 {name=l_MUP_S sig_type=std_logic lab=AVDD}

@@ -2,12 +2,9 @@ current_limit trip point with one, two and four segments
 
 .param vout=1.2
 
-* supply through a short loop to a local decap
+* supply, every node with 1 Gohm to ground as in the top level
+.option rshunt=1e9
 vsup sup 0 {vdd}
-lsup sup pvin 0.5n
-cdecap pvin pgnd 1n
-lpgnd pgnd_1 0 0.5n
-rpgnd pgnd pgnd_1 10m
 vavdd avdd 0 {vdd}
 
 * IB as in the top level: the gate of the ZCD's diode, which takes 10 uA
@@ -19,7 +16,14 @@ vhs hs_on 0 pwl(0 0 2n 0 2.1n {vdd})
 vls ls_on 0 0
 
 * four segments, the enabled ones on EN, the limit on their LX, a coil into a held output
-.subckt stage pvin pgnd avdd hs_on ls_on ib ilim icoil en0 en1 en2 en3 wide4
+* Each stage has its own supply loop, damped by 1 ohm. With one shared undamped loop, the
+* first time step after the operating point failed with a time step too small.
+.subckt stage sup avdd hs_on ls_on ib ilim icoil en0 en1 en2 en3 wide4
+lsup sup pvin 0.5n
+rsup sup pvin 1
+cdecap pvin pgnd 1n
+lpgnd pgnd_1 0 0.5n
+rpgnd pgnd pgnd_1 10m
 xs0 pvin pgnd lx hs_on ls_on en0 power_segment
 xs1 pvin pgnd lx hs_on ls_on en1 power_segment
 xs2 pvin pgnd lx hs_on ls_on en2 power_segment
@@ -32,9 +36,9 @@ vout out 0 {vout}
 bcoil icoil 0 v=i(vcoil)
 .ends
 
-x1 pvin pgnd avdd hs_on ls_on ib ilim1 icoil1 avdd 0 0 0 0 stage
-x2 pvin pgnd avdd hs_on ls_on ib ilim2 icoil2 avdd avdd 0 0 0 stage
-x4 pvin pgnd avdd hs_on ls_on ib ilim4 icoil4 avdd avdd avdd avdd avdd stage
+x1 sup avdd hs_on ls_on ib ilim1 icoil1 avdd 0 0 0 0 stage
+x2 sup avdd hs_on ls_on ib ilim2 icoil2 avdd avdd 0 0 0 stage
+x4 sup avdd hs_on ls_on ib ilim4 icoil4 avdd avdd avdd avdd avdd stage
 
 .tran 20p 30n
 .meas tran trip_1seg_ma find par('1000*v(icoil1)') when v(ilim1)='vdd/2' rise=1
