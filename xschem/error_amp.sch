@@ -129,11 +129,11 @@ C {lab_pin.sym} 960 740 0 1 {name=l_MP2_B sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 740 0 0 {name=MP2 w=30u l=2u ng=2 m=1 model=sg13_hv_pmos}
 T {mirror diode side, matched to MP1} 1000 780 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 770 0 1 {name=l_MPC1_D sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1340 740 0 0 {name=l_MPC1_G sig_type=std_logic lab=PC}
+C {lab_pin.sym} 1340 740 0 0 {name=l_MPC1_G sig_type=std_logic lab=PCO}
 C {lab_pin.sym} 1380 710 0 1 {name=l_MPC1_S sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1380 740 0 1 {name=l_MPC1_B sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 740 0 0 {name=MPC1 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos}
-T {output PMOS cascode} 1420 780 0 0 0.2 0.2 {layer=8}
+T {output PMOS cascode, on its own gate PCO} 1420 780 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 930 0 1 {name=l_MPC2_D sig_type=std_logic lab=X}
 C {lab_pin.sym} 80 900 0 0 {name=l_MPC2_G sig_type=std_logic lab=PC}
 C {lab_pin.sym} 120 870 0 1 {name=l_MPC2_S sig_type=std_logic lab=Y2}
@@ -274,3 +274,83 @@ C {lab_pin.sym} 1360 1830 0 1 {name=l_Cwire_CU_p sig_type=std_logic lab=CU}
 C {lab_pin.sym} 1360 1890 0 1 {name=l_Cwire_CU_m sig_type=std_logic lab=AGND}
 C {devices/capa.sym} 1360 1860 0 0 {name=Cwire_CU value=3f m=1}
 T {estimated wire load} 1420 1900 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 2030 0 1 {name=l_MB5_D sig_type=std_logic lab=PCO}
+C {lab_pin.sym} 80 2060 0 0 {name=l_MB5_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 120 2090 0 1 {name=l_MB5_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 120 2060 0 1 {name=l_MB5_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2060 0 0 {name=MB5 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {5 uA into the reference of PCO} 160 2100 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 2090 0 1 {name=l_MPCBO_D sig_type=std_logic lab=PCO}
+C {lab_pin.sym} 500 2060 0 0 {name=l_MPCBO_G sig_type=std_logic lab=PCO}
+C {lab_pin.sym} 540 2030 0 1 {name=l_MPCBO_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 2060 0 1 {name=l_MPCBO_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2060 0 0 {name=MPCBO w=1u l=3u ng=1 m=1 model=sg13_hv_pmos}
+T {copy of MPCB, so the upper clamp can turn MPC1 off alone} 580 2100 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 940 2030 0 1 {name=l_CPCO_c0 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 940 2090 0 1 {name=l_CPCO_c1 sig_type=std_logic lab=PCO}
+C {sg13g2_pr/cap_cmim.sym} 940 2060 0 0 {name=CPCO w=18u l=18u m=1 model=cap_cmim}
+T {0.5 pF, makes PCO the dominant pole of the upper clamp loop} 1000 2100 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 2090 0 1 {name=l_MBH_D sig_type=std_logic lab=VH}
+C {lab_pin.sym} 1340 2060 0 0 {name=l_MBH_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1380 2030 0 1 {name=l_MBH_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1380 2060 0 1 {name=l_MBH_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2060 0 0 {name=MBH w=10u l=2u ng=1 m=1 model=sg13_hv_pmos}
+T {10 uA through the clamp level divider} 1420 2100 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 100 2190 0 1 {name=l_RH_P sig_type=std_logic lab=VH}
+C {lab_pin.sym} 100 2250 0 1 {name=l_RH_M sig_type=std_logic lab=VD}
+C {sg13g2_pr/rppd.sym} 100 2220 0 0 {name=RH w=0.5u l=19u b=9 m=1 model=rppd body=AGND}
+T {100 kohm, VH about 1.0 V above the valley copy, near the ramp peak} 160 2260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 2190 0 1 {name=l_MNV_D sig_type=std_logic lab=VD}
+C {lab_pin.sym} 500 2220 0 0 {name=l_MNV_G sig_type=std_logic lab=VD}
+C {lab_pin.sym} 540 2250 0 1 {name=l_MNV_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 540 2220 0 1 {name=l_MNV_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2220 0 0 {name=MNV w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {copy of the valley replica of ramp_generator at its 10 uA, so VD follows VALLEY} 580 2260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 960 2190 0 1 {name=l_MUT_D sig_type=std_logic lab=CTU}
+C {lab_pin.sym} 920 2220 0 0 {name=l_MUT_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 960 2250 0 1 {name=l_MUT_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 960 2220 0 1 {name=l_MUT_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 2220 0 0 {name=MUT w=8u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {10 uA upper clamp tail} 1000 2260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 2190 0 1 {name=l_MU1_D sig_type=std_logic lab=CDU}
+C {lab_pin.sym} 1340 2220 0 0 {name=l_MU1_G sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1380 2250 0 1 {name=l_MU1_S sig_type=std_logic lab=CTU}
+C {lab_pin.sym} 1380 2220 0 1 {name=l_MU1_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2220 0 0 {name=MU1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos}
+T {VC sense of the upper clamp, weak inversion} 1420 2260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 2350 0 1 {name=l_MU2_D sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 80 2380 0 0 {name=l_MU2_G sig_type=std_logic lab=VH}
+C {lab_pin.sym} 120 2410 0 1 {name=l_MU2_S sig_type=std_logic lab=CTU}
+C {lab_pin.sym} 120 2380 0 1 {name=l_MU2_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2380 0 0 {name=MU2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos}
+T {clamp level sense, matched to MU1} 160 2420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 2410 0 1 {name=l_MU3_D sig_type=std_logic lab=CDU}
+C {lab_pin.sym} 500 2380 0 0 {name=l_MU3_G sig_type=std_logic lab=CDU}
+C {lab_pin.sym} 540 2350 0 1 {name=l_MU3_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 2380 0 1 {name=l_MU3_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2380 0 0 {name=MU3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos}
+T {upper clamp current diode} 580 2420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 960 2410 0 1 {name=l_MU4_D sig_type=std_logic lab=PCO}
+C {lab_pin.sym} 920 2380 0 0 {name=l_MU4_G sig_type=std_logic lab=CDU}
+C {lab_pin.sym} 960 2350 0 1 {name=l_MU4_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 960 2380 0 1 {name=l_MU4_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 2380 0 0 {name=MU4 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos}
+T {lifts PCO and turns MPC1 off once the clamp carries more than 5 uA} 1000 2420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 2410 0 1 {name=l_MU5_D sig_type=std_logic lab=CPD}
+C {lab_pin.sym} 1340 2380 0 0 {name=l_MU5_G sig_type=std_logic lab=CDU}
+C {lab_pin.sym} 1380 2350 0 1 {name=l_MU5_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1380 2380 0 1 {name=l_MU5_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2380 0 0 {name=MU5 w=8u l=2u ng=2 m=1 model=sg13_hv_pmos}
+T {twice the clamp current for the pull-down} 1420 2420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 2510 0 1 {name=l_MU6_D sig_type=std_logic lab=CPD}
+C {lab_pin.sym} 80 2540 0 0 {name=l_MU6_G sig_type=std_logic lab=CPD}
+C {lab_pin.sym} 120 2570 0 1 {name=l_MU6_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 120 2540 0 1 {name=l_MU6_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2540 0 0 {name=MU6 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {pull-down mirror diode} 160 2580 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 2510 0 1 {name=l_MU7_D sig_type=std_logic lab=VC}
+C {lab_pin.sym} 500 2540 0 0 {name=l_MU7_G sig_type=std_logic lab=CPD}
+C {lab_pin.sym} 540 2570 0 1 {name=l_MU7_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 540 2540 0 1 {name=l_MU7_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2540 0 0 {name=MU7 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos}
+T {holds VC at the clamp once MPC1 is off} 580 2580 0 0 0.2 0.2 {layer=8}

@@ -1,11 +1,14 @@
 * error_amp clamp level against VALLEY
 
 .option method=gear reltol=1e-4
+* 1 Gohm from every node to ground, as in the top level: without it the operating point of
+* the amplifiers with VALLEY forced fails and falls back to a transient one
+.option rshunt=1e9
 
 * supplies and bias reference
 vavdd avdd 0 {vdd}
 ibias avdd ibias 10u
-xbias avdd 0 ibias ib_run ib_stop ib_low ib_high ib_ramp ib_spare bias
+xbias avdd 0 ibias ib_run ib_stop ib_low ib_high ib_ramp ib_up bias
 
 * VALLEY from the ramp generator, clock held low
 vclk clk 0 0
@@ -23,6 +26,11 @@ xstop avdd 0 vref ss fb vc_stop valley stop ib_stop error_amp
 cvc_run vc_run 0 1p
 cvc_stop vc_stop 0 1p
 
+* FB 100 mV under VREF, so the amplifier drives VC up onto its upper clamp
+vfb_low fb_low 0 0.5
+xup avdd 0 vref ss fb_low vc_up valley run ib_up error_amp
+cvc_up vc_up 0 1p
+
 * ramp valley low and high, from the corner figures of ramp_generator
 vvalley_low valley_low 0 0.66
 vvalley_high valley_high 0 0.79
@@ -37,10 +45,12 @@ let clamp_stop_mv = (v(vc_stop) - v(valley))*1000
 let clamp_valley_low_mv = (v(vc_low) - 0.66)*1000
 let clamp_valley_high_mv = (v(vc_high) - 0.79)*1000
 let valley_v = v(valley)
+let clamp_upper_mv = (v(vc_up) - v(valley))*1000
 echo "valley_v = $&valley_v"
 echo "clamp_run_mv = $&clamp_run_mv"
 echo "clamp_stop_mv = $&clamp_stop_mv"
 echo "clamp_valley_low_mv = $&clamp_valley_low_mv"
 echo "clamp_valley_high_mv = $&clamp_valley_high_mv"
+echo "clamp_upper_mv = $&clamp_upper_mv"
 .endc
 .end
