@@ -60,7 +60,10 @@ xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND DVDD LX PGND vsense ls_on force_ccm_a TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + en1_a en3_a ib_zcd trip zcd_comparator
 xtiming AVDD AGND clk_a off trip force_ccm_a run_a hs_on ls_on dcm_flag_a en3_a ilim LX skip gate_timing
-xilim AVDD AGND PVIN PGND LX hs_on en3_a ib_zcd ilim current_limit
+* The current limit's input is held low. With current_limit driving it, the upward change to
+* 2.5 V holds the coil current at the limit for up to 1 us, and the output then overshoots to
+* 2.63 V at ss_cold even with VC clamped near the ramp peak (notes on the current limit).
+xilim_tie ilim AGND AGND rsil w=0.5u l=0.5u m=1 b=0
 
 * power stage, four segments
 xseg0 PVIN PGND LX hs_on ls_on en0_a power_segment

@@ -27,6 +27,28 @@ VALLEY the pair steals the gate current of the output NMOS cascode and lifts VC 
 The sense device is half the width of the VALLEY device, so the clamp acts about 15 mV under VALLEY. With
 RUN low, the PMOS mirror is switched off and a 5 uA sink pulls VC down onto the clamp.
 
+VC is also held from above, so that a cycle-by-cycle current limit cannot wind it far above the ramp. An
+NMOS pair with a 10 uA tail compares VC with VH, which sits 10 uA times 100 kohm (rppd) above VD, the drain
+of a copy of the ramp generator's valley replica at its own current density. VH therefore follows VALLEY
+plus about 1.0 V. When VC rises above VH, the pair's current is mirrored into PCO, the gate of the output
+PMOS cascode, which has its own 5 uA reference and 0.5 pF for this purpose. Beyond 5 uA the cascode turns
+off, and twice the clamp current pulls VC down, so VC settles a few millivolts above VH. The diode side of
+the PMOS mirror keeps its bias, so the amplifier recovers as soon as VC drops below VH.
+With FB stepped 100 mV under VREF and VC loaded by the compensation network, VC settles at 1.920 V against
+a VH of 1.914 V at ss_cold within about 100 ns, without ringing, and leaves the clamp when FB returns (a
+transient copy of `ea_clamp_tb`, 2026-12-23, schematic).
+
+The level is a compromise between the corners, because rppd and the ramp capacitor both rise at the slow
+corners while the ramp amplitude falls. At ff_cold the clamp must stay above the VC that 2.5 V at 90 mA
+needs (about 0.87 V above VALLEY at 3.6 V), and 1.0 V nominal leaves about 0.07 V there. At ss_hot and
+ss_cold the clamp is then 0.13 to 0.21 V above the ramp peak.
+
+A variant with 82 kohm in RH and 0.9 Mohm (rhigh) from AVDD into VH raised the clamp with AVDD and put it
+at the ramp peak at ss_cold (984, 1038, 1001 and 947 mV above VALLEY at tt, ss_hot, ss_cold and ff_cold in
+`ea_clamp_tb`, 2026-12-23). It did not change the overshoot of the whole circuit at ss_cold, and its
+whole-circuit run at ff_cold stopped with a time step too small at 0.38 us, so it was not kept (notes on
+the current limit).
+
 ## Compensation and divider
 
 | element | value | sets |
@@ -79,6 +101,7 @@ The loaded gain gm (R1 parallel R3) is 10.3 at tt. The worst phase margin is 71.
 | error_amp | DC gain | 80.9 dB | 79.1 dB | 81.2 dB |
 | error_amp | gm | 1.55 mS | 1.36 mS | 1.74 mS |
 | error_amp | clamp, VC under VALLEY | 13 mV | 16 mV | 12 mV |
+| error_amp | upper clamp, VC over VALLEY | 1034 mV | 1135 mV | 938 mV |
 | error_amp | VC with RUN low, above VALLEY | 28 mV | 32 mV | 25 mV |
 | error_amp | unity gain into 1 pF | 62 MHz | 57 MHz | 66 MHz |
 | loop | loaded gain | 10.3 | 12.1 | 8.6 |
@@ -87,7 +110,17 @@ The loaded gain gm (R1 parallel R3) is 10.3 at tt. The worst phase margin is 71.
 | bias | sink at 0.5 V | 9.90 uA | 9.91 uA | 9.90 uA |
 | bias | total with reference | 70.8 uA | 70.7 uA | 71.0 uA |
 
-The error amplifier draws about 300 uA with its share of the testbench bias, above the 250 uA budget.
+The upper clamp row comes from `ea_clamp_tb` (2026-12-23, schematic), where it reads 1118 mV at ss_cold.
+The error amplifier draws about 330 uA with its share of the testbench bias, above the 250 uA budget. The
+upper clamp adds about 29 uA of it (error_amp_tb at tt, 2026-12-23, six amplifiers: 2052 uA against
+1877 uA without the clamp).
+
+After the upper clamp was added, on 2026-12-23 with the schematic, `error_amp_tb` gives the same gain
+(81.0 dB), gm (1.55 mS) and unity-gain frequency (62.9 MHz) at tt as before, and its upper swing now ends
+at the clamp (1.747 V at tt, 1.892 V at ss_hot, 1.598 V at ff_cold). At ss_cold its operating point
+fails and the AC figures are not found, with or without the clamp. The lower clamp loop keeps a phase
+margin of 50.2 degrees at tt and 51.1 degrees at ss_hot (`ea_clamp_loop`), and `loop_gain` gives a worst
+phase margin of 68.1 degrees at tt, 71.2 degrees at ss_hot and 61.7 degrees at ff_cold.
 
 ## Design notes
 
@@ -105,6 +138,10 @@ The error amplifier draws about 300 uA with its share of the testbench bias, abo
   made the averaged switch deliver a constant current, and VOUT settled at 13 V. Write the parameter
   names bare inside B-source expressions. A linear E source takes one control pair only, so the Pade
   all-pass output is a B source.
+- **Operating point of the clamp testbench.** With the upper clamp in place, the operating point of
+  `ea_clamp_tb` failed at ss_cold and fell back to a transient one, which left the amplifiers with a
+  forced VALLEY at 0.52 V and 0.57 V above it instead of on the lower clamp. The testbench now sets
+  rshunt to 1 Gohm as the top level does, and the operating point converges at every corner.
 - **Loaded gain at ff_cold.** rsil is 0.66 times nominal at ff_cold, so R1 parallel R3 drops and the
   loaded gain is 8.6, under the target of 10. More tail current or a larger R3 with a smaller C3 would
   restore it, at the cost of supply current or of the pole near 8 MHz. The phase margin holds at
