@@ -32,7 +32,7 @@ the PMOS-pair ZCD and the two-rate soft start (schematic). Of 64 runs, 10 failed
 | power_stage | smallest dead time | 0.114 ns at ff_wcs, 0.19 to 0.23 ns elsewhere: works, with little margin at ff_wcs |
 | pulse_skip_tb | skip, minimum and full pulses | skips and flags at every crossing; at ff_hot_low the minimum pulse is 0.33 ns against about 2 ns elsewhere |
 | dcm_idle_tb | DCM flag idle thresholds | idle to the set for the flag 1.07 to 1.47 ns with one or two segments and 2.64 to 2.89 ns with four, one flag change each: works, after the testbench fix below |
-| current_limit_tb | trip point | every run stops with a time step too small in its first picoseconds |
+| current_limit_tb | trip point, four segments | 262 mA at ss_cold_low, 329 mA at ff_hot_low, 283 mA at ss_bcs, 361 mA at ff_wcs: missed at ff_wcs (300 mA within 50 mA), works elsewhere, after the testbench got damped supply loops (runs of 2026-12-24) |
 
 ## Testbench fixes
 
@@ -53,5 +53,7 @@ benches/blocks/crossings.toml BENCH --corner C`, each crossing, schematic) no lo
 
 ## Open
 
-current_limit_tb stops with a time step too small at these corners and stands in `signoff/pending` under
-crossings, with the amplifier alone at 20.5 to 28.1 deg of phase margin.
+current_limit trips at 361 mA with four segments at ff_wcs (fast devices, 3.6 V, slow passives), 11 mA beyond
+the 350 mA that the current limit allows. It stands in `signoff/pending` under crossings. The error
+amplifier alone has 20.5 to 28.1 deg of phase margin into 1 pF, which is printed and not a row, since the
+amplifier always runs inside the type-III network.
