@@ -172,6 +172,14 @@ Changes after the reviews
      - 200 pF and 100 pF MIM behind 3 ohm from AVDD and DVDD to AGND, 100 pF behind 3 ohm from AGND
        to PGND, 100 ohm in series with the sense pin
      - pin_damping_tb; every whole-circuit testbench
+   * - width logic clock in the whole-circuit testbenches
+     - the ngspice input bridge reports a level between its thresholds as unknown, so each clock
+       edge reached the logic as 0 to x and then x to 1, two rising edges, and every count of
+       width_select ran at twice its rate (a 16-cycle window of 8 cycles)
+     - serious
+     - the d_cosim wrapper takes each input as high only when it is known to be high
+     - a two-source ngspice deck with 0.5 ns clock edges (reset to RUN in 7 clock periods, 4 before
+       the fix); every whole-circuit testbench after it
 
 Review of the first circuit
 ---------------------------
@@ -214,9 +222,9 @@ Review of the first circuit
      - serious
      - the latch sets at a delayed copy of the clock edge with OFF blanked until then, the skip is
        decided from VC against VALLEY at the edge, the idle time counts to the set edge
-     - width sweeps at 2.5, 1.8 and 1.2 V (own rows width_changes and setting_vc_step); the
-       sweep at 2.5 V still shows no narrowing and the sweeps at 1.8 and 1.2 V are not built, so
-       both stand open
+     - width sweeps at 2.5, 1.8 and 1.2 V (own rows width_changes and setting_vc_step, each
+       state). Each sweep narrows once and widens once at tt; the VC step at the change from the dcm
+       to the ccm setting is 48 to 80 mV against 20 mV, so the setting_vc_step rows stand open
    * - R11 run cost
      - the CI run took 69 minutes on 8 cores with whole-circuit transients at 250 to 300 s of CPU a
        simulated microsecond
@@ -230,7 +238,9 @@ Review of the first circuit
      - serious
      - a soft start with a fast ramp while SS is under VREF and a slow one as it hands over
        (9% down to 4.4% at tt); still open, because after the hand-over the stage runs in DCM with
-       four segments and the ccm setting and the integrator unwinds slowly
+       four segments and the ccm setting and the integrator unwinds slowly. A slower approach to
+       VREF gave 0.6% at tt and 1.1% at ss_hot, but the VC step of the following narrowing then left
+       the output outside 2% at the end of the start run at ss_hot, so it was not kept
      - converter prints the start-up overshoot at every corner (own row startup_overshoot, at most
        3%)
    * - R13 dead time under mismatch
@@ -244,9 +254,11 @@ Review of the first circuit
      - change to 2.5 V at 90 mA, ff_cold: the coil reaches 0.55 A and the HS sees 6.1 V
      - serious
      - leaf cell current_limit ends the HS pulse at about 300 mA, scaled by the active width and
-       blanked at turn-on; built and shown in its block testbench, but held low in the top level,
-       because with it acting VC winds up above the ramp peak in the change to 2.5 V at ss_cold and
-       the output overshoots by 7%; an upper clamp of VC is the open fix
+       blanked at turn-on; it trips at 262 to 334 mA over the corners in its block testbench. The
+       error amplifier got an upper clamp of VC about 1.0 V above the valley. With the limit wired,
+       the change to 2.5 V then peaks at 252 to 326 mA but still overshoots to 2.57 to 2.63 V,
+       because the output reaches 2.5 V with about 200 mA in the coil, so the limit stays held low
+       in the top level and the row stands open
      - converter prints the peak coil current at every corner (own row peak_coil_current, at most
        350 mA); current_limit_tb shows the trip point over the corners
    * - R15 trim bits without shifters
