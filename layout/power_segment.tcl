@@ -195,7 +195,7 @@ dict for {name ring} $power {
 set trunks [dict create]
 set reach [dict create]
 set high_nets {hs_gate PVIN PGND HS_ON EN hs_1 HG_stack hs_2 hs_3 hs_4}
-set low_nets {ls_gate PVIN_low PGND_low LS_ON EN_low ls_1 LG_stack ls_2 ls_3 ls_pu hs_off_b lx_s LX_low hs_gate_low}
+set low_nets {ls_gate PVIN_low PGND_low LS_ON EN_low ls_1 LG_stack ls_2 ls_3 ls_pu hs_off_b LX_low hs_gate_low}
 set index 0
 foreach net $high_nets {
     dict set trunks $net [expr {8.0 + $index}]
@@ -309,33 +309,18 @@ riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 1] + 0.18}] 1 PVIN
 set row_y -25.0
 set names [driver_row {
     ML3N 5.0 8 PGND_low ls_gate ls_3
-    ML2N 2.6 1 PGND_low ls_3 ls_2
+    ML2N 2.35 1 PGND_low ls_3 ls_2
     ML1N 1.2 1 PGND_low ls_2 ls_1
     MLGNB 1.2 1 PGND_low LG_stack EN_low
     MLGNA 1.2 1 LG_stack ls_1 LS_ON
     MHSN 1.0 1 PGND_low hs_off_b hs_gate_low
 } sg13_hv_nmos 2.0 $row_y top]
-
-# LX sense resistor hanging from the channel, its far end brought out sideways on metal2
-set x [expr {[lindex [field [lindex $names end] bounds] 2] + 2.5}]
-box [q $x]um [q [expr {$row_y - 5.7}]]um [q $x]um [q [expr {$row_y - 5.7}]]um
-magic::gencell sg13g2::rsil RLX w 0.5 l 5 m 1 nx 1 guard 0 bar 0
-select cell RLX
-set bounds [box values]
-select clear
-dict set devices RLX [dict create bounds $bounds]
-lassign $bounds rx1 ry1 rx2 ry2
-set rx [expr {($rx1 + $rx2) / 2.0}]
-riser $rx [expr {$ry2 - 0.15}] 2 LX_low
-rect metal2 [expr {$rx - 0.18}] $ry1 [expr {$rx + 1.7}] [expr {$ry1 + 0.3}]
-riser [expr {$rx + 1.5}] [expr {$ry1 + 0.15}] 2 lx_s
-lappend names RLX
 set ring [ring_around p $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 3] - 0.18}] 1 PGND_low
-set x [expr {[lindex $ring 2] + 4.0}]
+set x [expr {[lindex $ring 2] + 7.0}]
 set names [driver_row {
     ML3P 10.0 10 ls_pu ls_gate ls_3
-    MLXP 10.0 36 PVIN_low ls_pu lx_s
+    MLXP 10.0 36 PVIN_low ls_pu LX_low
     MLFP 10.0 1 PVIN_low ls_pu hs_off_b
     ML2P 10.0 2 PVIN_low ls_3 ls_2
     ML1P 3.0 1 PVIN_low ls_2 ls_1

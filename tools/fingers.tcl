@@ -27,12 +27,6 @@ proc fingers::merge {text} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-
-        # keep resistors and other devices as extracted
-        if {![string match {sg13_*mos} [lindex $fields 5]]} {
-            lappend out $line
-            continue
-        }
         if {[llength $fields] < 7} {error "transistor line too short: '$line'"}
         lassign $fields name drain gate source body model
         set parameters [dict create]

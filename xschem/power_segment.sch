@@ -135,8 +135,8 @@ C {lab_pin.sym} 120 870 0 1 {name=l_ML2N_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 80 900 0 0 {name=l_ML2N_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 120 930 0 1 {name=l_ML2N_S sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 120 900 0 1 {name=l_ML2N_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=2.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {weak: ML3N holds the LS gate while LX falls} 160 940 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=2.35u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {weak: ML3N holds the LS gate while LX falls, sets the dead time at ff_cold} 160 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 930 0 1 {name=l_ML2P_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 500 900 0 0 {name=l_ML2P_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 540 870 0 1 {name=l_ML2P_S sig_type=std_logic lab=PVIN}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1380 900 0 1 {name=l_ML3P_B sig_type=std_logic lab=PVIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=ML3P w=100u l=0.4u ng=10 m=1 model=sg13_hv_pmos}
 T {last stage, in series with the LX sense} 1420 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 1090 0 1 {name=l_MLXP_D sig_type=std_logic lab=ls_pu}
-C {lab_pin.sym} 80 1060 0 0 {name=l_MLXP_G sig_type=std_logic lab=lx_s}
+C {lab_pin.sym} 80 1060 0 0 {name=l_MLXP_G sig_type=std_logic lab=LX}
 C {lab_pin.sym} 120 1030 0 1 {name=l_MLXP_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 120 1060 0 1 {name=l_MLXP_B sig_type=std_logic lab=PVIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1060 0 0 {name=MLXP w=360u l=0.4u ng=36 m=1 model=sg13_hv_pmos}
@@ -179,7 +179,3 @@ C {lab_pin.sym} 1380 1030 0 1 {name=l_MHSP_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 1380 1060 0 1 {name=l_MHSP_B sig_type=std_logic lab=PVIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1060 0 0 {name=MHSP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
 T {HS gate sense for the fallback} 1420 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 1190 0 1 {name=l_RLX_P sig_type=std_logic lab=LX}
-C {lab_pin.sym} 100 1250 0 1 {name=l_RLX_M sig_type=std_logic lab=lx_s}
-C {sg13g2_pr/rsil.sym} 100 1220 0 0 {name=RLX w=0.5u l=5u b=0 m=1 model=rsil body=PGND}
-T {with the MLXP gate, about 30 ps: dead time at ff_cold} 160 1260 0 0 0.2 0.2 {layer=8}
