@@ -300,23 +300,28 @@ with the gate kicked below PGND). The weak ML2N places the low-side turn-on betw
 | high-side VDS peak | 4.61 V | 4.63 V | | eff_1v8_80ma |
 | device margin (at least 0) | -0.31 V | -0.63 V | | eff_1v8_80ma |
 | efficiency (77.2% tt and 74.2% ss_hot before) | 78.1% | 76.8% | | eff_1v8_80ma |
+| high-side VDS peak | | 4.17 V | | eff_1v2_20ma |
+| device margin (at least 0) | | -0.17 V | | eff_1v2_20ma |
+| efficiency (54.4% at ss_hot before) | | 56.7% | | eff_1v2_20ma |
 | stage loss, four segments (at most 70 mW) | 24.1 mW | 20.4 mW | 28.1 mW | segment_loss |
 
 power_stage_tb is the block testbench with the schematics (signoff sim of 2026-12-24, output held at
-1.8 V, 112 mA at the tt turn-off and 84 mA at ss_hot). power_stage and eff_1v8_80ma are the
+1.8 V, 112 mA at the tt turn-off and 84 mA at ss_hot). power_stage, eff_1v8_80ma and eff_1v2_20ma are the
 configuration's testbenches with the extracted segment (signoff sim of 2026-12-24). The stage loss is from
 `signoff run signoff/power_segment.toml` of 2026-12-24 (ss_cold 20.4 mW), which also passed DRC, LVS and
 the open gate strap fault. power_stage gave 0.112 to 0.151 ns over its 10 samples at ff_cold and 0.242 to 0.266 ns at ss_hot. The stage
 loss rose from 22.4 mW at tt, mostly from the gate charge of the wider high-side pull-up and the LX sense.
 
 The block testbench meets the device-peak limits at tt and ss_hot, and the whole circuit does not. In a
-copy of eff_1v8_80ma at ss_hot (an earlier state of this design with a resistor in the LX sense, run on
-2026-12-24), the coil current at the turn-off is 139 mA, against 84 mA in the block testbench. LX then
-falls about 0.15 ns after the high-side gate passes PVIN/2 while ML2N is still pulling ls_3 down (1.5 V),
-so the 40 um pull-down still holds the low-side gate. The gate is kicked to -0.24 V, LX reaches -1.52 V,
-and the low-side gate passes 0.86 V only 0.1 ns after the LX minimum. Every cycle from 0.3 us on peaks
-at 4.4 to 4.5 V of high-side VDS. The turn-on waits on ls_3, whose delay does not shrink with the coil
-current, while the LX fall does.
+copy of eff_1v8_80ma at ss_hot with this design (run outside the configuration on 2026-12-24), the coil
+current at the turn-off is 140 mA, against 84 mA in the block testbench. LX falls about 0.1 ns after the
+high-side gate passes PVIN/2, while ML2N is still pulling ls_3 down (1.4 V), so the 40 um pull-down still
+holds the low-side gate. The gate is kicked to -0.21 V, LX reaches -1.62 V, and the low-side gate passes
+0.9 V 0.1 ns after the LX minimum. LX stays below -0.5 V for about 0.2 ns at that edge, where the
+LX-ended turn-on through gate_timing left it there for about 1 ns. The same copy of an earlier state of
+this design (with the resistor) gave -1.52 V, and every cycle from 0.3 us on peaks at 4.4 to 4.6 V of
+high-side VDS. The turn-on waits on ls_3, whose delay does not shrink with the coil current, while the LX
+fall does.
 
 ### Attempts
 
@@ -334,7 +339,7 @@ at ff_cold without mismatch, run outside the configuration on 2026-12-23.
 | 6. LX sense 360 um, pull-up 100 um, ML2N 1.5 um, no resistor | 0.222 ns ff_cold | 4.74 V ff_cold | -1.16 V ff_cold |
 | 7. as 6 with ML2N 3 um | 0.079 ns ff_cold | 4.22 V ff_cold | -0.69 V ff_cold |
 | 8. as 7 with ML2N 2.6 um and an rppd of 2 by 0.5 um | 0.117 ns ff_cold | 4.51 V ff_cold, 4.18 V tt, 3.93 V ss_hot | -0.93 V ff_cold |
-| 9. 8 with a wider high-side taper and a 5 um rsil in place of the rppd, in the schematic and drawn | 0.124 ns ff_cold, block; 2 of 10 samples failed in power_stage | 4.15 V tt, 3.96 V ss_hot, 4.37 V ff_cold (block); 4.53 V tt and ss_hot (eff_1v8_80ma) | -1.54 V ss_hot (eff_1v8_80ma) |
+| 9. 8 with a wider high-side taper and a 5 um rsil in place of the rppd, in the schematic and drawn | 0.124 ns ff_cold (block), 2 of 10 samples failed in power_stage | 4.15 V tt, 3.96 V ss_hot, 4.37 V ff_cold (block); 4.53 V tt and ss_hot (eff_1v8_80ma) | -1.54 V ss_hot (eff_1v8_80ma) |
 | 10. 9 without the resistor, ML2N 2.35 um (kept) | 0.112 ns ff_cold, 10 samples | 4.61 V tt, 4.63 V ss_hot (eff_1v8_80ma) | |
 
 Attempt 9 ran as the block testbench through signoff sim (2026-12-23) and in the configuration
