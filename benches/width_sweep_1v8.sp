@@ -13,14 +13,14 @@ Vrst rst_src 0 {vdd_core}
 Vs0 s0_src 0 {vdd_core}
 Vs1 s1_src 0 0
 
-* The load rises from 50 to 64 mA in 0.9 us, through the end of DCM with two segments near
+* The load rises from 50 to 59 mA in 0.6 us, through the end of DCM with two segments near
 * 56 mA, then falls to 24 mA in 0.35 us, under the DCM boundary of four segments near 34 mA.
 * The widening is taken slowly, because the VC step at the change of setting grows with the
 * error the loop carries. The narrowing needs the loop to settle in DCM and then 16 DCM
-* cycles, so the load falls faster and dwells 0.5 us at the end. The load is linear in current
+* cycles, so the load falls faster and dwells 0.8 us at the end. The load is linear in current
 * between the points.
 Vrload rload 0 pwl(0 36 0.1u 36 0.2u 34.91 0.3u 33.89 0.4u 32.93 0.5u 32.02 0.6u 31.15
-+ 0.7u 30.34 0.8u 29.56 0.9u 28.83 1u 28.12 1.0875u 33.33 1.175u 40.91 1.2625u 52.94 1.35u 75)
++ 0.7u 30.34 0.7875u 33.33 0.875u 40.91 0.9625u 52.94 1.05u 75)
 .param t_quiet=0.1u
 
 * start near steady state, both switches off for the operating point
