@@ -195,7 +195,7 @@ dict for {name ring} $power {
 set trunks [dict create]
 set reach [dict create]
 set high_nets {hs_gate PVIN PGND HS_ON EN hs_1 HG_stack hs_2 hs_3 hs_4}
-set low_nets {ls_gate PVIN_low PGND_low LS_ON EN_low ls_1 LG_stack ls_2 ls_3 ls_pu hs_off_b LX_low hs_gate_low}
+set low_nets {ls_gate PVIN_low PGND_low LS_ON EN_low ls_1 LG_stack ls_2 ls_3}
 set index 0
 foreach net $high_nets {
     dict set trunks $net [expr {8.0 + $index}]
@@ -223,14 +223,6 @@ stack -2.0 [dict get $trunks EN_low] 4 5
 dict lappend reach EN -2.0
 dict lappend reach EN_low -2.0
 rect metal4 -2.15 [dict get $trunks EN_low] -1.85 [dict get $trunks EN]
-
-# LX and the high-side gate taken down to the low-side drivers
-riser -3.0 -1.0 3 LX_low
-stack -1.0 [dict get $trunks hs_gate] 4 5
-stack -1.0 [dict get $trunks hs_gate_low] 4 5
-dict lappend reach hs_gate -1.0
-dict lappend reach hs_gate_low -1.0
-rect metal4 -1.15 [dict get $trunks hs_gate_low] -0.85 [dict get $trunks hs_gate]
 
 # power gates: high side from the top contacts, low side from the bottom ones
 for {set i 0} {$i < 4} {incr i} {
@@ -285,7 +277,7 @@ proc driver_row {list type x y side} {
 set row_y 20.0
 set names [driver_row {
     MH4N 5.0 8 PGND hs_gate hs_4
-    MH3N 5.0 4 PGND hs_4 hs_3
+    MH3N 5.0 2 PGND hs_4 hs_3
     MH2N 3.0 1 PGND hs_3 hs_2
     MH1N 0.8 1 PGND hs_2 hs_1
     MHGNB 1.2 1 PGND HG_stack EN
@@ -295,8 +287,8 @@ set ring [ring_around p $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 1] + 0.18}] 1 PGND
 set x [expr {[lindex $ring 2] + 4.0}]
 set names [driver_row {
-    MH4P 12.5 24 PVIN hs_gate hs_4
-    MH3P 12.5 4 PVIN hs_4 hs_3
+    MH4P 12.5 8 PVIN hs_gate hs_4
+    MH3P 12.5 2 PVIN hs_4 hs_3
     MH2P 7.5 1 PVIN hs_3 hs_2
     MH1P 2.0 1 PVIN hs_2 hs_1
     MHGPB 1.2 1 PVIN hs_1 EN
@@ -306,27 +298,23 @@ set ring [ring_around n $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 1] + 0.18}] 1 PVIN
 
 # low-side drivers below their channel
-set row_y -25.0
+set row_y -20.0
 set names [driver_row {
     ML3N 5.0 8 PGND_low ls_gate ls_3
-    ML2N 2.35 1 PGND_low ls_3 ls_2
+    ML2N 4.0 2 PGND_low ls_3 ls_2
     ML1N 1.2 1 PGND_low ls_2 ls_1
     MLGNB 1.2 1 PGND_low LG_stack EN_low
     MLGNA 1.2 1 LG_stack ls_1 LS_ON
-    MHSN 1.0 1 PGND_low hs_off_b hs_gate_low
 } sg13_hv_nmos 2.0 $row_y top]
 set ring [ring_around p $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 3] - 0.18}] 1 PGND_low
-set x [expr {[lindex $ring 2] + 7.0}]
+set x [expr {[lindex $ring 2] + 4.0}]
 set names [driver_row {
-    ML3P 10.0 10 ls_pu ls_gate ls_3
-    MLXP 10.0 36 PVIN_low ls_pu LX_low
-    MLFP 10.0 1 PVIN_low ls_pu hs_off_b
+    ML3P 10.0 8 PVIN_low ls_gate ls_3
     ML2P 10.0 2 PVIN_low ls_3 ls_2
     ML1P 3.0 1 PVIN_low ls_2 ls_1
     MLGPB 1.2 1 PVIN_low ls_1 EN_low
     MLGPA 1.2 1 PVIN_low ls_1 LS_ON
-    MHSP 1.0 1 PVIN_low hs_off_b hs_gate_low
 } sg13_hv_pmos [expr {$x + 2.5}] $row_y top]
 set ring [ring_around n $names 1.5]
 riser [expr {[lindex $ring 0] + 1.2}] [expr {[lindex $ring 3] - 0.18}] 1 PVIN_low

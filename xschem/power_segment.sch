@@ -75,14 +75,14 @@ C {lab_pin.sym} 960 390 0 1 {name=l_MH3N_D sig_type=std_logic lab=hs_4}
 C {lab_pin.sym} 920 420 0 0 {name=l_MH3N_G sig_type=std_logic lab=hs_3}
 C {lab_pin.sym} 960 450 0 1 {name=l_MH3N_S sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 960 420 0 1 {name=l_MH3N_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 420 0 0 {name=MH3N w=20u l=0.45u ng=4 m=1 model=sg13_hv_nmos}
-T {taper to the wider pull-up} 1000 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 420 0 0 {name=MH3N w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos}
+T {taper x4} 1000 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 450 0 1 {name=l_MH3P_D sig_type=std_logic lab=hs_4}
 C {lab_pin.sym} 1340 420 0 0 {name=l_MH3P_G sig_type=std_logic lab=hs_3}
 C {lab_pin.sym} 1380 390 0 1 {name=l_MH3P_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 1380 420 0 1 {name=l_MH3P_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 420 0 0 {name=MH3P w=50u l=0.4u ng=4 m=1 model=sg13_hv_pmos}
-T {taper to the wider pull-up} 1420 460 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 420 0 0 {name=MH3P w=25u l=0.4u ng=2 m=1 model=sg13_hv_pmos}
+T {taper x4} 1420 460 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 550 0 1 {name=l_MH4N_D sig_type=std_logic lab=hs_gate}
 C {lab_pin.sym} 80 580 0 0 {name=l_MH4N_G sig_type=std_logic lab=hs_4}
 C {lab_pin.sym} 120 610 0 1 {name=l_MH4N_S sig_type=std_logic lab=PGND}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 540 610 0 1 {name=l_MH4P_D sig_type=std_logic lab=hs_gate}
 C {lab_pin.sym} 500 580 0 0 {name=l_MH4P_G sig_type=std_logic lab=hs_4}
 C {lab_pin.sym} 540 550 0 1 {name=l_MH4P_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 540 580 0 1 {name=l_MH4P_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 580 0 0 {name=MH4P w=300u l=0.4u ng=24 m=1 model=sg13_hv_pmos}
-T {wide: HS gate past threshold before LX has fallen} 580 620 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 580 0 0 {name=MH4P w=100u l=0.4u ng=8 m=1 model=sg13_hv_pmos}
+T {last stage, HS gate edge near 0.2 ns} 580 620 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 550 0 1 {name=l_MLGNA_D sig_type=std_logic lab=ls_1}
 C {lab_pin.sym} 920 580 0 0 {name=l_MLGNA_G sig_type=std_logic lab=LS_ON}
 C {lab_pin.sym} 960 610 0 1 {name=l_MLGNA_S sig_type=std_logic lab=LG_stack}
@@ -135,8 +135,8 @@ C {lab_pin.sym} 120 870 0 1 {name=l_ML2N_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 80 900 0 0 {name=l_ML2N_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 120 930 0 1 {name=l_ML2N_S sig_type=std_logic lab=PGND}
 C {lab_pin.sym} 120 900 0 1 {name=l_ML2N_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=2.35u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {weak: ML3N holds the LS gate while LX falls, sets the dead time at ff_cold} 160 940 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=ML2N w=8u l=0.45u ng=2 m=1 model=sg13_hv_nmos}
+T {taper x4 to the larger last stage} 160 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 930 0 1 {name=l_ML2P_D sig_type=std_logic lab=ls_3}
 C {lab_pin.sym} 500 900 0 0 {name=l_ML2P_G sig_type=std_logic lab=ls_2}
 C {lab_pin.sym} 540 870 0 1 {name=l_ML2P_S sig_type=std_logic lab=PVIN}
@@ -151,31 +151,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 940 900 0 0 {name=ML3N w=40u l=0.45u ng=8 m=1 mod
 T {holds the LS gate within 0.35 V of PGND as LX falls} 1000 940 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 1380 930 0 1 {name=l_ML3P_D sig_type=std_logic lab=ls_gate}
 C {lab_pin.sym} 1340 900 0 0 {name=l_ML3P_G sig_type=std_logic lab=ls_3}
-C {lab_pin.sym} 1380 870 0 1 {name=l_ML3P_S sig_type=std_logic lab=ls_pu}
+C {lab_pin.sym} 1380 870 0 1 {name=l_ML3P_S sig_type=std_logic lab=PVIN}
 C {lab_pin.sym} 1380 900 0 1 {name=l_ML3P_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=ML3P w=100u l=0.4u ng=10 m=1 model=sg13_hv_pmos}
-T {last stage, in series with the LX sense} 1420 940 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 120 1090 0 1 {name=l_MLXP_D sig_type=std_logic lab=ls_pu}
-C {lab_pin.sym} 80 1060 0 0 {name=l_MLXP_G sig_type=std_logic lab=LX}
-C {lab_pin.sym} 120 1030 0 1 {name=l_MLXP_S sig_type=std_logic lab=PVIN}
-C {lab_pin.sym} 120 1060 0 1 {name=l_MLXP_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1060 0 0 {name=MLXP w=360u l=0.4u ng=36 m=1 model=sg13_hv_pmos}
-T {LX sense: LS gate up as soon as LX falls} 160 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 540 1090 0 1 {name=l_MLFP_D sig_type=std_logic lab=ls_pu}
-C {lab_pin.sym} 500 1060 0 0 {name=l_MLFP_G sig_type=std_logic lab=hs_off_b}
-C {lab_pin.sym} 540 1030 0 1 {name=l_MLFP_S sig_type=std_logic lab=PVIN}
-C {lab_pin.sym} 540 1060 0 1 {name=l_MLFP_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1060 0 0 {name=MLFP w=10u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {fallback when LX stays high (reverse current)} 580 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 960 1030 0 1 {name=l_MHSN_D sig_type=std_logic lab=hs_off_b}
-C {lab_pin.sym} 920 1060 0 0 {name=l_MHSN_G sig_type=std_logic lab=hs_gate}
-C {lab_pin.sym} 960 1090 0 1 {name=l_MHSN_S sig_type=std_logic lab=PGND}
-C {lab_pin.sym} 960 1060 0 1 {name=l_MHSN_B sig_type=std_logic lab=PGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1060 0 0 {name=MHSN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {HS gate sense for the fallback} 1000 1100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1380 1090 0 1 {name=l_MHSP_D sig_type=std_logic lab=hs_off_b}
-C {lab_pin.sym} 1340 1060 0 0 {name=l_MHSP_G sig_type=std_logic lab=hs_gate}
-C {lab_pin.sym} 1380 1030 0 1 {name=l_MHSP_S sig_type=std_logic lab=PVIN}
-C {lab_pin.sym} 1380 1060 0 1 {name=l_MHSP_B sig_type=std_logic lab=PVIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1060 0 0 {name=MHSP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos}
-T {HS gate sense for the fallback} 1420 1100 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 900 0 0 {name=ML3P w=80u l=0.4u ng=8 m=1 model=sg13_hv_pmos}
+T {last stage, LS gate edge near 0.2 ns} 1420 940 0 0 0.2 0.2 {layer=8}

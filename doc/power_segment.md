@@ -2,13 +2,11 @@
 
 ![power_segment layout](power_segment.png)
 
-One power_segment is 163 by 75 um (12 220 um2, the drawn layout's area in the `signoff run` of
-signoff/power_segment.toml of 2026-12-24). The power devices lie in the middle row, with the high side
+One power_segment is 165 by 70 um (11 407 um2, the drawn layout's area in the `signoff run` of
+signoff/power_segment.toml in the clean-clone CI run of 2026-12-23). The power devices lie in the middle row, with the high side
 in four blocks of 25 fingers interleaved with the low side in four blocks of 10 fingers. The high-side drivers
 sit above the row and the low-side drivers below it, each beside the metal5 trunk that carries its gate
-strap. The low-side driver row also holds the LX sense of the last stage (a 360 um PMOS with its gate on
-LX), the 10 um fallback PMOS and the small inverter that senses the high-side gate for it. LX and the high-side gate reach the low-side channel on metal4 risers at the left edge of the power row,
-beside the one that joins the two LX straps. Every high-side block has its own n-well with an n+ ring on PVIN, and every low-side block and the
+strap. Every high-side block has its own n-well with an n+ ring on PVIN, and every low-side block and the
 NMOS of the drivers sit inside p+ rings on PGND, so the low side's body current returns through PGND alone.
 
 | port | layer | place |

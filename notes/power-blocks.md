@@ -6,15 +6,10 @@ The stage is four copies of power_segment driven by one gate_timing. Each segmen
 sg13_hv_pmos (980 um, 100 fingers, L 0.4 um) and a low side of sg13_hv_nmos (360 um, 40 fingers,
 L 0.45 um), both at the kit's minimum hv length. The low-side body is on PGND and the high-side n-well on
 PVIN. Each gate has its own tapered driver on PVIN and PGND: a NAND2 with EN followed by four inverters
-on the high side and three on the low side. The high-side last stage is 40/300 um, so the high-side gate is
-past its threshold before LX has fallen. The low-side last stage has a 40 um pull-down, and its 100 um
-pull-up is in series with a 360 um PMOS whose gate is on LX. The low-side request arrives with the
-high-side turn-off, so the earlier stages have switched before LX falls, and the gate rises as soon as LX
-is down. The pull-down of the stage before (2.35 um) is weak on purpose. The 40 um pull-down then still
-holds the low-side gate while LX falls, and the late fall of its input sets the dead time of that edge at
-ff_cold. A 10 um PMOS in parallel with the LX sense, gated by an inverter on the high-side gate, turns the
-low side on when LX stays high (reverse current at the high-side turn-off). A segment with EN low keeps its
-high-side gate at PVIN and its low-side gate at PGND, so it adds only its junction capacitance to LX.
+on the high side and three on the low side, with a taper near x4 and a last stage of 40/100 um (high side)
+and 40/80 um (low side). The low-side pull-down is as wide as the high side's, so it holds the low-side gate
+within about 0.3 V of PGND while LX falls through its Miller capacitance. A segment with EN low keeps its high-side gate at PVIN and its low-side gate at
+PGND, so it adds only its junction capacitance to LX.
 
 gate_timing runs from AVDD with static gates. A leading-edge pulse of about 0.7 ns sets the PWM latch at
 the CLK rising edge, and the latch is set-dominant while the pulse lasts. This is the blanking time. It
@@ -24,8 +19,8 @@ comparator has recovered, and it is also the minimum on-time. OFF resets the lat
 A low pulse of the latch shorter than 0.6 ns is swallowed by an OR with a 0.6 ns delayed copy, so an OFF
 that arrives within about 0.6 ns of the next edge leaves the high side on and skips the low-side pulse.
 You get duties near 100% this way at the cost of 0.6 ns of extra turn-off latency, which the loop absorbs.
-The high side waits for a delayed copy of LS_ON (one MIM-loaded inverter). LS_ON rises one gate after
-HS_ON falls, and the dead time of that edge is set in the segment by LX.
+Break-before-make is done with cross-coupled delayed copies of HS_ON and LS_ON (one MIM-loaded inverter
+each).
 
 The ZCD latch is set by TRIP only while LS_ON is high and FORCE_CCM is low, and it is cleared by the set
 pulse at the next edge. The set term of the latch also cuts LS_ON directly, ahead of the latch output. DCM_FLAG is `ZCD latch or RUN low`, passed through a latch that is transparent while CLK is low
@@ -44,8 +39,8 @@ The right-hand pull-down has its gate on DVDD and its source on IN, so no DVDD i
 ## Layout
 
 `layout/power_segment.tcl` draws the segment in Magic with the kit's own device generator and no router
-(`make layout` writes build/layout/power_segment.gds). The segment is 163 by 75 um (12 220 um2, the figure
-power_segment.area_um2 of the sign-off run of 2026-12-24). doc/power_segment.png shows it.
+(`make layout` writes build/layout/power_segment.gds). The segment is 165 by 70 um (11 400 um2, the figure
+power_segment.area_um2 of the sign-off run). doc/power_segment.png shows it.
 
 ![power_segment](../doc/power_segment.png)
 
@@ -61,11 +56,10 @@ and its PMOS in an n-well with an n+ ring. Between each driver row and the power
 metal5 trunks, one a net, with the gate strap (hs_gate or ls_gate) as the trunk next to the power row. Every
 terminal reaches its trunk through a metal4 riser, and each trunk runs only between its own risers. The ports
 are labelled at the left edge: PVIN, PGND and LX on their metal3 straps, HS_ON, LS_ON and EN on their metal5
-trunks. LX and hs_gate also have trunks in the low-side channel, fed by metal4 risers at the left edge of
-the power row, for the LX sense and the fallback.
+trunks.
 
-Magic extracts one transistor a finger, 254 in all, which would make every whole-circuit run evaluate
-about 900 more PSP devices than the schematic. `make layout` therefore also extracts the segment
+Magic extracts one transistor a finger, 194 in all, which would make every whole-circuit run evaluate
+about 680 more PSP devices than the schematic. `make layout` therefore also extracts the segment
 (`layout/extract.toml`) and joins the fingers of each block into one device with ng fingers and summed
 junction areas (`tools/merge_fingers.tcl`). Both configurations simulate that netlist through their
 `extracted` key, and the sign-off still checks it against the schematic and Magic's capacitance.
@@ -136,7 +130,7 @@ above PVIN (HS) through the Miller capacitance when LX switches.
 
 ### Device peaks and dead time
 
-These runs hold the earlier low-side driver of 40/80 um, before the LX-qualified last stage. The power stage testbench holds the output at 1.8 V and
+These runs hold the low-side driver of 40/80 um. The power stage testbench holds the output at 1.8 V and
 sets the duty for a turn-off near 150 mA, with the bond wires of the board model. The power_stage testbench
 of the configuration prints the smallest dead time of either edge over four segments in its second cycle, with
 a gate counted as on beyond 0.6 V from its source (the typical threshold at 0.1 uA/um). eff_piece is
@@ -232,30 +226,9 @@ gates behind it. It gives 0.47 ns at tt, and LS_ON stays below 10 mV from 1 ns a
 at all three corners. The low-side driver adds about 0.6 ns more, so together with the comparator this is
 above the 1.2 ns loop-delay budget.
 
-**Operating point with a resistor in the LX sense.** With an rsil between LX and the gate of the LX sense,
-two of ten mismatch samples of power_stage at ff_cold stopped at the operating point (timestep too small
-at PVIN, after a singular matrix at an internal node of the resistor). A 10 um rsil moved the failure to
-other samples, and an rppd converged in the two samples tried but needs EXTBlock added to Magic's GDS. The
-resistor is gone, and a weaker ML2N (2.35 um) gives the same dead time.
-
-**Metal4 spacing after a row moved.** Removing the resistor moved the low-side PMOS row 3 um to the left,
-and one riser came 0.21 um from a stack pad on the ls_gate trunk (M4.b). The row now starts 7 um from the
-NMOS ring, where it stood before.
-
 ## Open problems
 
-- The device-peak rows stay unmet with the LX-qualified last stage: -0.31 V at tt and -0.63 V at ss_hot
-  in eff_1v8_80ma (high-side VDS 4.61 and 4.63 V), after the ten attempts recorded under Low-side turn-on
-  on LX. The block testbench meets them at 84 to 112 mA, the whole circuit turns off near 140 mA. Under the
-  kit's junction model the dead time row (0.1 ns at the 0.6 V thresholds) and the VDS limit leave a window
-  that depends on the coil current, so a turn-on that tracks the LX fall, not a fixed stage delay, is
-  needed. A low-side gate parked just below the threshold during the dead time, or a Schottky diode from
-  the kit across the low side, are the remaining options.
-- The fallback is slow. In power_stage_tb at tt with -27 mA at the high-side turn-off (a copy of the deck
-  with a negative mean current, attempt 8's sizes, 2026-12-23), LX rises to 4.1 V for about 0.4 ns, and
-  the low-side VDS peak is 4.67 V against 4.3 V. No whole-circuit testbench runs forced CCM.
-- LS_ON now rises one gate after HS_ON falls, about 0.6 ns before LX falls, and the ZCD comparator's
-  blanking starts from LS_ON. A TRIP while LX is still high would end the low-side pulse early.
+- The device-peak rows are unmet at tt and ff_cold by 0.13 and 0.15 V (high-side VDS), see Problems met.
 - The eff_piece figures at ff_cold above come from Magic's netlist with one transistor a finger (194
   against 24), before the merge, and took 240 s of CPU for 0.3 us. power_stage took 48 s a sample on that
   netlist (0.337 ns at tt, 0.225 ns at ff_cold) and takes 15 to 18 s on the merged one, so its 40 runs
@@ -266,89 +239,24 @@ NMOS ring, where it stood before.
 - The blanking time (0.7 ns at tt) is also the minimum on-time. With the skip filter the shortest HS_ON
   pulse is about 1.3 ns. The OFF from the comparator must fall within about 0.9 ns of the CLK edge at
   gate_timing, or the high-side pulse is cut to that minimum.
-- Dead time at ss_hot is 0.38 to 0.41 ns on the LS-to-HS edge (power_stage, 10 samples, 2026-12-24).
-  Before the wider high-side pull-up it was 0.74 ns, above 0.6 ns. The delay chains scale with process
+- Dead time at ss_hot is 0.74 ns on the LS-to-HS edge, above 0.6 ns. The delay chains scale with process
   and supply like the drivers do, so a delay that tracks them would be needed to hold 0.2 to 0.6 ns at
   every corner.
 
 ## Low-side turn-on on LX
 
-The low side is turned on in the segment once LX has fallen. gate_timing raises LS_ON one gate after HS_ON
-falls, so the low-side driver's first three stages switch while the high side is still turning off, and
-the last stage's pull-up conducts only through the 360 um PMOS with its gate on LX. The low-side gate
-therefore rises within one stage delay of LX falling. When LX stays high at the high-side turn-off
-(reverse coil current, as in forced CCM), the 10 um fallback PMOS turns the low side on once the
-high-side gate has passed the threshold of its 1 um sense inverter. The fallback timer and the LX stack
-of gate_timing are gone, and its LX port is no longer used inside the cell.
-
-The dead time of that edge is set by the physics of the edge. LX starts to fall when the high-side gate is
-about 0.6 V from PVIN, and it takes 0.07 to 0.09 ns to reach PGND. A low-side gate that reaches 0.6 V
-before LX has reached PGND gives less than the 0.1 ns of the dead time row, and one that comes later
-lets LX fall to the reverse-conduction floor of the low side (about -1.2 V with the gate at PGND, lower
-with the gate kicked below PGND). The weak ML2N places the low-side turn-on between the two.
-
-### Results
-
-| figure | tt | ss_hot | ff_cold | testbench |
-|---|---|---|---|---|
-| HS-off to LS-on dead time, segment 0 | 0.168 ns | 0.226 ns | | power_stage_tb |
-| LS-off to HS-on dead time, segment 0 | 0.346 ns | 0.499 ns | | power_stage_tb |
-| high-side VDS peak | 4.01 V | 3.87 V | | power_stage_tb |
-| LX undershoot below PGND | -0.73 V | -0.88 V | | power_stage_tb |
-| device margin (at least 0) | 0.18 V | 0.13 V | | power_stage_tb |
-| smallest dead time, 10 samples (at least 0.1 ns) | | 0.242 ns | 0.112 ns | power_stage |
-| high-side VDS peak | 4.61 V | 4.63 V | | eff_1v8_80ma |
-| device margin (at least 0) | -0.31 V | -0.63 V | | eff_1v8_80ma |
-| efficiency (77.2% tt and 74.2% ss_hot before) | 78.1% | 76.8% | | eff_1v8_80ma |
-| high-side VDS peak | | 4.17 V | | eff_1v2_20ma |
-| device margin (at least 0) | | -0.17 V | | eff_1v2_20ma |
-| efficiency (54.4% at ss_hot before) | | 56.7% | | eff_1v2_20ma |
-| stage loss, four segments (at most 70 mW) | 24.1 mW | 20.4 mW | 28.1 mW | segment_loss |
-
-power_stage_tb is the block testbench with the schematics (signoff sim of 2026-12-24, output held at
-1.8 V, 112 mA at the tt turn-off and 84 mA at ss_hot). power_stage, eff_1v8_80ma and eff_1v2_20ma are the
-configuration's testbenches with the extracted segment (signoff sim of 2026-12-24). The stage loss is from
-`signoff run signoff/power_segment.toml` of 2026-12-24 (ss_cold 20.4 mW), which also passed DRC, LVS and
-the open gate strap fault. power_stage gave 0.112 to 0.151 ns over its 10 samples at ff_cold and 0.242 to 0.266 ns at ss_hot. The stage
-loss rose from 22.4 mW at tt, mostly from the gate charge of the wider high-side pull-up and the LX sense.
-
-The block testbench meets the device-peak limits at tt and ss_hot, and the whole circuit does not. In a
-copy of eff_1v8_80ma at ss_hot with this design (run outside the configuration on 2026-12-24), the coil
-current at the turn-off is 140 mA, against 84 mA in the block testbench. LX falls about 0.1 ns after the
-high-side gate passes PVIN/2, while ML2N is still pulling ls_3 down (1.4 V), so the 40 um pull-down still
-holds the low-side gate. The gate is kicked to -0.21 V, LX reaches -1.62 V, and the low-side gate passes
-0.9 V 0.1 ns after the LX minimum. LX stays below -0.5 V for about 0.2 ns at that edge, where the
-LX-ended turn-on through gate_timing left it there for about 1 ns. The same copy of an earlier state of
-this design (with the resistor) gave -1.52 V, and every cycle from 0.3 us on peaks at 4.4 to 4.6 V of
-high-side VDS. The turn-on waits on ls_3, whose delay does not shrink with the coil current, while the LX
-fall does.
-
-### Attempts
-
-Every attempt below changed only the segment's drivers. Unless a row says otherwise the runs are copies of
-the power_stage_tb deck with the schematic netlists (tt, ss_hot or ff_cold), and of the power_stage deck
-at ff_cold without mismatch, run outside the configuration on 2026-12-23.
-
-| attempt | dead time, HS off to LS on | high-side VDS peak | LX minimum |
-|---|---|---|---|
-| 1. LX sense in the pull-up, 80 um with 80 um, high-side pull-up 100 um | 0.046 ns tt | 4.77 V tt | -1.48 V tt |
-| 2. LX sense and pull-up 160 um each | 0.027 ns tt | 4.10 V tt | -0.82 V tt |
-| 3. as 2 with a high-side pull-up of 200 um | 0.100 ns tt | 4.18 V tt | -0.90 V tt |
-| 4. LX sense 240 um, pull-up 80 um, high-side pull-up 300 um | 0.075 ns ff_cold | 3.84 V tt | -0.56 V tt |
-| 5. as 4 with an rppd of 2 by 1 um in the LX sense gate | 0.112 ns ff_cold | 4.96 V ff_cold, 4.29 V ss_hot | -1.39 V ff_cold |
-| 6. LX sense 360 um, pull-up 100 um, ML2N 1.5 um, no resistor | 0.222 ns ff_cold | 4.74 V ff_cold | -1.16 V ff_cold |
-| 7. as 6 with ML2N 3 um | 0.079 ns ff_cold | 4.22 V ff_cold | -0.69 V ff_cold |
-| 8. as 7 with ML2N 2.6 um and an rppd of 2 by 0.5 um | 0.117 ns ff_cold | 4.51 V ff_cold, 4.18 V tt, 3.93 V ss_hot | -0.93 V ff_cold |
-| 9. 8 with a wider high-side taper and a 5 um rsil in place of the rppd, in the schematic and drawn | 0.124 ns ff_cold (block), 2 of 10 samples failed in power_stage | 4.15 V tt, 3.96 V ss_hot, 4.37 V ff_cold (block); 4.53 V tt and ss_hot (eff_1v8_80ma) | -1.54 V ss_hot (eff_1v8_80ma) |
-| 10. 9 without the resistor, ML2N 2.35 um (kept) | 0.112 ns ff_cold, 10 samples | 4.61 V tt, 4.63 V ss_hot (eff_1v8_80ma) | |
-
-Attempt 9 ran as the block testbench through signoff sim (2026-12-23) and in the configuration
-(power_stage with 10 samples and eff_1v8_80ma at tt and ss_hot, 2026-12-24). In
-two samples at ff_cold the operating point did not converge, with a singular matrix at an internal node
-of the rsil, and other samples failed when the resistor was made 10 um long. Without the resistor every
-sample converged, so the kept design has none and gets the same delay from a weaker ML2N. In attempt 5
-and in the first attempts the low-side gate was kicked to -0.5 to -0.7 V by the LX fall while its
-pull-down was already off, which is what drove LX to the floor.
+gate_timing now turns the low side on once LX has fallen, and a fallback timer covers a high-side
+turn-off with reverse current, when LX stays high. The LX sense is one NMOS gate, so LX never reaches a
+junction of the control blocks. The dead time on that edge now ends on LX rather than on a fixed delay,
+but the low-side command still passes the four stages of the segment driver after LX has fallen. In
+power_stage_tb (open loop, tt and ss_hot, 2026-12-23) the HS-off to LS-on dead time at the power gates
+is 0.86 ns at tt and 1.41 ns at ss_hot, against 0.43 ns and 0.56 ns with the fixed delay, and the LS-off
+to HS-on dead time is 0.38 ns and 0.48 ns (0.54 ns and 0.74 ns before). In a 0.45 us piece of the
+1.8 V, 80 mA testbench at tt, LX falls 0.10 ns after the high-side gate passes PVIN/2, the low-side gate
+follows 0.85 ns later, and LX stays under -0.5 V for 0.97 ns in every cycle (lowest -1.75 V), where the
+fixed delay left it there for about 0.25 ns. That time costs efficiency at every load. It can only be
+shortened in the segment driver: an LX-qualified last stage, with the earlier stages started by the
+high-side turn-off, would end the dead time within one stage delay of LX falling.
 
 ## Dead time testbench after the delayed set
 
