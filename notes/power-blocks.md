@@ -258,6 +258,91 @@ fixed delay left it there for about 0.25 ns. That time costs efficiency at every
 shortened in the segment driver: an LX-qualified last stage, with the earlier stages started by the
 high-side turn-off, would end the dead time within one stage delay of LX falling.
 
+## LX-qualified low-side last stage (not kept)
+
+A segment driver whose low-side last stage turns on through a 360 um PMOS with its gate on LX was built,
+drawn and run, and then taken out again. gate_timing raised LS_ON one gate after HS_ON fell, so the first
+three stages of the low-side driver switched while the high side was still turning off, and a 10 um
+fallback PMOS, gated by an inverter on the high-side gate, turned the low side on when LX stayed high.
+The high-side last stage was widened to 40/300 um and the segment grew to 163 by 75 um.
+
+It was not kept, because the state change broke. In the state_change testbench at tt (signoff sim of
+2026-12-24, schematic blocks) the output fell only from 1.8 to 1.44 V during the 64 cycles of forced CCM
+and then kept falling at the load's 0.6 V/us to 1.03 V at 2.3 us, so the stage no longer delivered
+current once forced CCM ended, and the settling row had no value. The same testbench with the earlier
+driver settled in 1.09 us. The cause was not found in the time available. The zcd_trim testbench at tt
+also moved from 18.6 mA to 27.7 mA of residual, and power_stage_dcm_tb stopped with a time step too small
+at its first step. The figures below are those of the design as it was built.
+
+The dead time of that edge is set by the physics of the edge. LX starts to fall when the high-side gate is
+about 0.6 V from PVIN, and it takes 0.07 to 0.09 ns to reach PGND. A low-side gate that reaches 0.6 V
+before LX has reached PGND gives less than the 0.1 ns of the dead time row, and one that comes later
+lets LX fall to the reverse-conduction floor of the low side (about -1.2 V with the gate at PGND, lower
+with the gate kicked below PGND). The weak ML2N places the low-side turn-on between the two.
+
+#### Results
+
+| figure | tt | ss_hot | ff_cold | testbench |
+|---|---|---|---|---|
+| HS-off to LS-on dead time, segment 0 | 0.168 ns | 0.226 ns | | power_stage_tb |
+| LS-off to HS-on dead time, segment 0 | 0.346 ns | 0.499 ns | | power_stage_tb |
+| high-side VDS peak | 4.01 V | 3.87 V | | power_stage_tb |
+| LX undershoot below PGND | -0.73 V | -0.88 V | | power_stage_tb |
+| device margin (at least 0) | 0.18 V | 0.13 V | | power_stage_tb |
+| smallest dead time, 10 samples (at least 0.1 ns) | | 0.242 ns | 0.112 ns | power_stage |
+| high-side VDS peak | 4.61 V | 4.63 V | | eff_1v8_80ma |
+| device margin (at least 0) | -0.31 V | -0.63 V | | eff_1v8_80ma |
+| efficiency (77.2% tt and 74.2% ss_hot before) | 78.1% | 76.8% | | eff_1v8_80ma |
+| high-side VDS peak | | 4.17 V | | eff_1v2_20ma |
+| device margin (at least 0) | | -0.17 V | | eff_1v2_20ma |
+| efficiency (54.4% at ss_hot before) | | 56.7% | | eff_1v2_20ma |
+| stage loss, four segments (at most 70 mW) | 24.1 mW | 20.4 mW | 28.1 mW | segment_loss |
+
+power_stage_tb is the block testbench with the schematics (signoff sim of 2026-12-24, output held at
+1.8 V, 112 mA at the tt turn-off and 84 mA at ss_hot). power_stage, eff_1v8_80ma and eff_1v2_20ma are the
+configuration's testbenches with the extracted segment (signoff sim of 2026-12-24). The stage loss is from
+`signoff run signoff/power_segment.toml` of 2026-12-24 (ss_cold 20.4 mW), which also passed DRC, LVS and
+the open gate strap fault. power_stage gave 0.112 to 0.151 ns over its 10 samples at ff_cold and 0.242 to 0.266 ns at ss_hot. The stage
+loss rose from 22.4 mW at tt, mostly from the gate charge of the wider high-side pull-up and the LX sense.
+
+The block testbench meets the device-peak limits at tt and ss_hot, and the whole circuit does not. In a
+copy of eff_1v8_80ma at ss_hot with this design (run outside the configuration on 2026-12-24), the coil
+current at the turn-off is 140 mA, against 84 mA in the block testbench. LX falls about 0.1 ns after the
+high-side gate passes PVIN/2, while ML2N is still pulling ls_3 down (1.4 V), so the 40 um pull-down still
+holds the low-side gate. The gate is kicked to -0.21 V, LX reaches -1.62 V, and the low-side gate passes
+0.9 V 0.1 ns after the LX minimum. LX stays below -0.5 V for about 0.2 ns at that edge, where the
+LX-ended turn-on through gate_timing left it there for about 1 ns. The same copy of an earlier state of
+this design (with the resistor) gave -1.52 V, and every cycle from 0.3 us on peaks at 4.4 to 4.6 V of
+high-side VDS. The turn-on waits on ls_3, whose delay does not shrink with the coil current, while the LX
+fall does.
+
+#### Attempts
+
+Every attempt below changed only the segment's drivers. Unless a row says otherwise the runs are copies of
+the power_stage_tb deck with the schematic netlists (tt, ss_hot or ff_cold), and of the power_stage deck
+at ff_cold without mismatch, run outside the configuration on 2026-12-23.
+
+| attempt | dead time, HS off to LS on | high-side VDS peak | LX minimum |
+|---|---|---|---|
+| 1. LX sense in the pull-up, 80 um with 80 um, high-side pull-up 100 um | 0.046 ns tt | 4.77 V tt | -1.48 V tt |
+| 2. LX sense and pull-up 160 um each | 0.027 ns tt | 4.10 V tt | -0.82 V tt |
+| 3. as 2 with a high-side pull-up of 200 um | 0.100 ns tt | 4.18 V tt | -0.90 V tt |
+| 4. LX sense 240 um, pull-up 80 um, high-side pull-up 300 um | 0.075 ns ff_cold | 3.84 V tt | -0.56 V tt |
+| 5. as 4 with an rppd of 2 by 1 um in the LX sense gate | 0.112 ns ff_cold | 4.96 V ff_cold, 4.29 V ss_hot | -1.39 V ff_cold |
+| 6. LX sense 360 um, pull-up 100 um, ML2N 1.5 um, no resistor | 0.222 ns ff_cold | 4.74 V ff_cold | -1.16 V ff_cold |
+| 7. as 6 with ML2N 3 um | 0.079 ns ff_cold | 4.22 V ff_cold | -0.69 V ff_cold |
+| 8. as 7 with ML2N 2.6 um and an rppd of 2 by 0.5 um | 0.117 ns ff_cold | 4.51 V ff_cold, 4.18 V tt, 3.93 V ss_hot | -0.93 V ff_cold |
+| 9. 8 with a wider high-side taper and a 5 um rsil in place of the rppd, in the schematic and drawn | 0.124 ns ff_cold (block), 2 of 10 samples failed in power_stage | 4.15 V tt, 3.96 V ss_hot, 4.37 V ff_cold (block); 4.53 V tt and ss_hot (eff_1v8_80ma) | -1.54 V ss_hot (eff_1v8_80ma) |
+| 10. 9 without the resistor, ML2N 2.35 um | 0.112 ns ff_cold, 10 samples | 4.61 V tt, 4.63 V ss_hot (eff_1v8_80ma) | |
+
+Attempt 9 ran as the block testbench through signoff sim (2026-12-23) and in the configuration
+(power_stage with 10 samples and eff_1v8_80ma at tt and ss_hot, 2026-12-24). In
+two samples at ff_cold the operating point did not converge, with a singular matrix at an internal node
+of the rsil, and other samples failed when the resistor was made 10 um long. Without the resistor every
+sample converged, so attempt 10 has none and gets the same delay from a weaker ML2N. In attempt 5
+and in the first attempts the low-side gate was kicked to -0.5 to -0.7 V by the LX fall while its
+pull-down was already off, which is what drove LX to the floor.
+
 ## Dead time testbench after the delayed set
 
 With the PWM latch set at a delayed clock copy and the low side turned on once LX has fallen, the power
