@@ -207,7 +207,9 @@ Review of the first circuit
      - serious
      - the LS turns on once LX has fallen, sensed in gate_timing, and its last driver stage
        (40/80 um) holds the gate within 0.3 V of PGND; still open, because the low side's driver
-       adds about 0.5 ns after LX falls and LX sits near -1.2 V until the gate rises
+       adds about 0.5 ns after LX falls and LX sits near -1.2 V until the gate rises. A last stage
+       qualified by LX in the segment cut that time to about 0.2 ns and raised the efficiency at
+       1.8 V and 80 mA by 0.9 to 2.6 points, but stopped the state change, so it was not kept
      - device_peaks rows: the least headroom against the supply plus 1.0 V (VDS), plus 0.3 V (VGS)
        and 0.3 V of PVIN ringing, in every whole-circuit testbench
    * - R9 ZCD residual over the corners
