@@ -295,9 +295,24 @@ in_low 0.4 V, in_high 0.7 V, 20 ps delays) feeding a counter in Icarus through d
 shows why: every rising CLK edge reaches the logic as 0 to x and, 30 ps later, x to 1, and Verilog takes
 both as a posedge. In every whole-circuit testbench the window of width_select is therefore 8 clock
 cycles, the CCM run 2, the forced-CCM hold 32 and the start-up count 96. The wrapper of the logic must
-hand it a clean clock, for example `clk === 1'b1`, or the bridge must have no undefined band. Neither
-is changed yet, because every whole-circuit figure of the configuration was taken with the present
-counts. The width sweeps above were all run with them.
+hand it a clean clock, for example `clk === 1'b1`, or the bridge must have no undefined band. The width
+sweeps above were run with the doubled counts.
+
+The wrapper now takes every input as high only when it is known to be high. A two-source ngspice deck
+with 0.5 ns clock edges then reaches RUN 7 clock periods after the reset release, against 4 before. The
+three sweeps were run again at tt with the clean clock (signoff sim, schematic, 2026-12-24), the 1.8 V
+sweep with its load falling 0.3 us sooner so that the narrowing, which now needs the full 16-cycle
+window, lands in the run:
+
+| testbench | width changes | narrowing | widening | VC step at the changes |
+|---|---|---|---|---|
+| width_sweep, 2.5 V | 2 | four to two segments at 0.976 us (17.9 mA) | two to four at 1.585 us (44.8 mA) | -11.28 mV, -79.87 mV |
+| width_sweep_1v8 | 2 | four to two at 1.616 us (25.0 mA) | two to four at 0.616 us (56.9 mA) | -49.18 mV, -15.28 mV |
+| width_sweep_1v2 | 2 | four to one at 0.726 us (14.6 mA) | one to four at 1.476 us (57.7 mA) | -13.00 mV, -62.09 mV |
+
+At 1.2 V the widening now goes from one segment straight to four, because the four CCM cycles that
+select four segments now come before the next DCM window could pick two. eff_1v2_20ma at tt, entered
+with four segments, narrows at 0.288 us instead of 0.15 us and gives 59.6%.
 
 ### Open points
 
@@ -307,11 +322,9 @@ counts. The width sweeps above were all run with them.
   1.9 us each run may take, because the loop settles in about 0.3 us in DCM and the output still
   drooped 2% at 15 mA/us (attempt 3). Either the compensation must change its setting without a step
   (for example by holding the charge of the segment), or the width must widen before the output droops.
-- width_changes at 1.2 V counts the two-step widening (one, two, then four segments) as two changes.
-  Whether a widening through two segments is wanted is a question for width_select, together with the
-  re-selection by ea_high at every DCM window (attempt 4).
-- The window counts are half their design values in every whole-circuit testbench (above). Once the
-  wrapper passes a clean clock, the narrowing needs twice the time, and each sweep must be run again.
+- With the doubled counts, width_changes at 1.2 V counted a two-step widening (one, two, then four
+  segments). With the clean clock the widening goes straight to four segments; the re-selection by
+  ea_high at every DCM window (attempt 4) is unchanged in width_select.
 - At 2.5 V the stage is near its largest duty at 45 mA. A 0.35 us piece with four segments at 45 mA,
   started with VC at 1.50 V (build/dev, tt, schematic, 2026-12-24), shows the low side on across the
   clock edge until about 2.5 ns after CLK, HS_ON rising 3.0 ns after CLK and OFF rising 14.1 ns after
