@@ -28,6 +28,14 @@ test failures-clean "a clean log has none" -body {
     runs::failures [runs::slurp $cases/good.log]
 } -result {}
 
+test failures-op-stepped "gmin steps that give way to source stepping are no failure" -body {
+    runs::failures [runs::slurp $cases/op_stepped.log]
+} -result {}
+
+test failures-op-failed "an operating point that no method finds is a failure" -body {
+    llength [runs::failures [runs::slurp $cases/op_failed.log]]
+} -result 2
+
 # analysis time
 test seconds-known "CPU seconds of the transient" -body {
     runs::analysis_seconds [runs::slurp $cases/good.log]

@@ -47,6 +47,10 @@ proc runs::measurements {text} {
 proc runs::failures {text} {
     set found {}
     foreach line [split $text \n] {
+        # a homotopy step of the operating point that gave way to the next one
+        if {[regexp {^\s*Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed\s*$} $line]} {
+            continue
+        }
         if {[regexp {^\s*Error|aborted|Timestep too small|failed} $line]} {
             lappend found [string trim $line]
         }
