@@ -240,3 +240,14 @@ figures alone do not show: the low side waits for LX, so LX sits more than 0.5 V
 of every cycle, with the low side conducting in reverse, which costs efficiency (74.2% at 1.8 V and 80 mA
 against 75.0% before) and is the device-peak failure; and in DCM at 1.2 V the ZCD cuts the low side at about
 -24 mA, so LX flies more than 0.5 V above PVIN for 0.6 ns a cycle (the ZCD residual).
+
+## Operating-point warnings taken for a failed run
+
+In the clean-clone CI run of 2026-12-24 (first try) the converter's change to 1.8 V at ff_cold, with the
+error amplifier's new upper clamp, found its operating point only by source stepping, after ngspice had
+printed `Warning: Dynamic gmin stepping failed` and `Warning: True gmin stepping failed`. The run itself
+completed, but the failure check of the side-by-side runs matched the word "failed" and dropped the whole
+testbench at that corner, so no regulation, start-up or settling figure was left for ff_cold. Fix: a
+warning that one homotopy step failed is no longer a failure; an error, an aborted run, a time step too
+small or any other failed line still is (tests/runs.test has both cases). Read from that run's own logs,
+the corner then gives 0.78% of regulation error, 1.59 us of start-up and 420.6 mA of peak coil current.
