@@ -24,36 +24,37 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-23 (`bash .ci/run` on commit "Current limit
-held low in the top level", `signoff run` over tt, ss_hot, ss_cold and ff_cold with the mismatch samples of
-the limits). Whole-circuit testbenches hold every block as transistors from its schematic, except the four
-power segments, which are the extracted layout (capacitance only, each block's fingers merged into one
-device). Block testbenches are schematic. Settling and start-up are judged on the output averaged over
-each clock period. Rows missed stand in `signoff/pending` with their reason.
+Every figure below comes from one clean-clone CI run of 2026-12-24 (`bash .ci/run` on commit "Whole-circuit
+runs: a gmin step that gives way to source stepping is no failure", `signoff run` over tt, ss_hot, ss_cold
+and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
+transistors from its schematic, except the four power segments, which are the extracted layout
+(capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
+and start-up are judged on the output averaged over each clock period. Rows missed stand in
+`signoff/pending` with their reason.
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 1.001% (1.209, 1.818, 2.535 V) | 1.001% at tt (0.55 to 0.76% elsewhere) | converter | met |
-| startup | at most 10 us | 1.70 us | 2.27 us at ss_hot | converter | met |
-| state_change_settling | at most 2.0 us | 1.44 us | 1.69 us at ss_hot | state_change, both pin orders | met |
+| regulation_tt, regulation | at most 2% | 0.84% | 0.84% at tt (0.59 to 0.78% elsewhere) | converter | met |
+| startup | at most 10 us | 1.91 us | 2.45 us at ss_hot | converter | met |
+| state_change_settling | at most 2.0 us | 1.09 us | 1.25 us at ss_hot | state_change, both pin orders | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.2% | 74.2% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
-| efficiency_1v2_20ma | at least 48% | 60.1% | 54.4% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one in the window | met |
-| load_step_recovery | at most 1.0 us | 0.86 us | 0.89 us at ss_hot | load_step | met |
+| efficiency_1v2_20ma | at least 48% | 59.6% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
+| load_step_recovery | at most 1.0 us | 0.86 us | 0.91 us at ss_hot | load_step | met |
 | zcd_residual | at most 25 mA | 18.6 mA, worst of 10 samples | 45.4 mA at ss_hot, 18 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
 | zcd_untrimmed | none | 25.8 mA | 50.6 mA at ss_hot | zcd_trim | printed |
-| phase_margin | at least 45 deg | 67.8 deg, worst of 6 cases | 61.4 deg at ff_cold | loop_gain (transistor amplifier, averaged stage) | met |
-| control_current | at most 2 mA | 1.33 mA from AVDD and DVDD | (tt only) | control_current | met |
+| phase_margin | at least 45 deg | 68.1 deg, worst of 6 cases | 61.7 deg at ff_cold | loop_gain (transistor amplifier, averaged stage) | met |
+| control_current | at most 2 mA | 1.36 mA from AVDD and DVDD | (tt only) | control_current | met |
 | restart_droop (own row) | at least 1.764 V | 1.791 V | (tt only) | restart | met |
 | no_load_vout (own row) | at most 1.224 V | 1.2239 V | (tt only) | no_load | met, with 0.1 mV of margin |
-| width_changes (own row) | at most 2 | 0 | (tt only) | width_sweep at 2.5 V | met, but no narrowing (pending) |
-| setting_vc_step (own row) | at most 20 mV | not measured, no setting change | (tt only) | width_sweep | open (pending) |
-| ea_divider_error (own row) | at most 1% | 0.42%, worst of 10 samples | 0.48% at ff_cold | ea_match | met |
-| clamp_phase_margin (own row) | at least 45 deg | 49.6 deg | 48.8 deg at ff_cold | ea_clamp_loop | met |
+| width_changes, _1v8, _1v2 (own rows) | at most 2 | 2 at 2.5, 1.8 and 1.2 V | (tt only) | width_sweep, width_sweep_1v8, width_sweep_1v2 | met, one narrowing and one widening each |
+| setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 80.5, 49.2 and 61.7 mV at the widening | (tt only) | the three width sweeps | missed (pending) |
+| ea_divider_error (own row) | at most 1% | 0.38%, worst of 10 samples | 0.43% at ff_cold | ea_match | met |
+| clamp_phase_margin (own row) | at least 45 deg | 50.2 deg | 49.5 deg at ff_cold | ea_clamp_loop | met |
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
-| peak_reverse_current (own row) | at most 250 mA | 151 mA | 154 mA at ss_cold | state_change | met |
-| startup_overshoot (own row) | at most 3% | 4.36% | 5.27% at ss_hot | converter | missed (pending) |
-| peak_coil_current (own row) | at most 350 mA | 424 mA | 500 mA at ff_cold | converter | missed, current limit held low (pending) |
-| device_peaks_* (own rows) | margin at least 0 V | -0.27 to -1.42 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
+| peak_reverse_current (own row) | at most 250 mA | 145 mA | 154 mA at ff_cold | state_change | met |
+| startup_overshoot (own row) | at most 3% | 5.02% | 5.41% at ss_cold | converter | missed (pending) |
+| peak_coil_current (own row) | at most 350 mA | 411 mA | 421 mA at ff_cold | converter | missed, current limit held low (pending) |
+| device_peaks_* (own rows) | margin at least 0 V | -0.24 to -1.42 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
 | model_agreement, logic and flow rows | | not built yet | | | open (pending) |
 
@@ -63,21 +64,22 @@ testbench in the same run, worst of its three runs (start, change to 1.8 V, chan
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.72 V | 4.25 V | 3.46 V | 3.71 V | 0.41 V |
-| ss_hot | 5.20 V | 4.17 V | 3.09 V | 3.23 V | 0.30 V |
-| ss_cold | 5.18 V | 4.15 V | 3.10 V | 3.27 V | 0.27 V |
-| ff_cold | 6.20 V | 3.93 V | 3.89 V | 4.12 V | 0.61 V |
+| tt | 5.72 V | 4.19 V | 3.47 V | 3.70 V | 0.41 V |
+| ss_hot | 5.21 V | 4.08 V | 3.10 V | 3.24 V | 0.31 V |
+| ss_cold | 5.17 V | 4.19 V | 3.11 V | 3.26 V | 0.29 V |
+| ff_cold | 6.20 V | 3.78 V | 3.89 V | 4.06 V | 0.59 V |
 
 The high side's VDS peaks when LX falls below PGND at each high-side turn-off, before the low-side gate has
 risen, and when a change of state commutates a large coil current into the supply loop. The current limit
-that would bound that current is built (current_limit, block testbench current_limit_tb) but held low in the
-top level, because with it acting the error amplifier winds up in the change to 2.5 V (notes on the current
-limit).
+(current_limit) trips at 262 to 334 mA with four segments over the corners in its block testbench, but it
+is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
+then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-`signoff run signoff/morbuck.toml` took 3 423 s of wall time and 22 910 s of CPU (user plus system of all its
-ngspice runs) on 8 cores; `signoff/power_segment.toml` took 23 s. The whole CI run took 3 453 s (58 minutes).
-The run-cost budget is 10 000 s of CPU, so a 2-core machine would need over three hours: the whole-circuit
-transient still costs about 310 to 330 s of CPU a simulated microsecond alone (notes on simulation cost).
+`signoff run signoff/morbuck.toml` took 3 277 s of wall time and 23 694 s of CPU (user plus system, as
+`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 24 s and 88 s of CPU. The whole CI run
+took 55 minutes (3 308 s). The run-cost budget is 10 000 s of CPU, so a 2-core machine would need over three
+hours: the whole-circuit transient still costs about 310 to 330 s of CPU a simulated microsecond alone
+(notes on simulation cost).
 
 ## Layout
 

@@ -218,3 +218,15 @@ devices (gate_timing from 142 to 109 MOS, the five trim level shifters removed),
 of eff_1v8_80ma at tt from 386 to 325 s a microsecond and 355 to 343 points a clock period. The time points
 follow the edges of each cycle and the ringing after them; fewer distinct edges in gate_timing and the
 drivers, and a faster trim search (about 1 670 s against 1 000 s), are what remains.
+
+## CI run with three width sweeps
+
+A clean clone's `bash .ci/run` with an empty HOME on commit "Whole-circuit runs: a gmin step that gives way
+to source stepping is no failure" (2026-12-24) ended with exit 0 after 55 minutes: `signoff run
+signoff/morbuck.toml` 3 277 s of wall time and 23 694 s of CPU as `.ci/run` prints it, `signoff
+run signoff/power_segment.toml` 24 s and 88 s, then `99 passed, 0 failed`. The width sweeps at 1.8 and
+1.2 V add 3.7 simulated microseconds at tt and the sweep at 2.5 V went from 3.0 to 1.85 us, so the runs
+at tt alone now take 8.65 us (restart 2.2, no load 1.2, control current 1.0, three sweeps 1.85 each),
+within the 10 us of the plan; against the CI run of 2026-12-23 that is about 800 s more CPU, most of
+the 784 s the total rose by. The converter runs reported 575 to 851 s of wall time a simulated
+microsecond while sharing the cores. The budget of 10 000 s stays missed by a factor of 2.4.
