@@ -200,8 +200,8 @@ Review of the first circuit
      - in forced CCM the ZCD threshold moves to about -150 mA, its latch cuts the LS there and the HS
        turns on after the dead time
      - state_change at every corner, both pin orders (rows state_change_settling and
-       peak_reverse_current, at most 250 mA); both met at every corner in signoff sim runs of
-       2026-12-23 (1.23 to 1.70 us, 151 to 153 mA)
+       peak_reverse_current, at most 250 mA); both met at every corner in the clean-clone CI run
+       of 2026-12-24 (1.09 to 1.25 us, 144 to 154 mA)
    * - R8 device peaks beyond the supply
      - eff_1v8_80ma at tt: LX falls to -1.7 V at each HS turn-off and the HS sees 5.0 V of VDS
      - serious
@@ -233,7 +233,7 @@ Review of the first circuit
      - serious
      - run lengths of the plan's table, fewer devices, typed initial conditions, a faster soft start
      - ``.ci/run`` prints the CPU seconds and wall time of ``signoff run``; notes on simulation
-       cost. The clean-clone CI run of 2026-12-23 took 22 910 s of CPU against 10 000 s, so the
+       cost. The clean-clone CI run of 2026-12-24 took 23 694 s of CPU against 10 000 s, so the
        budget stands open
    * - R12 start-up overshoot
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
@@ -274,4 +274,5 @@ Review of the first circuit
      - serious
      - R10 and R9
      - eff_1v2_20ma entered with four segments and the ccm setting, window after the logic has
-       narrowed, width printed: one segment from about 0.15 us at every corner, 54.4 to 61.2%
+       narrowed, width printed: one segment from 0.29 us at every corner, 54.1 to 63.6% (clean-clone
+       CI run of 2026-12-24)
