@@ -251,3 +251,16 @@ testbench at that corner, so no regulation, start-up or settling figure was left
 warning that one homotopy step failed is no longer a failure; an error, an aborted run, a time step too
 small or any other failed line still is (tests/runs.test has both cases). Read from that run's own logs,
 the corner then gives 0.78% of regulation error, 1.59 us of start-up and 420.6 mA of peak coil current.
+
+## State change at ss_hot with the logic's clean clock
+
+A copy of the state change deck (S1 first, 1.8 V to 1.2 V at 60 mA) was run at ss_hot with LX, segment 0's
+gates, the coil current, the four-segment enable and FORCE_CCM saved (scratch configuration, schematic
+blocks, 2026-12-24). Forced CCM now lasts its full 64 cycles, from 0.38 to about 1.33 us. In it the coil
+current reaches -114 mA at most and the ZCD's reverse threshold holds it there, the power gates never
+overlap, and LX rises to 4.64 V at each reverse commutation, 1.64 V over the 3.0 V supply, which is one
+of the device-peak failures (low-side VDS). After forced CCM the stage runs four segments with the coil
+current between about 5 and 127 mA. The output undershoots to 1.172 V near 1.4 us, just under 2% of
+1.2 V, and is back within it by about 1.55 us, which is the 1.25 us of settling that the CI run reports
+at ss_hot. LX sits below -0.5 V for about 1.6 ns of every cycle (lowest -1.69 V), as in the other
+testbenches.
