@@ -273,9 +273,11 @@ module logic_selfcheck_tb;
         real low = 1.0e9;
         real high = -1.0e9;
 
+        // The first pin moves 1.5 ns before a clock edge, so the synchroniser takes in the
+        // code between the two levels once.
         begin_phase();
         @(posedge clk);
-        #2 moved = $realtime;
+        #(PERIOD - 1.5) moved = $realtime;
         if (s1_first) begin
             s[1] = code[1];
             #3 s[0] = code[0];
