@@ -175,16 +175,19 @@ module morbuck_model (
         real  charge, sq_hs, sq_ls, sq_l;
         real  p_cond, p_gate, p_switch, p_dead, p_diode, p_ctrl;
         real  v_start, v_end, reference, r2_now, r_leg, h, fb, i_r1, i_r3, i_leg, i_r2, i_fb;
-        logic pulse, in_dcm;
+        logic pulse, in_dcm, running, forced;
 
-        segments = en[0] + en[1] + en[2] + en[3];
+        // the logic's outputs are unknown until its reset has been taken
+        running  = (run === 1'b1);
+        forced   = (force_ccm === 1'b1);
+        segments = (en[0] === 1'b1) + (en[1] === 1'b1) + (en[2] === 1'b1) + (en[3] === 1'b1);
         r_hs = (segments > 0) ? R_HS / segments + R_PIN_PKG : 1e9;
         r_ls = (segments > 0) ? R_LS / segments + R_PIN_PKG : 1e9;
         r_l  = R_COIL + R_LX_PKG;
 
         // duty from VC against the ramp; VC under VALLEY skips the pulse
         duty  = (vc - V_VALLEY) / V_RAMP;
-        pulse = run && segments > 0 && (duty > 0.0 || force_ccm);
+        pulse = running && segments > 0 && (duty > 0.0 || forced);
         if (!pulse)             t_on = 0.0;
         else if (duty * T_SW < T_MIN_ON) t_on = T_MIN_ON;
         else if (duty > D_MAX)  t_on = D_MAX * T_SW;
@@ -198,11 +201,12 @@ module morbuck_model (
 
         // falling current: the low side turns off T_ZCD + T_LS_OFF after the current reaches the threshold
         slope_off = (vout + i_peak * (r_ls + r_l)) / L_COIL;
-        i_zcd = force_ccm ? I_FORCE * segments / 4.0
+        if (slope_off < 1e3) slope_off = 1e3;
+        i_zcd = forced ? I_FORCE * segments / 4.0
                           : (-V_ZCD + K_ZCD_VOUT * (vout - V_ZCD_AT)
                              + (real'(trim) - TRIM) * V_TRIM_STEP) / R_LS;
         i_turn_off = i_zcd - slope_off * (T_ZCD + T_LS_OFF);
-        if (!run || segments == 0) i_turn_off = 0.0;
+        if (!running || segments == 0) i_turn_off = 0.0;
         t_fall = (i_peak - i_turn_off) / slope_off;
         if (t_fall < 0.0) begin
             t_fall = 0.0;
@@ -226,7 +230,7 @@ module morbuck_model (
         // DCM flag: a trip early enough before the next edge, or a skipped cycle
         t_trip = t_on + (i_peak - i_zcd) / slope_off;
         dcm_flag <= !pulse ||
-                    (in_dcm && (T_SW - t_trip) >= (en[3] ? T_FLAG_WIDE : T_FLAG_NARROW));
+                    (in_dcm && (T_SW - t_trip) >= (en[3] === 1'b1 ? T_FLAG_WIDE : T_FLAG_NARROW));
 
         // cycle mean and mean square of the coil current in each switch
         i_low  = in_dcm ? i_turn_off : i_end;
@@ -243,7 +247,7 @@ module morbuck_model (
         p_switch = pulse ? E_SW * F_SW * segments / 4.0 : 0.0;
         p_dead   = (pulse && i_peak > 0.0) ? V_DT * i_peak * T_DT * F_SW : 0.0;
         p_diode  = (in_dcm && i_turn_off > 0.0) ? V_DT * 0.5 * i_turn_off * t_tail * F_SW : 0.0;
-        p_ctrl   = run ? I_AVDD * vin + I_DVDD * vcore : 0.0;
+        p_ctrl   = running ? I_AVDD * vin + I_DVDD * vcore : 0.0;
 
         // output capacitor
         v_start = vout;
@@ -255,20 +259,20 @@ module morbuck_model (
         i_coil = i_end;
 
         // soft start
-        if (!run)              ss = 0.0;
+        if (!running)          ss = 0.0;
         else if (ss < SS_KNEE) ss = ss + SS_FAST * T_SW;
         else                   ss = ss + SS_SLOW * T_SW;
         reference = (ss < V_REF) ? ss : V_REF;
 
         // type-III network around the amplifier, in sub-steps
-        r2_now = dcm_mode ? R2 + R2_DCM : R2;
+        r2_now = (dcm_mode === 1'b0) ? R2 : R2 + R2_DCM;
         r_leg  = leg_resistance(leg);
         h = T_SW / N_SUB;
         for (int k = 0; k < N_SUB; k++) begin
             real v_now;
             v_now = v_start + (v_end - v_start) * (k + 0.5) / N_SUB;
             vc = (reference - v_c2 + VC_MID / A_EA) / (1.0 + 1.0 / A_EA);
-            if (!run || vc < V_VALLEY + V_CLAMP_LOW) vc = V_VALLEY + V_CLAMP_LOW;
+            if (!running || vc < V_VALLEY + V_CLAMP_LOW) vc = V_VALLEY + V_CLAMP_LOW;
             if (vc > V_VALLEY + V_CLAMP_HIGH)        vc = V_VALLEY + V_CLAMP_HIGH;
             fb    = vc + v_c2;
             i_r1  = (v_now - fb) / R1;
