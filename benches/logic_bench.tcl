@@ -3,7 +3,7 @@
 
 namespace eval logic_bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable selfcheck_sources {rtl/width_select.sv tests/logic/standin_model.sv tests/logic/logic_selfcheck_tb.sv}
+    variable selfcheck_sources {rtl/width_select.sv model/morbuck_model.sv tests/logic/logic_selfcheck_tb.sv}
     variable reset_sources {rtl/width_select.sv tests/logic/reset_tb.sv}
 }
 

@@ -45,6 +45,10 @@ module logic_selfcheck_tb;
         return code == 2'b11 ? 2.5 : code == 2'b01 ? 1.8 : 1.2;
     endfunction
 
+    function automatic logic [2:0] leg_of(input logic [1:0] code);
+        return code == 2'b11 ? 3'b100 : code == 2'b01 ? 3'b010 : 3'b001;
+    endfunction
+
     // Watch the logic against the model's own DCM flags, sampled mid-cycle, where they hold the
     // value that the next clock edge takes in. A width set at edge m acted on the flags seen
     // 4 to 19 half-periods back, so the streaks are kept for eight cycles and one cycle of slack
@@ -80,6 +84,10 @@ module logic_selfcheck_tb;
                          : !(run === 1'b0 && en === 4'b0000 && dcm_mode === 1'b1 && force_ccm === 1'b0)) begin
             if (bad_outputs++ == 0) first_bad_output = $realtime;
         end
+
+        if (en_last != 4'b0000 && en != 4'b0000 && en != en_last)
+            $display("width %0d to %0d segments at %0.1f mA, %0.3f us", segments(en_last), segments(en),
+                     iload * 1000.0, $realtime / 1000.0);
 
         // narrowing needs a full window of DCM cycles
         if (en_last != 4'b0000 && en != 4'b0000 && segments(en) < segments(en_last)) begin
@@ -227,9 +235,10 @@ module logic_selfcheck_tb;
         end_phase({name, " rising load"});
     endtask
 
-    // load steps: fast widening, narrowing after a full window
+    // Load steps: the narrowing waits for a full window of DCM flags and the widening follows
+    // four CCM flags, counted from the model's first flag of the new kind after the step.
     task automatic load_steps(input string name, input logic [1:0] code);
-        int waited;
+        int waited, flagged;
         begin_phase();
         reset_into(name, code, 0.09, 8);
         start_checks(name, code);
@@ -237,23 +246,33 @@ module logic_selfcheck_tb;
         @(posedge clk);
         #2 iload = 0.01;
         waited = 0;
+        flagged = -1;
         while (en === 4'b1111 && waited < 200) begin
             @(negedge clk);
             waited++;
+            if (flagged >= 0) flagged++;
+            else if (dcm_flag === 1'b1) flagged = 0;
         end
-        check($sformatf("%s: narrows %0d cycles after a step to 10 mA", name, waited),
-              waited >= 16 && waited < 64, $realtime);
+        check($sformatf("%s: narrows %0d cycles after a step to 10 mA, at most 64", name, waited),
+              waited <= 64, $realtime);
+        check($sformatf("%s: narrows %0d cycles after the first DCM flag, at least 19", name, flagged),
+              flagged >= 19, $realtime);
         repeat (640) @(negedge clk);
 
         @(posedge clk);
         #2 iload = 0.09;
         waited = 0;
+        flagged = -1;
         while (en !== 4'b1111 && waited < 200) begin
             @(negedge clk);
             waited++;
+            if (flagged >= 0) flagged++;
+            else if (dcm_flag === 1'b0) flagged = 0;
         end
-        check($sformatf("%s: four segments %0d cycles after a step to 90 mA", name, waited),
-              waited <= 16, $realtime);
+        check($sformatf("%s: four segments %0d cycles after a step to 90 mA, at most 64", name, waited),
+              waited <= 64, $realtime);
+        check($sformatf("%s: four segments %0d cycles after the first CCM flag, at most 8", name, flagged),
+              flagged >= 0 && flagged <= 8, $realtime);
         repeat (640) @(negedge clk);
         end_phase(name);
     endtask
@@ -262,16 +281,19 @@ module logic_selfcheck_tb;
     task automatic change(input string name, input logic [1:0] code, input bit s1_first);
         real from_level = level_of(s);
         real to_level = level_of(code);
-        real lower = from_level < to_level ? from_level : to_level;
-        real upper = from_level > to_level ? from_level : to_level;
         realtime moved;
         int rises = 0;
         int first_cycle = -1;
         int length = 0;
         int narrow_forced = 0;
         logic forced_before = force_ccm;
+        logic [3:0] en_before = en;
         real low = 1.0e9;
         real high = -1.0e9;
+        realtime outside;
+        int other_legs = 0;
+        logic [2:0] from_leg = leg_of(s);
+        logic [2:0] to_leg = leg_of(code);
 
         // The first pin moves 1.5 ns before a clock edge, so the synchroniser takes in the
         // code between the two levels once.
@@ -296,22 +318,34 @@ module logic_selfcheck_tb;
             if (force_ccm === 1'b1 && forced_before === 1'b1 && !(en === 4'b1111 && dcm_mode === 1'b0))
                 narrow_forced++;
             forced_before = force_ccm;
+            if (model.logic_core.leg !== from_leg && model.logic_core.leg !== to_leg) other_legs++;
             if (vout < low) low = vout;
             if (vout > high) high = vout;
+            if (vout < 0.98 * to_level || vout > 1.02 * to_level) outside = $realtime;
         end
         check($sformatf("%s: one forced CCM event (%0d)", name, rises), rises == 1, moved);
         check($sformatf("%s: forced CCM %0d cycles after the pins", name, first_cycle),
               first_cycle >= 3 && first_cycle <= 6, moved);
         check($sformatf("%s: forced CCM for %0d cycles", name, length), length >= 60 && length <= 68, moved);
-        check({name, ": four segments and the ccm setting while forced"}, narrow_forced == 0, moved);
+        check($sformatf("%s: four segments and the ccm setting while forced, from %0d", name, segments(en_before)),
+              narrow_forced == 0, moved);
+
+        check({name, ": divider leg only at the two levels"}, other_legs == 0, moved);
 
         while ($realtime < moved + settle_cycles * PERIOD) begin
             @(negedge clk);
             if (vout < low) low = vout;
             if (vout > high) high = vout;
+            if (vout < 0.98 * to_level || vout > 1.02 * to_level) outside = $realtime;
         end
-        check($sformatf("%s: output between %0.3f and %0.3f V", name, low, high),
-              low > 0.95 * lower && high < 1.05 * upper, $realtime);
+        // the specification bounds the settling of a change from 1.8 to 1.2 V alone
+        if (from_level == 1.8 && to_level == 1.2)
+            check($sformatf("%s: within 2%% of 1.2 V %0.2f us after the pins, at most 2 us (output %0.3f to %0.3f V)",
+                            name, (outside - moved) / 1000.0, low, high),
+                  outside - moved <= 2000.0, outside);
+        else
+            $display("%s: within 2%% of %0.1f V %0.2f us after the pins (output %0.3f to %0.3f V)",
+                     name, to_level, (outside - moved) / 1000.0, low, high);
         watch_vout(64);
         check($sformatf("%s: regulates at %0.1f V (%0.4f V)", name, to_level, vout_mean),
               vout_mean > 0.98 * to_level && vout_mean < 1.02 * to_level, $realtime);
@@ -329,15 +363,20 @@ module logic_selfcheck_tb;
         // load steps
         load_steps("1.8 V load steps", 2'b01);
 
-        // state changes in both pin orders, at 40 mA
+        // state changes in both pin orders, at 60 mA
         begin_phase();
-        reset_into("changes start", 2'b01, 0.04, 8);
+        reset_into("changes start", 2'b01, 0.06, 8);
         start_checks("changes start", 2'b01);
         end_phase("changes start");
         change("1.8 to 1.2 V, S1 first through 11", 2'b10, 1'b1);
         change("1.2 to 1.8 V, S0 first through 11", 2'b01, 1'b0);
         change("1.8 to 1.2 V, S0 first through 00", 2'b10, 1'b0);
         change("1.2 to 1.8 V, S1 first through 00", 2'b01, 1'b1);
+
+        // the same at 15 mA, where the stage is narrow when the pins move
+        iload = 0.015;
+        repeat (1280) @(negedge clk);
+        check("narrow stage at 15 mA before the changes", en === 4'b0001 || en === 4'b0011, $realtime);
         change("1.8 to 2.5 V", 2'b11, 1'b1);
         change("2.5 to 1.2 V, S1 first through 01", 2'b00, 1'b1);
         change("1.2 to 2.5 V, S0 first through 01", 2'b11, 1'b0);
