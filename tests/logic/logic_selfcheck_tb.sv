@@ -6,6 +6,7 @@ module logic_selfcheck_tb;
 
     localparam real PERIOD = 15.625;
     localparam int HISTORY = 8;
+    localparam int SETTLE_CYCLES = 1280;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -20,7 +21,6 @@ module logic_selfcheck_tb;
 
     int checks = 0;
     int failures = 0;
-    int settle_cycles = 1280;
 
     morbuck_model model (.*);
 
@@ -50,9 +50,9 @@ module logic_selfcheck_tb;
     endfunction
 
     // Watch the logic against the model's own DCM flags, sampled mid-cycle, where they hold the
-    // value that the next clock edge takes in. A width set at edge m acted on the flags seen
-    // 4 to 19 half-periods back, so the streaks are kept for eight cycles and one cycle of slack
-    // is allowed either way.
+    // value that the next clock edge takes in. Through the two-flop synchroniser and the output
+    // register, a width change seen at one sample acted on the flags of the samples 4 to 19 before
+    // it, so the streaks are kept for eight cycles and one cycle of slack is allowed either way.
     int      dcm_streak[HISTORY];
     int      ccm_streak[HISTORY];
     int      run_age = 0;
@@ -70,6 +70,7 @@ module logic_selfcheck_tb;
     endfunction
 
     always @(negedge clk) begin
+        // shift the streaks
         for (int k = HISTORY - 1; k > 0; k--) begin
             dcm_streak[k] = dcm_streak[k - 1];
             ccm_streak[k] = ccm_streak[k - 1];
@@ -78,31 +79,36 @@ module logic_selfcheck_tb;
         ccm_streak[0] = dcm_flag === 1'b0 ? ccm_streak[1] + 1 : 0;
         run_age = run === 1'b1 ? run_age + 1 : 0;
 
-        // outputs must be one of the legal sets
+        // check the outputs against their legal sets
         if (run === 1'b1 ? !((en === 4'b0001 || en === 4'b0011 || en === 4'b1111) &&
                               dcm_mode === (en !== 4'b1111) && force_ccm !== 1'bx)
                          : !(run === 1'b0 && en === 4'b0000 && dcm_mode === 1'b1 && force_ccm === 1'b0)) begin
             if (bad_outputs++ == 0) first_bad_output = $realtime;
         end
 
+        // log each width change
         if (en_last != 4'b0000 && en != 4'b0000 && en != en_last)
             $display("width %0d to %0d segments at %0.1f mA, %0.3f us", segments(en_last), segments(en),
                      iload * 1000.0, $realtime / 1000.0);
 
-        // narrowing needs a full window of DCM cycles
+        // require a full window of DCM cycles before a narrowing
         if (en_last != 4'b0000 && en != 4'b0000 && segments(en) < segments(en_last)) begin
             if (narrowings++ == 0) first_narrowing = $realtime;
-            if (largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < 16 && early_narrowings++ == 0) first_early_narrowing = $realtime;
+            if (largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < 16) begin
+                if (early_narrowings++ == 0) first_early_narrowing = $realtime;
+            end
         end
 
-        // widening needs a DCM window with ea_high, four CCM cycles or a state change
+        // require a DCM window with ea_high, four CCM cycles or a state change before a widening
         if (en_last != 4'b0000 && en != 4'b0000 && segments(en) > segments(en_last)) begin
             if (widenings++ == 0) first_widening = $realtime;
-            if (en == 4'b1111 ? !(force_ccm || force_last || largest(ccm_streak[3], ccm_streak[4], ccm_streak[5]) >= 4)
+            if (en == 4'b1111 ? !(force_ccm || force_last ||
+                                  largest(ccm_streak[3], ccm_streak[4], ccm_streak[5]) >= 4)
                               : largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < 16) begin
                 if (early_widenings++ == 0) first_early_widening = $realtime;
             end
         end
+        // count the steps out of and into four segments
         if (en_last == 4'b1111 && en != 4'b1111 && en != 4'b0000) begin
             leaves_four++;
             last_leave = $realtime;
@@ -112,7 +118,7 @@ module logic_selfcheck_tb;
             last_enter = $realtime;
         end
 
-        // four CCM cycles in a running logic must have widened the stage
+        // expect four segments once four CCM cycles have passed the synchroniser
         if (run_age >= 12 && ccm_streak[5] >= 4 && en !== 4'b1111) begin
             if (late_widenings++ == 0) first_late_widening = $realtime;
         end
@@ -140,17 +146,13 @@ module logic_selfcheck_tb;
         check({phase, ": enables, setting and run agree"}, bad_outputs == 0, first_bad_output);
     endtask
 
-    // mean, lowest and highest output over some cycles
-    real vout_mean, vout_low, vout_high;
+    // average the output over some cycles
+    real vout_mean;
     task automatic watch_vout(input int count);
         real total = 0.0;
-        vout_low = 1.0e9;
-        vout_high = -1.0e9;
         repeat (count) begin
             @(negedge clk);
             total += vout;
-            if (vout < vout_low) vout_low = vout;
-            if (vout > vout_high) vout_high = vout;
         end
         vout_mean = total / count;
     endtask
@@ -175,7 +177,7 @@ module logic_selfcheck_tb;
         #4 rst_n = 1'b1;
     endtask
 
-    // after a release: run, first width, no forced CCM, regulation
+    // check run, the first width, forced CCM and regulation after a release
     task automatic start_checks(input string name, input logic [1:0] code);
         int waited = 0;
         int forced = 0;
@@ -193,7 +195,7 @@ module logic_selfcheck_tb;
             if (force_ccm !== 1'b0 && forced++ == 0) forced_at = $realtime;
         end
         check({name, ": no forced CCM in 400 cycles after reset"}, forced == 0, forced_at);
-        while ($realtime < released + settle_cycles * PERIOD) @(negedge clk);
+        while ($realtime < released + SETTLE_CYCLES * PERIOD) @(negedge clk);
         watch_vout(64);
         check($sformatf("%s: regulates at %0.1f V (%0.4f V)", name, level_of(code), vout_mean),
               vout_mean > 0.98 * level_of(code) && vout_mean < 1.02 * level_of(code), $realtime);
@@ -277,7 +279,7 @@ module logic_selfcheck_tb;
         end_phase(name);
     endtask
 
-    // change the pins a few ns apart in the given order, then watch forced CCM and the output
+    // move the pins a few ns apart in the given order, then watch forced CCM and the output
     task automatic change(input string name, input logic [1:0] code, input bit s1_first);
         real from_level = level_of(s);
         real to_level = level_of(code);
@@ -300,6 +302,7 @@ module logic_selfcheck_tb;
         begin_phase();
         @(posedge clk);
         #(PERIOD - 1.5) moved = $realtime;
+        outside = moved;
         if (s1_first) begin
             s[1] = code[1];
             #3 s[0] = code[0];
@@ -332,7 +335,8 @@ module logic_selfcheck_tb;
 
         check({name, ": divider leg only at the two levels"}, other_legs == 0, moved);
 
-        while ($realtime < moved + settle_cycles * PERIOD) begin
+        // follow the output to the end of the settling time
+        while ($realtime < moved + SETTLE_CYCLES * PERIOD) begin
             @(negedge clk);
             if (vout < low) low = vout;
             if (vout > high) high = vout;
@@ -353,8 +357,6 @@ module logic_selfcheck_tb;
     endtask
 
     initial begin
-        void'($value$plusargs("settle_cycles=%d", settle_cycles));
-
         // slow sweeps in each state
         sweep("1.2 V sweep", 2'b00);
         sweep("1.8 V sweep", 2'b01);

@@ -34,24 +34,25 @@ module reset_tb;
     endtask
 
     initial begin
-        // power-up: reset asserted while every input is unknown
+        // assert reset while every input is unknown
         #5 rst_n = 1'b0;
         #5 sample("reset, inputs unknown");
         edges("inputs unknown", 4);
 
-        // inputs known, reset still low
+        // make the inputs known, reset still low
         s = 2'b01;
         dcm_flag = 1'b0;
         ea_high = 1'b0;
         #5 sample("reset, inputs known");
         edges("inputs known", 4);
 
-        // the other input levels
+        // try the other input levels
         s = 2'b10;
         dcm_flag = 1'b1;
         ea_high = 1'b1;
         edges("inputs known, other levels", 4);
 
+        // list the unknown bits and count them
         for (int k = 0; k < 10; k++)
             if (unknown[k]) $display("unknown output bit %0d", k);
         $display("reset test done: %0d unknown output bits", $countones(unknown));
