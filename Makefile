@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist logic layout converter signoff crossings test clean
+.PHONY: all netlist logic layout converter signoff crossings model-curves plots test clean
 all: netlist logic layout
 
 # netlist each leaf cell
@@ -54,6 +54,16 @@ signoff: all
 # block testbenches at the crossing corners, outside CI
 crossings: all
 	tclsh benches/blocks/crossings.tcl
+
+# model records over load and start-up, with the parameters of the model bench's last run
+MODEL_PARAMS ?= build/signoff/morbuck/spec/model
+model-curves:
+	tclsh model/curves.tcl $(MODEL_PARAMS) build/model-curves
+
+# datasheet plots from a sign-off run and the model records
+SIGNOFF_RUN ?= build/signoff/morbuck/spec
+plots: model-curves
+	tclsh doc/plots/plots.tcl $(SIGNOFF_RUN) build/model-curves doc
 
 # project tests
 test: all

@@ -41,7 +41,7 @@ module curves_tb;
             e_in  += p_in;
             e_out += p_out;
             v_sum += vout;
-            segment_sum += en[0] + en[1] + en[2] + en[3];
+            segment_sum += $countones(en);
             dcm_sum += dcm_flag;
         end
         $display("sweep %s %.1f %.3f %.4f %.2f %.3f %0d", direction, load_ma, 100.0 * e_out / e_in,
@@ -67,8 +67,7 @@ module curves_tb;
         #100 rst_n = 1'b1;
         repeat ($rtoi(startup_us * 100.0)) begin
             #10;
-            $display("start %.3f %.5f %.5f %0d", ($realtime - 100.0) * 1e-3, vout, il,
-                     en[0] + en[1] + en[2] + en[3]);
+            $display("start %.3f %.5f %.5f %0d", ($realtime - 100.0) * 1e-3, vout, il, $countones(en));
         end
 
         // sweep up and down

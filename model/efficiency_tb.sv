@@ -41,7 +41,7 @@ module efficiency_tb;
             v_sum += vout;
             cycles++;
             dcm_cycles  += dcm_flag;
-            segment_sum += en[0] + en[1] + en[2] + en[3];
+            segment_sum += $countones(en);
         end
 
         $display("model_efficiency_pct = %.3f", 100.0 * e_out / e_in);
