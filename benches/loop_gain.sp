@@ -32,8 +32,8 @@ vrun run 0 {vdd}
 xramp avdd 0 clk run ib_ramp ramp valley ramp_generator
 
 * reference and soft start above it
-vref vref_s 0 0.6
-rref vref_s vref 1k
+vref vref_s 0 dc 0.6 ac 0
+rref vref_s vref 1k noisy=0
 cref vref 0 10p
 vss ss 0 {vdd}
 
@@ -170,6 +170,9 @@ while k < n
 end
 echo "out_gain_margin_db = $&out_gm"
 
+* loop gain at the sense pin for the datasheet
+wrdata loop_gain.dat gdb gph
+
 * worst of the two breaks
 let pm = ac1.fb_pm
 if out_pm < pm
@@ -181,5 +184,20 @@ if out_gm < gmargin
 end
 echo "phase_margin_deg = $&pm"
 echo "gain_margin_db = $&gmargin"
+
+* output noise of the amplifier, divider, compensation and bias with the loop closed
+* The averaged stage is noiseless, and so is the bench's reference filter.
+* KLU has no noise analysis, so the sparse solver takes over here.
+alter @vinjout[acmag] = 0
+option sparse
+delete all
+noise v(vout) vref dec 20 100 10meg
+let total_uv = 1e6*onoise_total
+echo "output_noise_uv = $&total_uv"
+setplot previous
+wrdata output_noise.dat onoise_spectrum
+* 20 points a decade from 100 Hz puts 1 MHz at index 80
+let density_1mhz_nv = 1e9*onoise_spectrum[80]
+echo "noise_density_1mhz_nv = $&density_1mhz_nv"
 .endc
 .end
