@@ -48,6 +48,11 @@ meas tran coil_min_a min i(v.xb.vcoil_meter) from=0.755u to=1.505u
 let coil_min_ma = 1000 * coil_min_a
 print coil_min_ma
 
+* output ripple over the last 16 cycles
+meas tran ripple_v pp v(vload) from=1.255u to=1.505u
+let ripple_mv = 1000 * ripple_v
+print ripple_mv
+
 * width in the window: segments on, from the level-shifted enables (1, 2 or 4)
 meas tran en1_avg avg v(xb.xdut.en1_a) from=0.755u to=1.505u
 meas tran en3_avg avg v(xb.xdut.en3_a) from=0.755u to=1.505u

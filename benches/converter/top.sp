@@ -29,6 +29,10 @@ meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=1.5u
 meas tran coil_peak_a max i(v.xb.vcoil_meter)
 let coil_peak_ma = 1000 * coil_peak_a
 print coil_peak_ma
+* output ripple over the last 8 cycles, 2.5 V at 90 mA
+meas tran ripple_v pp v(vload) from=1.375u to=1.5u
+let ripple_mv = 1000 * ripple_v
+print ripple_mv
 wrdata top.dat v(vload)
 .endc
 .end
