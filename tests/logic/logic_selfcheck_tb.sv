@@ -165,7 +165,8 @@ module logic_selfcheck_tb;
         #4 rst_n = 1'b0;
         #1;
         check({name, ": outputs reset at once"},
-              en === 4'b0000 && run === 1'b0 && force_ccm === 1'b0 && dcm_mode === 1'b1, $realtime);
+              en === 4'b0000 && run === 1'b0 && force_ccm === 1'b0 && dcm_mode === 1'b1 &&
+              model.logic_core.leg === 3'b001, $realtime);
         s = code;
         iload = load;
         repeat (hold) begin
@@ -403,7 +404,8 @@ module logic_selfcheck_tb;
         #4 rst_n = 1'b0;
         #1;
         check("short reset: outputs reset at once",
-              en === 4'b0000 && run === 1'b0 && force_ccm === 1'b0 && dcm_mode === 1'b1, $realtime);
+              en === 4'b0000 && run === 1'b0 && force_ccm === 1'b0 && dcm_mode === 1'b1 &&
+              model.logic_core.leg === 3'b001, $realtime);
         #4 rst_n = 1'b1;
         start_checks("short reset", 2'b11);
         repeat (640) @(negedge clk);
