@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist logic layout converter signoff crossings test clean
+.PHONY: all netlist logic layout flow converter signoff crossings test clean
 all: netlist logic layout
 
 # netlist each leaf cell
@@ -42,6 +42,10 @@ build/layout/power_segment.gds: layout/power_segment.tcl
 build/layout/power_segment_merged.spice: build/layout/power_segment.gds tools/fingers.tcl tools/merge_fingers.tcl
 	signoff extract layout/extract.toml power_segment
 	tclsh tools/merge_fingers.tcl build/extracted/power_segment.spice $@
+
+# width logic through the stock OpenROAD flow, outside signoff
+flow:
+	tclsh flow/logic_flow.tcl build/flow
 
 # converter bench at typical
 converter: all
