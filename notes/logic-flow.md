@@ -40,7 +40,9 @@ outputs see 10 fF and the fanout is held to 8.
 The layout is checked with the kit's minimal deck with its global density rules turned off
 (`densityRules=false`). Those rules judge a whole chip after its fill, and the block without fill misses
 all 15 of them (Activ, GatPoly, Metal1 to Metal5 and both top metals), which the stock `make drc` target
-counts as errors.
+counts as errors. The platform's maximal deck, with the same switch, found no error either on the layout of
+the `make flow` run of 2026-12-24, but it takes 77 s of CPU against 3 s, so the bench runs the minimal deck of the
+stock flow.
 
 ## Figures
 
