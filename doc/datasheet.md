@@ -1,0 +1,256 @@
+# morbuck datasheet
+
+morbuck is a synchronous buck converter hard macro on IHP SG13G2 for the radio power amplifier of a wearable
+chip. It converts a 3.0 to 3.6 V supply into 1.2, 1.8 or 2.5 V at up to 90 mA, switching at the 64 MHz clock
+that you supply, under voltage-mode PWM. The power stage is split into four equal segments. The width logic
+runs one, two or four of them, and below about 70 mA a trimmed zero-current detector (ZCD) turns the low side
+off at zero coil current, so the converter runs in DCM with light-load losses that scale down with the load.
+The coil (100 nH) and the output capacitor (100 nF) are off chip.
+
+The figures of this datasheet come from four kinds of run, and each says which it is:
+
+| source | what it is |
+|---|---|
+| extracted | whole-circuit transient, every block as transistors from its schematic and the four power segments from the extracted layout (capacitance only), the width logic in Icarus through d_cosim |
+| schematic | a block testbench on the schematics |
+| model | the real-number SystemVerilog model (model/morbuck_model.sv) with the parameters that its block testbenches measured at the same corner |
+| flow | the width logic through the kit's stock OpenROAD flow |
+
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 (`signoff run
+signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in spec/values.csv of that run). Minimum
+and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
+
+## Operation
+
+```
+ VOUT ──► feedback_divider ──FB──► error_amp ◄── soft_start ◄── VREF
+          (leg from state)           │ compensation (ccm / dcm setting)
+                                     VC ──────────► level_detector ── ea_high ──┐
+ CLK ──► level_up ──► ramp_generator ──► pwm_comparator                          │ level_down
+                                             │ OFF            S[1:0], RST_N ──► width_select (DVDD)
+ LX ──► zcd_comparator ── TRIP ──► gate_timing ── DCM flag ── level_down ──►     │
+        (TRIM[4:0], active width)            │ HS_ON, LS_ON                       │ EN[3:0], leg[2:0],
+                                             ▼                                    │ dcm_mode, force_ccm
+                                   power_segment x4 ◄──────── level_up ◄──────────┘
+      PVIN ─ input_decap ─ PGND              │
+                                     LX ──► coil ──► VOUT
+```
+
+At each rising clock edge gate_timing sets the PWM latch, and the high side turns on after the low side has
+turned off and a dead time. The latch resets when the 1.0 V ramp crosses VC, the error amplifier's output,
+and the low side then turns on as soon as LX has fallen. In DCM the ZCD ends the low side's conduction near
+zero coil current, and LX rings at the output voltage until the next edge. When VC falls under the ramp's
+valley, the cycle is skipped, so the converter holds its output with no load.
+
+The error amplifier compares the feedback node with the lower of VREF and the soft-start ramp, through a
+type-III network whose first zero moves down in the dcm setting. The output level is set by the divider's
+bottom leg, selected by the state pins through the width logic.
+
+### Width logic
+
+width_select counts the DCM flags that gate_timing reports for each cycle. A cycle counts as DCM when the ZCD
+tripped at least 1.2 ns (one or two segments) or 2.9 ns (four segments) before the next edge, or when the
+cycle was skipped.
+
+| event | what the logic does |
+|---|---|
+| a full window of 16 DCM cycles | narrows to one segment, or to two when ea_high is set (VC more than 0.33 V above VALLEY), and selects the dcm setting |
+| four cycles in a row without DCM | widens to four segments and selects the ccm setting |
+| a state change (S1, S0 stable for two samples) | four segments, ccm setting, and 64 cycles of forced CCM, in which the low side may carry reverse current down to about -150 mA to pull the output down |
+| the first state after reset | loads the state without a change event and without forced CCM, and starts with one segment |
+| a state change in the first 192 cycles after reset | moves only the divider leg, because the soft start still holds the output below its target |
+| RST_N low | every output at its reset value at once, both power switches off; release is taken at a clock edge |
+
+A new enable acts at a clock edge, and a disabled segment holds both of its gates off. The two thresholds,
+four CCM cycles against sixteen DCM cycles, give the hysteresis, so a load that sits at the DCM boundary does
+not make the width toggle. The logic bench (logic_selfcheck) checks these rules around the model; see
+[Width logic verification](#width-logic-verification).
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| PVIN, PGND | supply | 3.0 to 3.6 V | power stage, its drivers and input_decap, two bonds each |
+| AVDD, AGND | supply | same rail as PVIN | control blocks; AVDD is decoupled to AGND, and AGND to PGND for AC only, in pin_damping |
+| DVDD | supply | 1.08 to 1.32 V | width_select and the low side of the level shifters |
+| LX | output | | switch node, to the coil through a bond wire |
+| VOUT | input | | output sense, through 100 ohm in pin_damping to the feedback divider and the compensation |
+| VREF | input | 0.6 V | reference voltage |
+| IBIAS | input | 10 uA into the pin | reference current, the only bias source |
+| CLK | input | DVDD | 64 MHz clock, 50% duty |
+| RST_N | input | DVDD | reset, active low |
+| S1, S0 | input | DVDD | 00 and 10 give 1.2 V, 01 gives 1.8 V, 11 gives 2.5 V |
+| TRIM4 to TRIM0 | input | DVDD | ZCD trim code, static after the production trim |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| PVIN, AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| junction temperature (corners simulated) | -20 | 27 | 85 | C |
+| clock frequency | | 64 | | MHz |
+| load current | 0 | | 90 | mA |
+| coil | | 100 nH, 1.34 ohm in series | | |
+| output capacitor | | 100 nF, ESR 5 mohm | | |
+| input capacitor on the board | | 1 uF | | |
+| VREF | | 0.6 | | V |
+| IBIAS | | 10 | | uA |
+
+The testbenches place the macro on the board fixture of benches/board.spice: one 1 nH bond wire of 50 mohm
+on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH of supply trace to the
+1 uF capacitor. The corners are tt (27 C, 3.3 V), ss_hot (85 C, 3.0 V), ss_cold (-20 C, 3.0 V) and ff_cold
+(-20 C, 3.6 V), with the kit's worst (ss) or best (ff) resistor and capacitor corners.
+
+## Electrical characteristics
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.59 | 0.84 | 0.84 | % | extracted |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.59 | 1.91 | 2.45 | us | extracted |
+| start-up overshoot, period mean | same | 3.93 | 5.02 | 5.41 | % | extracted |
+| state change settling | 1.8 to 1.2 V at 60 mA, both pin orders | 1.09 | 1.09 | 1.25 | us | extracted |
+| reverse coil current in a state change | same | 144 | 145 | 154 | mA | extracted |
+| efficiency | 1.8 V, 80 mA | 74.2 | 77.2 | 77.8 | % | extracted |
+| efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.6 | 63.6 | % | extracted |
+| load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.77 | 0.86 | 0.91 | us | extracted |
+| peak coil current | start and changes to 1.8 and 2.5 V | 307 | 411 | 421 | mA | extracted |
+| control current, AVDD and DVDD | switching, gate drive excluded | | 1.36 | | mA | extracted, tt only |
+| output at no load | 1.2 V, 3.6 V supply, 1.2 uA | | 1.2239 | | V | extracted, tt only |
+| lowest output after a 0.5 us reset pulse | 1.8 V, output charged | | 1.791 | | V | extracted, tt only |
+| phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 61.7 | 68.1 | 96.4 | deg | schematic loop_gain, averaged stage |
+| coil current at LS turn-off after trim | 1.2 and 1.8 V at 20 mA, 10 samples | 10.1 | 18.6 | 45.4 | mA | extracted segment, zcd_trim |
+| dead time at the power gates | four segments, 10 samples | 0.15 | 0.23 | 0.40 | ns | extracted segment, power_stage |
+| output error from amplifier, divider, sense resistor | 10 samples | 0.03 | 0.38 | 0.43 | % | schematic ea_match |
+
+The typical efficiency at 1.8 V and 80 mA is the stretch figure of the specification (72% at tt). Where the
+table gives one corner, the testbench runs at tt alone.
+
+### Output ripple and noise
+
+For the amplifier it supplies, the ripple and the noise of the output matter most.
+
+| state | load | ripple, peak to peak | source |
+|---|---|---|---|
+| 1.2 V | 20 mA, DCM, one segment | see below | extracted, eff_1v2_20ma |
+| 1.8 V | 80 mA, CCM, four segments | see below | extracted, eff_1v8_80ma |
+| 2.5 V | 90 mA, CCM, four segments | see below | extracted, converter (change to 2.5 V) |
+
+The output noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise comes from `.noise` of the loop in loop_gain: the transistor error amplifier, the
+divider, the compensation network and the bias, with the loop closed around the averaged (noiseless) power
+stage. The noise of VREF and IBIAS is yours and is not included; VREF noise reaches the output multiplied by
+the divider ratio (2, 3 and 4.17) within the loop bandwidth. The switching ripple, the ZCD and the PWM
+comparator are not part of this estimate.
+
+| state | load | noise 100 Hz to 10 MHz | density at 1 MHz | source |
+|---|---|---|---|---|
+| 1.2 V | 10 mA, dcm setting | 44.0 uV rms | 20.7 nV/sqrt(Hz) | schematic, loop_gain at tt |
+| 1.2 V | 90 mA, ccm setting | 73.9 uV rms | 39.5 nV/sqrt(Hz) | same |
+| 1.8 V | 10 mA, dcm setting | 47.9 uV rms | 19.6 nV/sqrt(Hz) | same |
+| 1.8 V | 90 mA, ccm setting | 84.7 uV rms | 45.7 nV/sqrt(Hz) | same |
+| 2.5 V | 10 mA, dcm setting | 50.1 uV rms | 14.8 nV/sqrt(Hz) | same |
+| 2.5 V | 90 mA, ccm setting | 95.1 uV rms | 51.8 nV/sqrt(Hz) | same |
+
+Over the four corners the integrated noise lies between 37.5 and 105.8 uV rms, the highest at ss_hot, 2.5 V
+and 90 mA (`signoff sim signoff/morbuck.toml loop_gain` at the four corners, 2026-12-24, schematic).
+
+![output noise](output_noise.png)
+
+## Efficiency
+
+![efficiency at 1.2 V](efficiency_1v2.png)
+![efficiency at 1.8 V](efficiency_1v8.png)
+![efficiency at 2.5 V](efficiency_2v5.png)
+
+The curves are the model's, swept up from 1 to 90 mA with a 12 us dwell at each load, at each corner with the
+parameters that the model bench measured at that corner (`make model-curves`). The points are the transistor
+runs at the same corners: 80 mA at 1.8 V (eff_1v8_80ma), 20 mA at 1.2 V (eff_1v2_20ma) and 60 mA at 1.8 V (the
+transistor run of the model bench). Efficiency counts the power from PVIN, AVDD and DVDD, with the energy left
+in the coil and the output capacitor over the window taken into account.
+
+The step in each curve is the width logic at work. Going up, the logic widens to four segments as soon as
+DCM flags stop; going down it narrows only after a full window of DCM, so the widths differ between the two
+sweep directions near the boundary.
+
+## Dynamic behaviour
+
+![start-up](startup.png)
+
+The output starts from reset on the soft start, which charges 5 pF with 3.5 uA until SS nears VREF and with
+0.5 uA after. The left plot is the transistor start at 1.2 V and 20 mA over the four corners (extracted,
+converter). The right plot is the model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for
+the transistor testbenches.
+
+![load step](load_step.png)
+
+The load steps from 30 to 90 mA in 10 ns at 1.8 V (extracted, load_step).
+
+![state change](state_change.png)
+
+The state pins change from 1.8 V to 1.2 V at 60 mA at 0.3 us, once with S1 first and once with S0 first
+(extracted, state_change). Forced CCM pulls the output down through the low side, with reverse coil current
+down to 154 mA at ff_cold.
+
+## Loop
+
+![loop gain](loop_gain.png)
+
+The loop gain is taken at the VOUT sense pin around the averaged stage, with the transistor error amplifier
+and compensation, at each state at 10 mA (DCM, one segment, dcm setting) and 90 mA (CCM, four segments, ccm
+setting) (schematic, loop_gain at tt, 2026-12-24). The crossover is near 2.3 MHz in CCM and 0.3 to 0.7 MHz in
+DCM. The worst phase margin over the corners is 61.7 degrees (ff_cold, 1.2 V, 90 mA).
+
+| element | value | sets |
+|---|---|---|
+| R1 | 40 kohm | input resistor, with the 100 ohm sense resistor |
+| R3, C3 | 7.76 kohm, 2.56 pF | zero near 1.3 MHz, pole near 8 MHz |
+| R2, C1 | 21 kohm, 5.8 pF | zero near 1.3 MHz |
+| C2 | 0.3 pF | pole near 25 MHz |
+| R2 segment | 115.5 kohm | first zero near 0.2 MHz in the dcm setting |
+
+## Device stress
+
+The kit rates its sg13_hv devices at 3.0 V on VGS and VDS (the safe-operating-area parameters of its model
+cards), below the 3.6 V of the supply range, so every power device runs above the kit's rating at the top of
+the supply. The design's own bounds are the corner's supply plus 1.0 V on |VDS|, the supply plus 0.3 V on
+|VGS| and 0.3 V of PVIN ringing. Peaks of the converter testbench (extracted, worst of its three runs):
+
+| corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
+|---|---|---|---|---|---|
+| tt | 5.72 V | 4.19 V | 3.47 V | 3.70 V | 0.41 V |
+| ss_hot | 5.21 V | 4.08 V | 3.10 V | 3.24 V | 0.31 V |
+| ss_cold | 5.17 V | 4.19 V | 3.11 V | 3.26 V | 0.29 V |
+| ff_cold | 6.20 V | 3.78 V | 3.89 V | 4.06 V | 0.59 V |
+
+These exceed the design's bounds. At each high-side turn-off LX falls below PGND before the low-side gate has
+risen, and because the kit's junction model turns linear above 2 mA the body diode barely clamps, so the low
+side conducts the coil current in reverse with LX near -1.3 V for 1.6 to 1.8 ns a cycle. Only the restart and
+no-load runs keep a positive margin (0.11 and 0.16 V). Treat the stage as unproven for reliability until this
+is fixed.
+
+## ZCD trim
+
+![ZCD trim](zcd_trim.png)
+
+The ZCD's threshold is trimmed once, at production test, at 27 C and 3.3 V. The tester runs the converter at
+20 mA at 1.2 V and at 1.8 V, measures the coil current at the low side's turn-off for a code on TRIM4 to TRIM0,
+and searches the 32 codes for the one that puts the two cases' currents either side of zero with the smallest
+worst case (tester/zcd_trim.tcl). Each code raises the threshold by about 1.5 mA. The search brackets the
+zero of the centre of the two currents and interpolates, so it needs four to six measurements. Program the
+code it returns into the TRIM pins and keep it static.
+
+The plot shows every code that the search measured for the 10 mismatch samples at tt (extracted segment,
+zcd_trim of the CI run). After trim the worst current over the samples is 18.6 mA at tt, but the comparator
+and the low-side driver are slower at the slow corners, so the residual grows to 45.4 mA at ss_hot and 31.3 mA
+at ss_cold, over the 25 mA of the specification. Several tt samples trim to the top code (11111), so the trim
+range leaves no margin upward.
+
+## Layout
+
+![power_segment layout](power_segment.png)
+
+One power_segment is 165 by 70 um (11 407 um2, `signoff run signoff/power_segment.toml` in the CI run). The
+high side lies in four blocks of 25 fingers interleaved with the low side in four blocks of 10 fingers, with
+each driver's last stage beside its gate strap, and the low side's source and body on a PGND ring. DRC and
+LVS pass. The rest of the macro is not drawn yet; its blocks are simulated from their schematics.
