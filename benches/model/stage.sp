@@ -46,20 +46,20 @@ ipreset 0 lx_m pwl(0 {iavg} 10p 0)
 .save v(lx) v(pvin) v(pgnd) i(vpvin) i(vlx_meter)
 .tran 10p {t0+6*period}
 
-* last three periods
+* last three periods; the supply's power is taken ahead of its bond resistance, which the
+* model adds to both switches
 .param tw1={t0+3*period} tw2={t0+6*period}
-.meas tran p_stage_w avg par('v(pvin)*(-i(vpvin)) - v(lx)*i(vlx_meter)') from={tw1} to={tw2}
+.meas tran p_stage_w avg par('-vdd*i(vpvin) - v(lx)*i(vlx_meter)') from={tw1} to={tw2}
 .meas tran iout_a avg i(vlx_meter) from={tw1} to={tw2}
-.meas tran supply_v avg v(pvin) from={tw1} to={tw2}
+.meas tran i_peak_a max i(vlx_meter) from={tw1} to={tw2}
 .meas tran vout_v avg v(vout) from={tw1} to={tw2}
 
-* LX against PGND: high side on above half the supply, low side on down to -0.3 V, below that
-* the dead time with the low side conducting in reverse or its diode
-.meas tran hs_share avg par('(v(lx)-v(pgnd)) > 0.5*v(pvin)') from={tw1} to={tw2}
+* LX against PGND: the high side is on above half the supply, and below -0.3 V the low side
+* conducts in reverse or through its diode
+.meas tran hs_share avg par('(v(lx)-v(pgnd)) > 0.5*vdd') from={tw1} to={tw2}
 .meas tran dt_share avg par('(v(lx)-v(pgnd)) < -0.3') from={tw1} to={tw2}
 .meas tran dt_volt_share avg par('((v(lx)-v(pgnd)) < -0.3) * (v(pgnd)-v(lx))') from={tw1} to={tw2}
-.meas tran dt_power_w avg par('((v(lx)-v(pgnd)) < -0.3) * (v(pgnd)-v(lx)) * i(vlx_meter)') from={tw1} to={tw2}
-.meas tran hs_i2 avg par('((v(lx)-v(pgnd)) > 0.5*v(pvin)) * i(vlx_meter) * i(vlx_meter)') from={tw1} to={tw2}
-.meas tran ls_i2 avg par('(1 - ((v(lx)-v(pgnd)) > 0.5*v(pvin)) - ((v(lx)-v(pgnd)) < -0.3)) * i(vlx_meter) * i(vlx_meter)') from={tw1} to={tw2}
+.meas tran hs_i2 avg par('((v(lx)-v(pgnd)) > 0.5*vdd) * i(vlx_meter) * i(vlx_meter)') from={tw1} to={tw2}
+.meas tran ls_i2 avg par('(1 - ((v(lx)-v(pgnd)) > 0.5*vdd)) * i(vlx_meter) * i(vlx_meter)') from={tw1} to={tw2}
 
 .end
