@@ -124,6 +124,16 @@ proc model::printed {text name} {
     return $value
 }
 
+# CPU seconds of the children of a shell, user plus system, from the second line of its times
+proc model::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    set pattern {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [string trim [lindex $lines 1]] -> um us sm ss]} {
+        error "cannot read the CPU times '[string trim $text]'"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
 proc model::agreement {model transistor} {
     return [expr {abs($model - $transistor)}]
 }
@@ -156,19 +166,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         # Start the whole circuit first, since it takes minutes, and stop it after 55 minutes so
         # that it does not outlive the bench.
         puts "model: starting the whole-circuit run"
-        file delete [file join $folder transistor.rc]
-        set shell [exec sh -c "cd [list $folder] && { timeout 3300 ngspice -b transistor.sp > transistor.log 2>&1; echo \$? > transistor.rc; }" &]
+        file delete [file join $folder transistor.rc] [file join $folder transistor.times]
+        set shell [exec sh -c "cd [list $folder] && { timeout 3300 ngspice -b transistor.sp > transistor.log 2>&1; echo \$? > transistor.rc.new; times > transistor.times; mv transistor.rc.new transistor.rc; }" &]
 
         # block runs one after another beside it
         set logs [dict create]
         set block_seconds 0.0
         foreach block $model::blocks {
             puts "model: running $block"
-            set code [catch {exec sh -c "cd [list $folder] && ngspice -b $block.sp > $block.log 2>&1"}]
+            set code [catch {exec sh -c "cd [list $folder] && ngspice -b $block.sp > $block.log 2>&1; code=\$?; times > $block.times; exit \$code"}]
             set text [runs::slurp [file join $folder $block.log]]
             if {$code} {error "ngspice on $block ended with an error"}
             dict set logs $block $text
-            set block_seconds [expr {$block_seconds + [runs::analysis_seconds $text]}]
+            set block_seconds [expr {$block_seconds + [model::cpu_seconds [runs::slurp [file join $folder $block.times]]]}]
         }
         puts [format "block_cpu_s = %.1f" $block_seconds]
 
@@ -214,7 +224,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set transistor [runs::measurements $text]
         set transistor_pct [model::figure $transistor efficiency_pct]
-        puts [format "transistor_cpu_s = %.0f" [runs::analysis_seconds $text]]
+        puts [format "transistor_cpu_s = %.0f" [model::cpu_seconds [runs::slurp [file join $folder transistor.times]]]]
         foreach {label name} {transistor_vout_v vout_v transistor_segments segments
                               transistor_dcm_share dcm_share transistor_dcm dcm} {
             puts "$label = [model::figure $transistor $name]"

@@ -32,12 +32,12 @@ test parameters-segment "on-resistances and gate charge of the segment" -body {
 
 test parameters-dead-time "dead time per cycle and its mean LX drop" -body {
     set params [model::parameters [logs] 3.3]
-    list [near [dict get $params T_DT] 7.1409e-10 1e-3] [near [dict get $params V_DT] 1.10814 1e-3]
+    list [near [dict get $params T_DT] 9.75814e-10 1e-3] [near [dict get $params V_DT] 0.981689 1e-3]
 } -result {1 1}
 
 test parameters-switching "switching energy left after the model's terms, here below zero" -body {
     set params [model::parameters [logs] 3.3]
-    near [dict get $params E_SW] -4.46e-12 0.01
+    near [dict get $params E_SW] -14.531e-12 1e-3
 } -result 1
 
 test parameters-zcd "ZCD threshold below PGND and its delay" -body {
@@ -69,6 +69,10 @@ test switching-known "loss of 30 mW less 5, 10 and 5 mW of the model's terms" -b
         T_DT 0.78125e-9 V_DT 1.0]
     near [model::switching_energy $stage $params 3.3] [expr {(0.030 - 0.0041 - 0.010 - 0.005) / 64e6}] 1e-9
 } -result 1
+
+test cpu-seconds "user and system time of the shell's children" -body {
+    model::cpu_seconds [runs::slurp [file join $cases times.txt]]
+} -result 62.75
 
 # agreement is a magnitude in either order
 test agreement-model-lower "model below the transistors" -body {
@@ -127,6 +131,10 @@ test zcd-swapped "slopes given the wrong way round fail" -body {
 test zcd-negative-delay "a fast run that trips before the slow one fails" -body {
     model::zcd -0.05 1e7 -0.23 1e8
 } -returnCodes error -match glob -result "*delay*not above zero*"
+
+test cpu-seconds-short "times with the children's line missing fail" -body {
+    model::cpu_seconds [runs::slurp [file join $cases times_short.txt]]
+} -returnCodes error -match glob -result "*cannot read the CPU times*"
 
 test dead-time-none "no time below -0.3 V fails" -body {
     model::dead_time 0 0

@@ -25,6 +25,5 @@ vinj fb fbd dc 0 ac 1
 ac dec 10 10 100k
 let gain = mag(v(vc)/v(fb))
 meas ac ea_gain find gain at=100
-rusage everything
 .endc
 .end
