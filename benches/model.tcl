@@ -95,9 +95,10 @@ proc model::parameters {logs vin} {
     dict set params T_ZCD $delay
     dict set params V_ZCD $threshold
 
-    # control blocks; the sources' currents are negative when they deliver
+    # Control blocks; the sources' currents are negative when they deliver. DVDD carries only
+    # tens of nA of leakage and charge, and at ff_cold it takes in 13 nA, so its sign is free.
     dict set params I_AVDD [positive I_AVDD [expr {-[figure $control avdd_source_a]}]]
-    dict set params I_DVDD [positive I_DVDD [expr {-[figure $control dvdd_source_a]}]]
+    dict set params I_DVDD [expr {-[figure $control dvdd_source_a]}]
     dict set params A_EA [positive A_EA [figure $error_amp ea_gain]]
     dict set params TRIM $trim
     return $params
@@ -215,7 +216,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         while {![file exists [file join $folder transistor.rc]]} {
             after 5000
         }
-        after 500
         set code [string trim [runs::slurp [file join $folder transistor.rc]]]
         set text [runs::slurp [file join $folder transistor.log]]
         set problems [runs::failures $text]

@@ -51,6 +51,11 @@ test parameters-control "control currents as drawn, gain and trim code" -body {
         [near [dict get $params A_EA] 11165 1e-4] [dict get $params TRIM]
 } -result {1 1 1 16}
 
+test parameters-dvdd-in "a DVDD that takes in a few nA keeps its sign" -body {
+    set params [model::parameters [logs control control_dvdd_in.log] 3.3]
+    near [dict get $params I_DVDD] -1.258581e-8 1e-4
+} -result 1
+
 test zcd-known "threshold -0.25 V and delay 2 ns from two slopes" -body {
     lassign [model::zcd -0.23 1e7 -0.05 1e8] threshold delay
     list [near $threshold -0.25 1e-9] [near $delay 2e-9 1e-9]
@@ -109,6 +114,10 @@ test parameters-missing "a segment log without R_LS fails" -body {
 test parameters-sign "a high side with its drop the wrong way fails" -body {
     model::parameters [logs segment segment_negative.log] 3.3
 } -returnCodes error -match glob -result "*R_HS*not above zero*"
+
+test parameters-avdd-sign "an AVDD current the wrong way fails" -body {
+    model::parameters [logs control control_avdd_sign.log] 3.3
+} -returnCodes error -match glob -result "*I_AVDD*not above zero*"
 
 test parameters-garbled "a garbled ZCD level fails" -body {
     model::parameters [logs zcd zcd_garbled.log] 3.3
