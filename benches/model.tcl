@@ -13,7 +13,7 @@ namespace eval model {
     # printed name, scale and unit of each parameter
     variable units {
         R_HS {1 ohm} R_LS {1 ohm} Q_G {1e12 pc} T_DT {1e9 ns} V_DT {1 v} E_SW {1e12 pj}
-        T_ZCD {1e9 ns} V_ZCD {1e3 mv} I_AVDD {1e3 ma} I_DVDD {1e9 na} A_EA {1 {}} TRIM {1 {}}
+        T_ZCD {1e9 ns} V_ZCD {1e3 mv} K_ZCD {1 {}} T_BLANK {1e9 ns} I_AVDD {1e3 ma} I_DVDD {1e9 na} A_EA {1 {}} TRIM {1 {}}
     }
     # the whole-circuit testbenches hold the mid trim code, and V_ZCD is measured there
     variable trim 16
@@ -44,12 +44,21 @@ proc model::zcd {slow_v slow_slope fast_v fast_slope} {
     return [list [expr {$slow_v - $slow_slope * $delay}] $delay]
 }
 
-# time a cycle with LX under -0.3 V and the mean of -V(LX) then, from the cycle shares
-proc model::dead_time {dt_share dt_volt_share} {
+# Time a cycle with LX under -0.3 V, and the drop that gives the dead-time power measured there
+# when it is taken at the peak coil current
+proc model::dead_time {dt_share dt_power peak} {
     variable frequency
     positive "dead-time share" $dt_share
-    positive "dead-time volt share" $dt_volt_share
-    return [list [expr {$dt_share / $frequency}] [expr {$dt_volt_share / $dt_share}]]
+    positive "dead-time power" $dt_power
+    positive "peak coil current" $peak
+    set t_dt [expr {$dt_share / $frequency}]
+    return [list $t_dt [expr {$dt_power / ($peak * $t_dt * $frequency)}]]
+}
+
+# change of the ZCD threshold on LX with VOUT, positive when a higher output lowers it
+proc model::zcd_vout_term {threshold_high threshold_low vout_high vout_low} {
+    if {$vout_high <= $vout_low} {error "the outputs are not in order"}
+    return [expr {-($threshold_high - $threshold_low) / ($vout_high - $vout_low)}]
 }
 
 # Stage loss per cycle less the model's conduction, gate charge and dead-time terms
@@ -84,7 +93,8 @@ proc model::parameters {logs vin} {
     dict set params Q_G [expr {[positive Q_G [figure $segment q_gate_pc]] * 1e-12}]
 
     # four segments with gate_timing
-    lassign [dead_time [figure $stage dt_share] [figure $stage dt_volt_share]] t_dt v_dt
+    lassign [dead_time [figure $stage dt_share] [figure $stage dt_power_w] \
+                 [figure $stage i_peak_a]] t_dt v_dt
     dict set params T_DT $t_dt
     dict set params V_DT $v_dt
     dict set params E_SW [switching_energy $stage $params $vin]
@@ -94,6 +104,10 @@ proc model::parameters {logs vin} {
                  [figure $zcd lx_fast_trip_v] [figure $zcd slope_fast_v_per_s]] threshold delay
     dict set params T_ZCD $delay
     dict set params V_ZCD $threshold
+    lassign [zcd [figure $zcd lx_slow_low_trip_v] [figure $zcd slope_slow_v_per_s] \
+                 [figure $zcd lx_fast_low_trip_v] [figure $zcd slope_fast_v_per_s]] threshold_low
+    dict set params K_ZCD [zcd_vout_term $threshold $threshold_low 1.8 1.2]
+    dict set params T_BLANK [positive "ZCD blanking" [figure $zcd blank_s]]
 
     # Control blocks; the sources' currents are negative when they deliver. DVDD carries only
     # tens of nA of leakage and charge, and at ff_cold it takes in 13 nA, so its sign is free.

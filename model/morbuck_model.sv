@@ -42,7 +42,6 @@ module morbuck_model (
     localparam real T_FLAG_WIDE   = 2.9e-9;
     localparam real I_FORCE   = -0.15;    // forced-CCM threshold with four segments
     localparam real V_TRIM_STEP = 8e-3;   // one 2 uA trim unit in the 4 kohm network, one segment
-    localparam real K_ZCD_VOUT  = 0.21;   // 4 kohm against the 19 kohm from VOUT
     localparam real V_ZCD_AT    = 1.8;    // output at which V_ZCD is measured
 
     // level detector
@@ -74,7 +73,9 @@ module morbuck_model (
     real V_DT   = 1.0;
     real E_SW   = 20e-12;
     real T_ZCD  = 1.6e-9;
-    real V_ZCD  = -0.107;
+    real V_ZCD  = -0.24;
+    real K_ZCD  = 0.12;
+    real T_BLANK = 2.0e-9;
     real I_AVDD = 1.2e-3;
     real I_DVDD = 0.05e-3;
     real A_EA   = 1000.0;
@@ -96,6 +97,8 @@ module morbuck_model (
         take("E_SW", E_SW);
         take("T_ZCD", T_ZCD);
         take("V_ZCD", V_ZCD);
+        take("K_ZCD", K_ZCD);
+        take("T_BLANK", T_BLANK);
         take("I_AVDD", I_AVDD);
         take("I_DVDD", I_DVDD);
         take("A_EA", A_EA);
@@ -199,13 +202,16 @@ module morbuck_model (
         slope_on = (vin - vout - (i_coil + 0.5 * slope_on * t_on) * (r_hs + r_l)) / L_COIL;
         i_peak = i_coil + slope_on * t_on;
 
-        // falling current: the low side turns off T_ZCD + T_LS_OFF after the current reaches the threshold
+        // Falling current. TRIP comes T_ZCD after the current crosses the threshold, but not before
+        // the blanking after the LS command has passed, and the LS turns off T_LS_OFF after TRIP.
         slope_off = (vout + i_peak * (r_ls + r_l)) / L_COIL;
         if (slope_off < 1e3) slope_off = 1e3;
         i_zcd = forced ? I_FORCE * segments / 4.0
-                          : (-V_ZCD + K_ZCD_VOUT * (vout - V_ZCD_AT)
+                          : (-V_ZCD + K_ZCD * (vout - V_ZCD_AT)
                              + (real'(trim) - TRIM) * V_TRIM_STEP) / R_LS;
-        i_turn_off = i_zcd - slope_off * (T_ZCD + T_LS_OFF);
+        t_trip = t_on + (i_peak - i_zcd) / slope_off + T_ZCD;
+        if (t_trip < t_on + T_BLANK) t_trip = t_on + T_BLANK;
+        i_turn_off = i_peak - slope_off * (t_trip + T_LS_OFF - t_on);
         if (!running || segments == 0) i_turn_off = 0.0;
         t_fall = (i_peak - i_turn_off) / slope_off;
         if (t_fall < 0.0) begin
@@ -228,7 +234,6 @@ module morbuck_model (
         end
 
         // DCM flag: a trip early enough before the next edge, or a skipped cycle
-        t_trip = t_on + (i_peak - i_zcd) / slope_off;
         dcm_flag <= !pulse ||
                     (in_dcm && (T_SW - t_trip) >= (en[3] === 1'b1 ? T_FLAG_WIDE : T_FLAG_NARROW));
 
@@ -238,8 +243,10 @@ module morbuck_model (
                + 0.5 * i_low * t_tail;
         il = charge / T_SW;
         sq_hs = square_mean(i_coil, i_peak) * t_on / T_SW;
-        sq_ls = square_mean(i_peak, i_low) * t_fall / T_SW;
-        sq_l  = sq_hs + sq_ls + square_mean(i_low, 0.0) * t_tail / T_SW;
+        // the low side conducts outside the dead time, where the dead-time term takes over
+        sq_ls = square_mean(i_peak, i_low) * (t_fall > T_DT ? t_fall - T_DT : 0.0) / T_SW;
+        sq_l  = sq_hs + square_mean(i_peak, i_low) * t_fall / T_SW
+              + square_mean(i_low, 0.0) * t_tail / T_SW;
 
         // losses of the cycle
         p_cond   = r_hs * sq_hs + r_ls * sq_ls + r_l * sq_l;

@@ -30,20 +30,21 @@ test parameters-segment "on-resistances and gate charge of the segment" -body {
         [near [dict get $params Q_G] 1.34195e-11 1e-4]
 } -result {1 1 1}
 
-test parameters-dead-time "dead time per cycle and its mean LX drop" -body {
+test parameters-dead-time "dead time per cycle and the drop that gives its power at the peak current" -body {
     set params [model::parameters [logs] 3.3]
-    list [near [dict get $params T_DT] 9.75814e-10 1e-3] [near [dict get $params V_DT] 0.981689 1e-3]
+    list [near [dict get $params T_DT] 9.75814e-10 1e-3] [near [dict get $params V_DT] 0.765747 1e-3]
 } -result {1 1}
 
-test parameters-switching "switching energy left after the model's terms, here below zero" -body {
+test parameters-switching "switching energy left after the model's terms" -body {
     set params [model::parameters [logs] 3.3]
-    near [dict get $params E_SW] -14.531e-12 1e-3
+    near [dict get $params E_SW] 2.28381e-11 1e-3
 } -result 1
 
-test parameters-zcd "ZCD threshold below PGND and its delay" -body {
+test parameters-zcd "ZCD threshold below PGND, its delay, its VOUT term and the blanking" -body {
     set params [model::parameters [logs] 3.3]
-    list [near [dict get $params V_ZCD] -0.24077 1e-3] [near [dict get $params T_ZCD] 1.67282e-9 1e-3]
-} -result {1 1}
+    list [near [dict get $params V_ZCD] -0.24077 1e-3] [near [dict get $params T_ZCD] 1.67282e-9 1e-3] \
+        [near [dict get $params K_ZCD] 0.213 1e-3] [near [dict get $params T_BLANK] 1.59308e-09 1e-3]
+} -result {1 1 1 1}
 
 test parameters-control "control currents as drawn, gain and trim code" -body {
     set params [model::parameters [logs] 3.3]
@@ -61,10 +62,18 @@ test zcd-known "threshold -0.25 V and delay 2 ns from two slopes" -body {
     list [near $threshold -0.25 1e-9] [near $delay 2e-9 1e-9]
 } -result {1 1}
 
-test dead-time-known "5% of the cycle at a mean of 1.2 V" -body {
-    lassign [model::dead_time 0.05 0.06] time volts
+test dead-time-known "5% of the cycle and 6 mW at a 0.1 A peak: 0.78125 ns at 1.2 V" -body {
+    lassign [model::dead_time 0.05 0.006 0.1] time volts
     list [near $time 0.78125e-9 1e-9] [near $volts 1.2 1e-9]
 } -result {1 1}
+
+test zcd-vout-term-known "threshold -0.24 V at 1.8 V and -0.168 V at 1.2 V: 0.12" -body {
+    near [model::zcd_vout_term -0.24 -0.168 1.8 1.2] 0.12 1e-9
+} -result 1
+
+test zcd-vout-term-sign "a threshold that rises with VOUT gives a negative term" -body {
+    near [model::zcd_vout_term -0.168 -0.24 1.8 1.2] -0.12 1e-9
+} -result 1
 
 test switching-known "loss of 30 mW less 5, 10 and 5 mW of the model's terms" -body {
     set stage [dict create p_stage_w 0.030 i_peak_a 0.1 hs_i2 0.002 ls_i2 0.002]
@@ -146,8 +155,16 @@ test cpu-seconds-short "times with the children's line missing fail" -body {
 } -returnCodes error -match glob -result "*cannot read the CPU times*"
 
 test dead-time-none "no time below -0.3 V fails" -body {
-    model::dead_time 0 0
+    model::dead_time 0 0 0.1
 } -returnCodes error -match glob -result "*not above zero*"
+
+test zcd-vout-term-order "outputs given the wrong way round fail" -body {
+    model::zcd_vout_term -0.24 -0.168 1.2 1.8
+} -returnCodes error -match glob -result "*not in order*"
+
+test parameters-no-blanking "a ZCD log without the blanking run fails" -body {
+    model::parameters [logs zcd zcd_no_blank.log] 3.3
+} -returnCodes error -match glob -result "*no blank_s*"
 
 # report and set the exit status
 set passed $::tcltest::numTests(Passed)

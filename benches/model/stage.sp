@@ -81,12 +81,15 @@ let hs_on = lx_rel gt 0.5*v(pvin_s)
 let dead = lx_rel lt -0.3
 let dead_volts = dead * (-lx_rel)
 let hs_sq = hs_on * i(vlx_meter) * i(vlx_meter)
-let ls_sq = (1 - hs_on) * i(vlx_meter) * i(vlx_meter)
+let ls_sq = (1 - hs_on - dead) * i(vlx_meter) * i(vlx_meter)
+let dead_power = dead * (-lx_rel) * abs(i(vlx_meter))
 meas tran hs_share avg hs_on from=32.25n to=79.125n
 meas tran dt_share avg dead from=32.25n to=79.125n
 meas tran dt_volt_share avg dead_volts from=32.25n to=79.125n
 meas tran hs_i2 avg hs_sq from=32.25n to=79.125n
 meas tran ls_i2 avg ls_sq from=32.25n to=79.125n
+meas tran dt_power_w avg dead_power from=32.25n to=79.125n
+
 .endc
 
 .end

@@ -20,15 +20,16 @@ Vrload rload 0 30
 
 * start near steady state: output, LX, soft start, VC and FB at their running levels,
 * both switches off for the operating point
-.ic v(vload)=1.8 v(xb.lx)=1.8 v(xb.xdut.ss)=1.6 v(xb.xdut.vc)=1.12 v(xb.xdut.fb)=0.6
+.ic v(vload)=1.8 v(xb.lx)=1.8 v(xb.xdut.ss)=1.6 v(xb.xdut.vc)=1.32 v(xb.xdut.fb)=0.6
 + v(xb.xdut.hs_on)=0 v(xb.xdut.ls_on)=0
 
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
-save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter)
+save v(vload) v(vsup) v(dsup) i(vsup) i(vdsup) v(rload) i(v.xb.vcoil_meter) v(xb.xdut.vc)
 + v(xb.xdut.en1_a) v(xb.xdut.en3_a) v(xb.xdut.dcm_flag_a)
 tran 0.2n 1.51u
+wrdata transistor.dat v(vload) v(xb.xdut.vc) i(v.xb.vcoil_meter)
 
 * power over 48 whole cycles (clock edges at 5 ns + n * 15.625 ns)
 let p_in = -v(vsup)*i(vsup) - v(dsup)*i(vdsup)
@@ -60,5 +61,10 @@ let dcm = dcm_share gt 0.5
 print dcm_share dcm
 meas tran coil_min_a min i(v.xb.vcoil_meter) from=0.755u to=1.505u
 meas tran coil_max_a max i(v.xb.vcoil_meter) from=0.755u to=1.505u
+
+* output ripple over the last 16 cycles
+meas tran ripple_v pp v(vload) from=1.255u to=1.505u
+let ripple_mv = 1000 * ripple_v
+print ripple_mv
 .endc
 .end

@@ -56,7 +56,12 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | peak_coil_current (own row) | at most 350 mA | 411 mA | 421 mA at ff_cold | converter | missed, current limit held low (pending) |
 | device_peaks_* (own rows) | margin at least 0 V | -0.24 to -1.42 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
-| model_agreement, logic and flow rows | | not built yet | | | open (pending) |
+| model_agreement | at most 3 points | 1.03 points (76.19% transistor, 75.16% model) | 1.03 at tt (0.16 ss_hot, 0.47 ss_cold, 0.10 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
+| logic_selfcheck | at most 0 | 0 failed of 201 checks | (no corner) | logic_bench, width_select in the model, Icarus | met |
+| logic_reset | at most 0 | 0 unknown outputs | (no corner) | logic_bench, reset test in Icarus | met |
+| flow_violations | at most 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow, routed | met |
+| flow_setup_slack | at least 0 ns | 7.99 ns | slow corner | logic_flow, 5% derate | met |
+| flow_hold_slack | at least 0 ns | 0.093 ns | fast corner | logic_flow, 5% derate | met |
 
 The device margin is the least of the corner's supply plus 1.0 V less the peak |VDS| of a power device, the
 supply plus 0.3 V less its peak |VGS|, and 0.3 V less the PVIN ringing. Peak voltages of the converter
@@ -122,6 +127,16 @@ Run the converter testbench at the typical corner:
 
     make converter
 
+Take the width logic through the kit's stock OpenROAD flow into build/flow:
+
+    make flow
+
+Make the model's records over load and start-up from the parameters of the last `signoff run`, and the
+datasheet's plots from that run:
+
+    make model-curves
+    make plots
+
 Run the project tests (this is the command that `.ci/run` calls after `signoff run`):
 
     make test
@@ -137,9 +152,11 @@ then the project tests.
 | spice | the SPICE top level `morbuck` |
 | layout | the Magic script that draws power_segment, and the script of its picture |
 | rtl | width_select in SystemVerilog, and its d_cosim wrapper |
+| model | the real-number SystemVerilog model of the converter and its testbenches |
+| flow | the stock OpenROAD flow settings, constraints and script for width_select |
 | benches | specification testbenches, the board fixture and block testbenches |
 | tester | the production trim procedure for the ZCD |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | project tests and their cases |
 | notes | design notes: each failure met, with its cause and fix |
-| doc | block interfaces, the power segment's layout and the design review table (design_review.rst) |
+| doc | the datasheet (datasheet.md) with its plots and their script, block interfaces, the power segment's layout and the design review table (design_review.rst) |

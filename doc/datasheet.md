@@ -66,6 +66,31 @@ four CCM cycles against sixteen DCM cycles, give the hysteresis, so a load that 
 not make the width toggle. The logic bench (logic_selfcheck) checks these rules around the model; see
 [Width logic verification](#width-logic-verification).
 
+### Width logic verification
+
+The logic bench (logic_bench, Icarus, 2026-12-24) runs width_select inside the real-number model and checks
+every width change against the model's own DCM flags: a narrowing needs 16 DCM cycles, a widening 4 CCM
+cycles, a DCM window or a state change, and four segments must be on by the fifth CCM cycle. Its cases are a
+slow load sweep through the DCM boundary in each state, load steps at 1.8 V, eight state changes with the
+pins skewed in both orders, a reset in the middle of forced CCM and a 5 ns reset pulse between clock edges.
+It ran 201 checks with no failure (row logic_selfcheck). The reset test drives every input unknown, asserts
+reset, clocks four edges and then drives known inputs, and found no output bit unknown or floating (row
+logic_reset). With the model's tt parameters the stage leaves four segments at 19.9, 30.7 and 25.5 mA and
+returns to four at 39.3, 48.3 and 36.3 mA at 1.2, 1.8 and 2.5 V (model).
+
+width_select is also taken through the kit's stock OpenROAD flow to a routed layout, timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (logic_flow, 2026-12-24, flow):
+
+| figure | value |
+|---|---|
+| routing, DRC and antenna violations | 0 |
+| worst setup slack at 64 MHz | 7.99 ns (slow corner) |
+| worst hold slack | 0.093 ns (fast corner) |
+| cells, fill left out | 301 (55 registers) |
+| cell area | 5146 um2 |
+
+The DRC of the routed block runs without the kit's global density rules, which apply to the filled chip.
+
 ## Pins
 
 | pin | direction | level | function |
@@ -245,6 +270,58 @@ zcd_trim of the CI run). After trim the worst current over the samples is 18.6 m
 and the low-side driver are slower at the slow corners, so the residual grows to 45.4 mA at ss_hot and 31.3 mA
 at ss_cold, over the 25 mA of the specification. Several tt samples trim to the top code (11111), so the trim
 range leaves no margin upward.
+
+## Real-number model
+
+model/morbuck_model.sv is a real-number SystemVerilog model of the converter for simulations of
+milliseconds. It instantiates width_select unchanged and computes each clock cycle of the stage from its
+equations:
+
+| quantity | equation (per cycle, period T) |
+|---|---|
+| duty | D = (VC - VALLEY) / V_RAMP, a pulse of at least 1 ns, none when VC is under VALLEY |
+| rising current | di/dt = (VIN - VOUT - i (R_HS/N + R_PKG + R_L)) / L for D T |
+| falling current | di/dt = -(VOUT + i (R_LS/N + R_PKG + R_L)) / L until the low side turns off |
+| low-side turn-off | 1.2 ns after TRIP, which comes T_ZCD after the current falls to I_ZCD = (-V_ZCD + K_ZCD (VOUT - 1.8 V) + 8 mV (trim - TRIM)) / R_LS, and not before T_BLANK after the high side's turn-off |
+| DCM | the low side turns off before the edge; the rest of the current returns through a body diode |
+| output | C dVOUT/dt = i_mean - I_LOAD |
+| conduction loss | P_C = (R_HS/N) i_HS,rms^2 + (R_LS/N) i_LS,rms^2 + R_L i_rms^2, the low side outside the dead time |
+| gate-charge loss | P_G = N Q_G VIN f |
+| switching loss | P_SW = E_SW f N / 4 |
+| dead-time loss | P_DT = V_DT i_peak T_DT f |
+| control loss | P_CTRL = I_AVDD VIN + I_DVDD VDVDD |
+| loop | type-III network around the error amplifier of gain A_EA, its three capacitor voltages as state |
+| soft start | SS rises at 0.7 V/us up to 0.5 V and at 0.1 V/us after; the reference is the lower of SS and VREF |
+
+N is the number of segments in force, f the clock frequency and R_PKG the bond wires of the pins. The
+parameters come from block testbenches at the corner you simulate; the model bench measures them at each
+corner of the CI run and writes them to model_params.txt in its run folder:
+
+| parameter | meaning | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+%%PARAMS%%
+
+Each parameter is a plusarg (`+R_HS=...`), and the model prints the values it uses. A testbench drives
+clk, rst_n, s and trim like the pins, and vin, vcore and iload as reals; it reads vout, il, vc, p_in, p_out,
+the enables and the DCM flag. model/efficiency_tb.sv runs one operating point, and model/curves_tb.sv the load
+sweep and start-up of `make model-curves`.
+
+The model agrees with the transistor circuit at 1.8 V and 60 mA within 3 points of efficiency at every
+corner (row model_agreement):
+
+%%AGREEMENT%%
+
+The model leaves out the ringing of LX and PVIN, the device peaks, the current limit (held low in the
+circuit) and the ramp's spread over the corners. Its delay from TRIP to the low side's gate is the design
+value of 1.2 ns at every corner, because at ss_hot the low side's gate rises only in the last nanosecond of
+the cycle and a trip cannot be placed in its conduction. Its DCM flag follows the cycle's computed trip
+time. At 1.8 V and 60 mA the trip falls within a few tenths of a nanosecond of the flag's 2.9 ns threshold,
+and at ff_cold the model narrows to two segments where the circuit keeps four, with efficiencies that still
+agree within 0.1 point. At 1.8 V and 20 mA the model's equations put the low side's turn-off at about
++8 mA with the tt parameters, where zcd_trim measured -15.1 to -25.8 mA at code 10000 over its ten tt
+samples (CI run of 2026-12-24).
+The comparator's delay grows when the sensed level sits only tens of millivolts beyond the threshold as the
+blanking ends, and the model's single delay does not follow that.
 
 ## Layout
 
