@@ -23,3 +23,31 @@ C2, about 6 ns) is shorter than the period. width_select is instantiated unchang
   20 mA. Every register of width_select is now preset, as the d_cosim wrapper does.
 - **Segment count in a real context.** `en[0] + en[1] + en[2] + en[3]` added to a real counts in one bit,
   so four segments read as 0. The testbenches use `$countones(en)`.
+
+## Parameters from the block testbenches
+
+benches/model.tcl runs five short decks beside the whole-circuit run and hands their figures to the model.
+Three of its first choices gave parameters that a designer could not accept:
+
+- **Negative switching energy.** E_SW is what is left of the four-segment stage's loss after the model's
+  own terms. With the low side's R i^2 counted over the whole time LX is below half the supply, and the
+  dead time counted again as V_DT times the peak current, the rest came out at -14.5 pJ at tt and -48 pJ
+  at ss_hot. During the dead time the low side conducts in reverse at about 1 V, where its loss is V I and
+  not R i^2, and the dip at the low-to-high edge carries little current. The stage deck now counts R i^2
+  only outside the dead time and measures the dead-time power itself (the mean of -V(LX) times |i| while
+  LX is under -0.3 V); V_DT is the drop that gives that power at the peak current. E_SW is then 15 to 23 pJ
+  at the four corners (`signoff sim ... model`, 2026-12-24).
+- **Width at 60 mA.** The model took the DCM flag from the threshold crossing and a fixed VOUT term of the
+  ZCD, and narrowed to two segments at tt where the circuit keeps four. The flag now follows TRIP (crossing
+  plus T_ZCD, and not before the blanking, T_BLANK), and K_ZCD comes from the ZCD deck at 1.2 and 1.8 V.
+  The model keeps four segments at tt, ss_hot and ss_cold; at ff_cold it still narrows, with the trip
+  about 3.0 ns before the edge against the 2.9 ns of the flag.
+- **Delay from TRIP to the low-side gate.** A trip placed in the sixth period of the stage deck measured
+  1.32, 1.48 and 1.02 ns at tt, ss_cold and ff_cold, but at ss_hot the low side's gate rises only in the
+  last nanosecond of the cycle, so no placement cut it before the next edge, and the measure failed. The
+  model keeps the design value, 1.2 ns.
+
+The whole-circuit run started with VC at 1.12 V, and its output sagged to 1.74 V and was still rising
+through the efficiency window, with a stored-energy correction of 15.6 mW against about 105 mW of output.
+Read from its waveform, VC settles near 1.32 V at tt, which is now its initial condition; the correction
+fell to a few mW.
