@@ -50,4 +50,4 @@ Three of its first choices gave parameters that a designer could not accept:
 The whole-circuit run started with VC at 1.12 V, and its output sagged to 1.74 V and was still rising
 through the efficiency window, with a stored-energy correction of 15.6 mW against about 105 mW of output.
 Read from its waveform, VC settles near 1.32 V at tt, which is now its initial condition; the correction
-fell to a few mW.
+is now -2.1, 4.9, 5.4 and -5.5 mW at tt, ss_hot, ss_cold and ff_cold (`signoff sim ... model`, 2026-12-24).
