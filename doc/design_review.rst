@@ -102,11 +102,16 @@ Minor findings of the plan review, each folded into the plan:
    * - dead time
      - 1.0 ns of dead time costs about 3 mW at light load
      - dead time budget 0.2 to 0.6 ns
-     - dead_time testbench, 10 samples at every corner (own row dead_time)
+     - dead_time testbench, 10 samples at every corner (own row dead_time); the model bench measures
+       the time LX spends under -0.3 V and its power (0.5 to 1.6 ns a cycle at 60 mA, 2026-12-24), and
+       the planted fault ls_turn_on_pullup collapses the dead time, fails dead_time and lowers the
+       model's efficiency by 0.9 points at tt
    * - gate charge
      - 14 mW of gate drive at full width
      - counted in the loss table
-     - segment_loss on the extracted segment
+     - segment_loss on the extracted segment; the model bench measures the charge drawn from PVIN by
+       one extracted segment's drivers at every corner (11.5 to 15.4 pC a cycle, 2026-12-24), and the
+       model counts it as a loss of its own
    * - divider leg switch
      - switch resistance in the ratio
      - switch at the ground end, under 0.1% of its leg
