@@ -104,8 +104,9 @@ Minor findings of the plan review, each folded into the plan:
      - dead time budget 0.2 to 0.6 ns
      - dead_time testbench, 10 samples at every corner (own row dead_time); the model bench measures
        the time LX spends under -0.3 V and its power (0.5 to 1.6 ns a cycle at 60 mA, 2026-12-24), and
-       the planted fault ls_turn_on_pullup collapses the dead time, fails dead_time and lowers the
-       model's efficiency by 0.9 points at tt
+       the planted fault ls_turn_on_pullup collapses the dead time and fails dead_time; on a patched
+       copy at tt its block decks give T_DT 0.26 ns and E_SW 240 pJ (shoot-through), and the model's
+       efficiency falls from 75.2% to 70.9% (model bench run by hand, 2026-12-24)
    * - gate charge
      - 14 mW of gate drive at full width
      - counted in the loss table

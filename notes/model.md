@@ -51,3 +51,12 @@ The whole-circuit run started with VC at 1.12 V, and its output sagged to 1.74 V
 through the efficiency window, with a stored-energy correction of 15.6 mW against about 105 mW of output.
 Read from its waveform, VC settles near 1.32 V at tt, which is now its initial condition; the correction
 is now -2.1, 4.9, 5.4 and -5.5 mW at tt, ss_hot, ss_cold and ff_cold (`signoff sim ... model`, 2026-12-24).
+
+## Planted fault
+
+tests/faults/ls_turn_on_pullup.patch types the ratioed pull-up of the low side's turn-on in gate_timing at
+15 um instead of 1.5 um. The low side then turns on as soon as the high side is commanded off, and
+dead_time fails at tt on all 10 samples (-0.31 to -0.29 ns). On a patched copy at tt, the model bench's
+block decks gave T_DT 0.26 ns (from 0.98), V_DT 0.03 V (from 0.77), E_SW 240 pJ (from 23) and I_AVDD
+1.59 mA (from 1.47), and the model's efficiency at 1.8 V and 60 mA fell from 75.2% to 70.9% (model bench
+by hand, stopped after the model, 2026-12-24). The whole-circuit run was not made on the copy.
