@@ -11,6 +11,8 @@ if {[llength $argv] != 3} {
     exit 1
 }
 lassign $argv run curves out
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools runs.tcl]
 set work build/plots
 file mkdir $work $out
 set corners {tt ss_hot ss_cold ff_cold}
@@ -22,10 +24,7 @@ proc slurp {file} {
         puts stderr "plots: $file is missing"
         exit 1
     }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [runs::slurp $file]
 }
 
 # write a whole file
