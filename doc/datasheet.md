@@ -49,8 +49,8 @@ bottom leg, selected by the state pins through the width logic.
 ### Width logic
 
 width_select counts the DCM flags that gate_timing reports for each cycle. A cycle counts as DCM when the ZCD
-tripped at least 1.2 ns (one or two segments) or 2.9 ns (four segments) before the next edge, or when the
-cycle was skipped.
+tripped at least 1.2 ns (one or two segments) or 2.9 ns (four segments) before the next set edge of the PWM
+latch (about 1 ns after the clock edge), or when the cycle was skipped.
 
 | event | what the logic does |
 |---|---|
@@ -193,6 +193,12 @@ parameters that the model bench measured at that corner (`make model-curves`). T
 runs at the same corners: 80 mA at 1.8 V (eff_1v8_80ma), 20 mA at 1.2 V (eff_1v2_20ma) and 60 mA at 1.8 V (the
 transistor run of the model bench). Efficiency counts the power from PVIN, AVDD and DVDD, with the energy left
 in the coil and the output capacitor over the window taken into account.
+
+At 2.5 V the slow corners run from a 3.0 V supply, and there the model keeps four segments and the ccm
+setting at every load. The ZCD's delay leaves the low side on into a reverse current of tens of milliamperes,
+and the high side's pulse must make up for it, so the trip comes too late in the cycle for a DCM flag. This
+follows the ZCD residual at the slow corners (see [ZCD trim](#zcd-trim)); no transistor run at 2.5 V and a
+slow corner covers it.
 
 The step in each curve is the width logic at work. Going up, the logic widens to four segments as soon as
 DCM flags stop; going down it narrows only after a full window of DCM, so the widths differ between the two
