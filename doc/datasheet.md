@@ -155,11 +155,17 @@ table gives one corner, the testbench runs at tt alone.
 
 For the amplifier it supplies, the ripple and the noise of the output matter most.
 
-| state | load | ripple, peak to peak | source |
-|---|---|---|---|
-| 1.2 V | 20 mA, DCM, one segment | see below | extracted, eff_1v2_20ma |
-| 1.8 V | 80 mA, CCM, four segments | see below | extracted, eff_1v8_80ma |
-| 2.5 V | 90 mA, CCM, four segments | see below | extracted, converter (change to 2.5 V) |
+| state | load | ripple at tt (mV p-p) | over the corners (mV p-p) | source |
+|---|---|---|---|---|
+| 1.2 V | 20 mA, DCM, one segment | 34.8 | 28.7 to 34.8 | extracted, eff_1v2_20ma |
+| 1.8 V | 60 mA, four segments | 34.8 | 33.2 to 34.8 | extracted, model bench |
+| 1.8 V | 80 mA, CCM, four segments | 31.1 | 30.4 to 39.1 | extracted, eff_1v8_80ma |
+| 2.5 V | 90 mA, CCM, four segments | 28.5 | 28.5 to 43.1 | extracted, converter (change to 2.5 V, last 8 cycles) |
+
+The ripple is taken at the board's output node over the last 16 cycles of each run (8 for 2.5 V), and it
+holds what is left of the run's slow settling. The charge ripple of the 100 nF is only about 2.5 mV. The
+capacitor's 0.3 nH of ESL turns the change of the coil's slope at each edge (about 33 mA/ns at 1.8 V) into
+a step of about 10 mV, and the rest has not been taken apart. A capacitor with less ESL lowers it.
 
 The output noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise comes from `.noise` of the loop in loop_gain: the transistor error amplifier, the
@@ -193,6 +199,12 @@ parameters that the model bench measured at that corner (`make model-curves`). T
 runs at the same corners: 80 mA at 1.8 V (eff_1v8_80ma), 20 mA at 1.2 V (eff_1v2_20ma) and 60 mA at 1.8 V (the
 transistor run of the model bench). Efficiency counts the power from PVIN, AVDD and DVDD, with the energy left
 in the coil and the output capacitor over the window taken into account.
+
+Against the other transistor points, the model's curves lie within 1.7 points at 1.8 V and 80 mA (76.8,
+75.9, 77.6 and 76.9% against 77.2, 74.2, 76.2 and 77.8% at tt, ss_hot, ss_cold and ff_cold). At 1.2 V and
+20 mA they lie within 1.4 points at tt, ss_hot and ff_cold, but 5.0 points low at ss_cold (58.6% against
+63.6%), so read the model's light-load curves at the slow corners with that margin. At ss_hot the model
+runs two segments at 20 mA where the circuit runs one.
 
 At 2.5 V the slow corners run from a 3.0 V supply, and there the model keeps four segments and the ccm
 setting at every load. The ZCD's delay leaves the low side on into a reverse current of tens of milliamperes,
@@ -305,7 +317,20 @@ corner of the CI run and writes them to model_params.txt in its run folder:
 
 | parameter | meaning | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-%%PARAMS%%
+| R_HS | on-resistance of one segment high side (ohm) | 4.864 | 7.497 | 6.312 | 3.340 |
+| R_LS | on-resistance of one segment low side (ohm) | 3.862 | 5.235 | 3.643 | 2.974 |
+| Q_G | charge from PVIN for one segment's gates a cycle (pC) | 13.42 | 11.87 | 11.50 | 15.43 |
+| T_DT | time a cycle with LX under -0.3 V at 60 mA (ns) | 0.976 | 1.629 | 1.278 | 0.505 |
+| V_DT | drop that gives the dead-time power at the peak current (V) | 0.766 | 0.737 | 0.729 | 0.829 |
+| E_SW | switching energy of the four-segment stage a cycle (pJ) | 22.8 | 15.4 | 20.1 | 22.5 |
+| T_ZCD | ZCD delay from the threshold to TRIP (ns) | 1.673 | 1.902 | 1.667 | 1.497 |
+| V_ZCD | ZCD threshold on LX, one segment, 1.8 V, code 10000 (mV) | -240.8 | -266.7 | -208.7 | -208.9 |
+| K_ZCD | change of that threshold with VOUT (V/V) | 0.213 | 0.257 | 0.190 | 0.175 |
+| T_BLANK | LS command to TRIP with the current already under the threshold (ns) | 1.593 | 1.927 | 1.644 | 1.376 |
+| I_AVDD | AVDD current of the control blocks while switching (mA) | 1.467 | 1.358 | 1.374 | 1.563 |
+| I_DVDD | DVDD current (nA) | 37 | 42 | 40 | -13 |
+| A_EA | error amplifier DC gain | 11165 | 10563 | 11625 | 11019 |
+| TRIM | trim code of the runs | 16 | 16 | 16 | 16 |
 
 Each parameter is a plusarg (`+R_HS=...`), and the model prints the values it uses. A testbench drives
 clk, rst_n, s and trim like the pins, and vin, vcore and iload as reals; it reads vout, il, vc, p_in, p_out,
@@ -315,7 +340,17 @@ sweep and start-up of `make model-curves`.
 The model agrees with the transistor circuit at 1.8 V and 60 mA within 3 points of efficiency at every
 corner (row model_agreement):
 
-%%AGREEMENT%%
+| corner | transistor | model | agreement | segments, transistor and model |
+|---|---|---|---|---|
+| tt | 76.19% | 75.16% | 1.03 points | 4 and 4 |
+| ss_hot | 75.10% | 74.94% | 0.16 points | 4 and 4 |
+| ss_cold | 77.01% | 76.53% | 0.47 points | 4 and 4 |
+| ff_cold | 76.75% | 76.85% | 0.10 points | 4 and 2 |
+
+The transistor figure is the whole circuit (extracted segments) over 48 cycles after 0.75 us, entered with
+four segments, the ccm setting and VC near its level, with the energy left in the coil and the capacitor
+taken into account. The model figure is its efficiency testbench over 5 us after 15 us. Both come from the
+model bench of the CI run.
 
 The model leaves out the ringing of LX and PVIN, the device peaks, the current limit (held low in the
 circuit) and the ramp's spread over the corners. Its delay from TRIP to the low side's gate is the design
