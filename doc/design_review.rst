@@ -239,7 +239,8 @@ Review of the first circuit
      - serious
      - run lengths of the plan's table, fewer devices, typed initial conditions, a faster soft start
      - ``.ci/run`` prints the CPU seconds and wall time of ``signoff run``; notes on simulation
-       cost. The clean-clone CI run of 2026-12-24 took 23 694 s of CPU against 10 000 s, so the
+       cost. The last clean-clone CI run of 2026-12-24 took 25 277 s of CPU against 10 000 s, with
+       the model bench's four whole-circuit runs of 1.5 us (about 2 000 s) the plan counted, so the
        budget stands open
    * - R12 start-up overshoot
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)

@@ -24,9 +24,10 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-24 (`bash .ci/run` on commit "Whole-circuit
-runs: a gmin step that gives way to source stepping is no failure", `signoff run` over tt, ss_hot, ss_cold
-and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
+Every figure below comes from one clean-clone CI run of 2026-12-24 (`bash .ci/run` on commit "CI: the stock
+OpenROAD flow's home and tools", `signoff run` over tt, ss_hot, ss_cold and ff_cold with the mismatch samples
+of the limits), which gave the same figures as the CI run on the earlier commit of that day for every row
+the two share. Whole-circuit testbenches hold every block as
 transistors from its schematic, except the four power segments, which are the extracted layout
 (capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
 and start-up are judged on the output averaged over each clock period. Rows missed stand in
@@ -80,10 +81,11 @@ risen, and when a change of state commutates a large coil current into the suppl
 is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
 then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-`signoff run signoff/morbuck.toml` took 3 277 s of wall time and 23 694 s of CPU (user plus system, as
-`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 24 s and 88 s of CPU. The whole CI run
-took 55 minutes (3 308 s). The run-cost budget is 10 000 s of CPU, so a 2-core machine would need over three
-hours: the whole-circuit transient still costs about 310 to 330 s of CPU a simulated microsecond alone
+`signoff run signoff/morbuck.toml` took 3 918 s of wall time and 25 277 s of CPU (user plus system, as
+`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 21 s and 76 s of CPU. The whole CI run
+took 66 minutes (3 947 s). The model bench adds about 2 400 s of CPU (its four whole-circuit runs of 1.5 us,
+386 to 584 s each, and about 125 s of block runs a corner), the logic bench 13 s and the logic flow about
+120 s. The run-cost budget is 10 000 s of CPU, so a 2-core machine would need about three and a half hours: the whole-circuit transient still costs about 310 to 330 s of CPU a simulated microsecond alone
 (notes on simulation cost).
 
 ## Layout

@@ -16,8 +16,10 @@ The figures of this datasheet come from four kinds of run, and each says which i
 | model | the real-number SystemVerilog model (model/morbuck_model.sv) with the parameters that its block testbenches measured at the same corner |
 | flow | the width logic through the kit's stock OpenROAD flow |
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 (`signoff run
-signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in spec/values.csv of that run). Minimum
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 on commit "CI: the
+stock OpenROAD flow's home and tools" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and
+ff_cold, listed in spec/values.csv of that run). The plots are drawn from the same run by
+doc/plots/plots.tcl (`make plots`). Minimum
 and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
 
 ## Operation

@@ -230,3 +230,11 @@ at tt alone now take 8.65 us (restart 2.2, no load 1.2, control current 1.0, thr
 within the 10 us of the plan; against the CI run of 2026-12-23 that is about 800 s more CPU, most of
 the 784 s the total rose by. The converter runs reported 575 to 851 s of wall time a simulated
 microsecond while sharing the cores. The budget of 10 000 s stays missed by a factor of 2.4.
+
+The CI run on commit "CI: the stock OpenROAD flow's home and tools" (2026-12-24) ended with exit 0 after
+66 minutes: `signoff run signoff/morbuck.toml` 3 918 s of wall time and 25 277 s of CPU, `signoff run
+signoff/power_segment.toml` 21 s and 76 s, then `164 passed, 0 failed`. It adds the model bench (at each
+corner a whole-circuit run of 1.5 us, 386 to 584 s of CPU, beside about 125 s of block runs), the logic
+bench (13 s) and the logic flow (about 120 s), and two faults (the swapped hysteresis in Icarus and the
+dead-time slip, which replays power_stage on 40 sample-corner runs); the faults check took 228 s of wall
+time. The total rose by 1 583 s. The budget of 10 000 s stays missed by a factor of 2.5.
