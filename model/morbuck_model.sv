@@ -65,20 +65,20 @@ module morbuck_model (
     localparam real V_CLAMP_HIGH = 1.0;
     localparam int  N_SUB     = 32;
 
-    // parameters from the block testbenches (tt schematic defaults)
-    real R_HS   = 4.4;
-    real R_LS   = 4.4;
-    real Q_G    = 15e-12;
-    real T_DT   = 1.6e-9;
-    real V_DT   = 1.0;
-    real E_SW   = 20e-12;
-    real T_ZCD  = 1.6e-9;
-    real V_ZCD  = -0.24;
-    real K_ZCD  = 0.12;
-    real T_BLANK = 2.0e-9;
-    real I_AVDD = 1.2e-3;
-    real I_DVDD = 0.05e-3;
-    real A_EA   = 1000.0;
+    // parameters from the block testbenches, defaults from the model bench at tt
+    real R_HS   = 4.864;
+    real R_LS   = 3.862;
+    real Q_G    = 13.42e-12;
+    real T_DT   = 0.976e-9;
+    real V_DT   = 0.766;
+    real E_SW   = 22.8e-12;
+    real T_ZCD  = 1.673e-9;
+    real V_ZCD  = -0.2408;
+    real K_ZCD  = 0.213;
+    real T_BLANK = 1.593e-9;
+    real I_AVDD = 1.467e-3;
+    real I_DVDD = 37e-9;
+    real A_EA   = 11165.0;
     real TRIM   = 16.0;
 
     // read one parameter

@@ -77,8 +77,10 @@ slow load sweep through the DCM boundary in each state, load steps at 1.8 V, eig
 pins skewed in both orders, a reset in the middle of forced CCM and a 5 ns reset pulse between clock edges.
 It ran 201 checks with no failure (row logic_selfcheck). The reset test drives every input unknown, asserts
 reset, clocks four edges and then drives known inputs, and found no output bit unknown or floating (row
-logic_reset). With the model's tt parameters the stage leaves four segments at 19.9, 30.7 and 25.5 mA and
-returns to four at 39.3, 48.3 and 36.3 mA at 1.2, 1.8 and 2.5 V (model).
+logic_reset). With the model's default parameters, which are the model bench's tt figures, the stage leaves
+four segments at 44.5, 50.6 and 32.9 mA of a falling load and returns to four at 58.0, 61.0 and 39.4 mA of
+a rising one at 1.2, 1.8 and 2.5 V; at 1.2 and 1.8 V it narrows on to one segment at 24.9 and 12.9 mA
+(model, `signoff sim signoff/morbuck.toml logic_bench`, 2026-12-24, after the CI run).
 
 width_select is also taken through the kit's stock OpenROAD flow to a routed layout, timed at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (logic_flow, 2026-12-24, flow):
