@@ -146,3 +146,13 @@ phase margin of 68.1 degrees at tt, 71.2 degrees at ss_hot and 61.7 degrees at f
   loaded gain is 8.6, under the target of 10. More tail current or a larger R3 with a smaller C3 would
   restore it, at the cost of supply current or of the pole near 8 MHz. The phase margin holds at
   61.6 degrees there all the same.
+
+## Output noise in loop_gain
+
+loop_gain also runs `.noise` at VOUT with the loop closed, for the datasheet's noise estimate. Three things
+stopped it at first. ngspice has no noise analysis under KLU, which the configuration sets for every run, so
+the deck switches to the sparse solver (`option sparse`) before it. The deck's `save` list kept the noise
+vectors from being stored, so `delete all` clears it first. And the noise input source needs an AC value,
+so VREF carries `ac 0`. The bench's 1 kohm reference filter is marked `noisy=0`, because it is the bench's
+and not the macro's. The spot density is read at the sweep's 1 MHz point by index, since `meas` does not
+take a noise analysis.

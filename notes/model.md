@@ -60,3 +60,10 @@ dead_time fails at tt on all 10 samples (-0.31 to -0.29 ns). On a patched copy a
 block decks gave T_DT 0.26 ns (from 0.98), V_DT 0.03 V (from 0.77), E_SW 240 pJ (from 23) and I_AVDD
 1.59 mA (from 1.47), and the model's efficiency at 1.8 V and 60 mA fell from 75.2% to 70.9% (model bench
 by hand, stopped after the model, 2026-12-24). The whole-circuit run was not made on the copy.
+
+## Defaults
+
+The model's defaults were first guesses from the loss table (4.4 ohm a segment, a gain of 1000), and the
+logic bench, which runs the model without parameters, drew its load points from them. The defaults are now
+the model bench's tt figures of the CI run, and the logic bench still passes all 201 checks with them
+(and fails 21 with the swapped-hysteresis fault applied to a copy).
