@@ -3,7 +3,8 @@
 #
 # tclsh benches/parallel.tcl POST DECK ...
 # Each deck is a plain testbench with $ROOT; every one runs in its own ngspice
-# with one thread, then the Tcl script POST reads the waveforms they wrote.
+# with one thread, then the Tcl script POST reads the waveforms they wrote. POST gets
+# the run names (each deck's file name without .sp) as its arguments.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools runs.tcl]
@@ -87,7 +88,7 @@ if {[dict exists $first reverse_coil_ma]} {
 puts [format "device_margin_v = %.4f" [runs::device_margin $peaks $env(SIGNOFF_VDD)]]
 
 # figures from the waveforms
-if {[catch {exec tclsh [file join $root $post] 2>@1} output]} {
+if {[catch {exec tclsh [file join $root $post] {*}$names 2>@1} output]} {
     puts $output
     puts "post script failed"
     exit 1

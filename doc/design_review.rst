@@ -205,9 +205,10 @@ Review of the first circuit
      - serious
      - in forced CCM the ZCD threshold moves to about -150 mA, its latch cuts the LS there and the HS
        turns on after the dead time
-     - state_change at every corner, both pin orders (rows state_change_settling and
-       peak_reverse_current, at most 250 mA); both met at every corner in the clean-clone CI run
-       of 2026-12-24 (1.09 to 1.25 us, 144 to 154 mA)
+     - state_change with S1 first at every corner (rows state_change_settling and
+       peak_reverse_current, at most 250 mA), and state_change_s0_first at tt (rows
+       state_change_s0_first_settling and peak_reverse_current_s0_first); with both orders at every
+       corner, all met in the clean-clone CI run of 2026-12-24 (1.09 to 1.25 us, 144 to 154 mA)
    * - R8 device peaks beyond the supply
      - eff_1v8_80ma at tt: LX falls to -1.7 V at each HS turn-off and the HS sees 5.0 V of VDS
      - serious

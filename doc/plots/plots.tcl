@@ -109,15 +109,17 @@ set ylabel 'output (V)'
 set key bottom right
 plot [corner_lines "$run/load_step/%c/vload.dat" {($1*1e6):2} %c]"
 
-# state change, both pin orders
+# state change, S1 first at every corner and S0 first at tt
+set s0_first [file join $run state_change_s0_first tt s0_first.dat]
+slurp $s0_first
 draw state_change "set multiplot layout 1,2
 set title '1.8 V to 1.2 V at 60 mA, S1 first (transistor)'
 set xlabel 'time (us)'
 set ylabel 'output (V)'
 set key top right
 plot [corner_lines "$run/state_change/%c/s1_first.dat" {($1*1e6):2} %c]
-set title 'S0 first'
-plot [corner_lines "$run/state_change/%c/s0_first.dat" {($1*1e6):2} %c]
+set title 'S0 first, tt'
+plot '$s0_first' using (\$1*1e6):2 with lines lw 1.5 lc rgb '[dict get $colours tt]' title 'tt'
 unset multiplot"
 
 # loop gain at the sense pin, each state and load, tt

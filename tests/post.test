@@ -1,0 +1,52 @@
+# State change figures tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases post]
+
+# run a post script on a case folder with run names and return its name = value figures
+proc post_figures {script case args} {
+    global root cases
+    set env_saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join $cases $case]
+    try {
+        set output [exec tclsh [file join $root benches post $script] {*}$args 2>@1]
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $env_saved
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) < $tolerance}
+}
+
+# settling 1.0 us after the pins with S1 first, 0.6 us with S0 first
+test state-change-worst "the slower order is the worst, in either order of the runs" -body {
+    set first [post_figures state_change.tcl state_change s1_first s0_first]
+    set second [post_figures state_change.tcl state_change s0_first s1_first]
+    list [near [dict get $first settling_s1_first_us] 1.0 0.02] \
+        [near [dict get $first settling_s0_first_us] 0.6 0.02] \
+        [near [dict get $first settling_us] 1.0 0.02] [near [dict get $second settling_us] 1.0 0.02]
+} -result {1 1 1 1}
+
+test state-change-one "one run gives its own settling" -body {
+    set figures [post_figures state_change.tcl state_change s0_first]
+    list [near [dict get $figures settling_us] 0.6 0.02] [dict exists $figures settling_s1_first_us]
+} -result {1 0}
+
+test state-change-missing "a run without its waveform fails" -body {
+    post_figures state_change.tcl state_change s1_first other
+} -returnCodes error -match glob -result {*other.dat is missing*}
+
+test state-change-no-run "no run name fails" -body {
+    post_figures state_change.tcl state_change
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests

@@ -37,7 +37,7 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 |---|---|---|---|---|---|
 | regulation_tt, regulation | at most 2% | 0.84% | 0.84% at tt (0.59 to 0.78% elsewhere) | converter | met |
 | startup | at most 10 us | 1.91 us | 2.45 us at ss_hot | converter | met |
-| state_change_settling | at most 2.0 us | 1.09 us | 1.25 us at ss_hot | state_change, both pin orders | met |
+| state_change_settling | at most 2.0 us | 1.09 us | 1.25 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.2% | 74.2% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.6% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
 | load_step_recovery | at most 1.0 us | 0.86 us | 0.91 us at ss_hot | load_step | met |
@@ -52,7 +52,8 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | ea_divider_error (own row) | at most 1% | 0.38%, worst of 10 samples | 0.43% at ff_cold | ea_match | met |
 | clamp_phase_margin (own row) | at least 45 deg | 50.2 deg | 49.5 deg at ff_cold | ea_clamp_loop | met |
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
-| peak_reverse_current (own row) | at most 250 mA | 145 mA | 154 mA at ff_cold | state_change | met |
+| peak_reverse_current (own row) | at most 250 mA | 145 mA | 154 mA at ff_cold | state_change (S1 first) | met |
+| state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.09 us, 145 mA | (tt only) | state_change_s0_first | met (signoff sim at tt, not yet in a CI run) |
 | startup_overshoot (own row) | at most 3% | 5.02% | 5.41% at ss_cold | converter | missed (pending) |
 | peak_coil_current (own row) | at most 350 mA | 411 mA | 421 mA at ff_cold | converter | missed, current limit held low (pending) |
 | device_peaks_* (own rows) | margin at least 0 V | -0.24 to -1.42 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |

@@ -138,7 +138,8 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 | output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.59 | 0.84 | 0.84 | % | extracted |
 | start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.59 | 1.91 | 2.45 | us | extracted |
 | start-up overshoot, period mean | same | 3.93 | 5.02 | 5.41 | % | extracted |
-| state change settling | 1.8 to 1.2 V at 60 mA, both pin orders | 1.09 | 1.09 | 1.25 | us | extracted |
+| state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.09 | 1.09 | 1.25 | us | extracted |
+| state change settling | same, S0 first | | 1.09 | | us | extracted, tt only |
 | reverse coil current in a state change | same | 144 | 145 | 154 | mA | extracted |
 | efficiency | 1.8 V, 80 mA | 74.2 | 77.2 | 77.8 | % | extracted |
 | efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.6 | 63.6 | % | extracted |
@@ -235,9 +236,11 @@ The load steps from 30 to 90 mA in 10 ns at 1.8 V (extracted, load_step).
 
 ![state change](state_change.png)
 
-The state pins change from 1.8 V to 1.2 V at 60 mA at 0.3 us, once with S1 first and once with S0 first
-(extracted, state_change). Forced CCM pulls the output down through the low side, with reverse coil current
-down to 154 mA at ff_cold.
+The state pins change from 1.8 V to 1.2 V at 60 mA at 0.3 us with S1 first at every corner (extracted,
+state_change), and with S0 first at tt alone (extracted, state_change_s0_first), because the width logic
+takes the pins on two clock samples and no corner changes which order it sees. Forced CCM pulls the output
+down through the low side, with reverse coil current down to 154 mA at ff_cold. The plot still shows the CI run of
+2026-12-24, in which both orders ran at every corner.
 
 ## Loop
 

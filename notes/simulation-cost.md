@@ -238,3 +238,25 @@ corner a whole-circuit run of 1.5 us, 386 to 584 s of CPU, beside about 125 s of
 bench (13 s) and the logic flow (about 120 s), and two faults (the swapped hysteresis in Icarus and the
 dead-time slip, which replays power_stage on 40 sample-corner runs); the faults check took 228 s of wall
 time. The total rose by 1 583 s. The budget of 10 000 s stays missed by a factor of 2.5.
+
+## Run schedule
+
+The whole-circuit runs are cut towards at most 12 simulated microseconds a corner and 8 at tt alone. Before
+these changes they came to 16.6 us a corner and 10.0 us more at tt. Figures below come from `signoff sim
+signoff/morbuck.toml BENCH --corner tt` (extracted segments), with the CPU taken from the shell's `time`
+around the command while other sign-off runs shared the machine.
+
+### Second pin order at tt alone
+
+The width logic takes S1 and S0 on two clock samples, so the 3 ns skew between them decides nothing that a
+process corner could change. state_change keeps S1 first at every corner, the order that settled later in
+the recorded ff_cold runs (0.69 against 0.64 us, notes on integration), and state_change_s0_first runs S0
+first at tt with its own rows.
+
+| run at tt | simulated | CPU | settling | reverse coil current | device margin |
+|---|---|---|---|---|---|
+| S1 first, state_change | 2.3 us | 757 s | 1.0938 us | 145.10 mA | -0.7492 V |
+| S0 first, state_change_s0_first | 2.3 us | 776 s | 1.0938 us | 145.19 mA | -0.7498 V |
+
+The two orders agree within 0.1 mA and 1 mV at tt, as the clean-clone CI run of 2026-12-24 found at every
+corner (1.09 to 1.25 us, 144 to 154 mA over both). Each corner but tt loses 2.3 us, and tt keeps both.
