@@ -1,4 +1,4 @@
-# State change figures tests
+# Converter and state change figures tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -48,5 +48,23 @@ test state-change-missing "a run without its waveform fails" -body {
 test state-change-no-run "no run name fails" -body {
     post_figures state_change.tcl state_change
 } -returnCodes error -match glob -result {*usage*}
+
+# 1.2 V exact, 1.8 V 1% high, 2.5 V 1% low, start overshoot 5%
+test converter-levels "each level from its own window, the worst error 1%" -body {
+    set figures [post_figures converter.tcl converter start changes]
+    list [near [dict get $figures vout_1v2_v] 1.2 1e-4] [near [dict get $figures vout_1v8_v] 1.818 1e-4] \
+        [near [dict get $figures vout_2v5_v] 2.475 1e-4] [near [dict get $figures vout_error_pct] 1.0 0.01] \
+        [near [dict get $figures startup_overshoot_pct] 5.0 0.01]
+} -result {1 1 1 1 1}
+
+# the output enters 2% of 1.8 V 0.28 us after the first change and 2% of 2.5 V 0.39 us after the second
+test converter-settling "settling from each change, judged before the next" -body {
+    set figures [post_figures converter.tcl converter start changes]
+    list [near [dict get $figures settling_up_us] 0.28 0.02] [near [dict get $figures settling_top_us] 0.39 0.02]
+} -result {1 1}
+
+test converter-short "a change run that ends early fails" -body {
+    post_figures converter.tcl converter_short start changes
+} -returnCodes error -match glob -result {*does not cover*}
 
 cleanupTests

@@ -1,38 +1,0 @@
-morbuck change from 1.8 V at 60 mA to 2.5 V at 90 mA
-
-.include $ROOT/spice/morbuck.spice
-.include $ROOT/benches/board.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-* logic starts in regulation at 1.8 V with four segments
-.model ws_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/width_select.vvp" "+start_state=1" "+start_width=2"]
-
-* S from 01 to 11 at 0.2 us, load from 30 to 27.8 ohm at the same time
-Vrst rst_src 0 {vdd_core}
-Vs0 s0_src 0 {vdd_core}
-Vs1 s1_src 0 pwl(0 0 0.2u 0 0.2001u {vdd_core})
-Vrload rload 0 pwl(0 30 0.2u 30 0.21u 27.8)
-.param t_quiet=0.1u
-
-* start near steady state: output, LX, soft start, VC and FB at their running levels,
-* both switches off for the operating point
-.ic v(vload)=1.8 v(xb.lx)=1.8 v(xb.xdut.ss)=1.6 v(xb.xdut.vc)=1.22 v(xb.xdut.fb)=0.6
-+ v(xb.xdut.hs_on)=0 v(xb.xdut.ls_on)=0
-
-.control
-* The bridges would cut trtol to 1 and double the run time.
-set xtrtol=7
-save v(vload) v(xb.xdut.vc) i(v.xb.vcoil_meter)
-tran 0.2n 1.5u
-meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=1.5u
-meas tran coil_peak_a max i(v.xb.vcoil_meter)
-let coil_peak_ma = 1000 * coil_peak_a
-print coil_peak_ma
-* output ripple over the last 8 cycles, 2.5 V at 90 mA
-meas tran ripple_v pp v(vload) from=1.375u to=1.5u
-let ripple_mv = 1000 * ripple_v
-print ripple_mv
-wrdata top.dat v(vload)
-.endc
-.end

@@ -260,3 +260,111 @@ first at tt with its own rows.
 
 The two orders agree within 0.1 mA and 1 mV at tt, as the clean-clone CI run of 2026-12-24 found at every
 corner (1.09 to 1.25 us, 144 to 154 mA over both). Each corner but tt loses 2.3 us, and tt keeps both.
+
+### Converter changes as one run
+
+The changes to 1.8 V and to 2.5 V ran as two decks of 1.5 us, each from typed states. They are now one deck
+(changes), in which S goes from 00 to 01 at 0.2 us and from 01 to 11 at 1.5 us, so the change to 2.5 V
+starts from the state that the change to 1.8 V reached, forced CCM over and the width chosen by the logic.
+Up to 1.5 us the deck is the old up run, so the 1.8 V window (1.2 to 1.5 us) reads what it read.
+
+The change to 1.8 V is slow. The mean over four cycles was 1.739 V at 0.8 us, 1.795 V at 1.0 us, 1.806 V at
+1.1 us and 1.816 V at 1.4 us, still creeping up by about 2 mV each 0.1 us. A first try with the second change
+at 1.1 us read 1.788 V over 0.8 to 1.1 us, and a second one at 1.4 us read 1.8125 V over 1.1 to 1.4 us, so the
+change waits until 1.5 us. After the second change the output reaches 2.500 V 0.7 us later and 2.515 V 0.9 us
+later, and the 2.5 V window is 0.7 to 1.0 us after the change (2.2 to 2.5 us), against 1.0 to 1.3 us in the
+old top run. The coil peaks higher in the change to 2.5 V from the reached state than from typed states.
+
+| run at tt | simulated | 1.8 V | 2.5 V | settling up, top | coil peak | ripple at 2.5 V | device margin | accepted points | rejected | iterations | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| up and top, CI run of 2026-12-24 | 3.0 us | | | | 410.6 mA | | -1.42 V | | | | |
+| changes, second change at 1.1 us | 2.2 us | 1.7880 V | 2.5151 V | 0.641, 0.500 us | 424.6 mA | 28.4 mV | -1.411 V | 41 976 | 15 333 | 220 602 | 726 s |
+| changes, second change at 1.4 us | 2.4 us | 1.8125 V | 2.5127 V | 0.641, 0.500 us | 417.7 mA | 27.4 mV | -1.410 V | 46 451 | 17 148 | 244 693 | 827 s |
+| changes, second change at 1.5 us (kept) | 2.5 us | 1.8152 V | 2.5126 V | 0.641, 0.500 us | 416.3 mA | 27.5 mV | -1.411 V | 48 459 | 17 882 | 255 095 | 889 s |
+
+The start run is unchanged, so its figures (1.2 V, start-up, overshoot) are those of the CI run. The up and
+top decks were not run again, so the CI run gives the only old figures at tt. Its regulation at tt, 0.84%,
+is the 1.8 V level that the kept deck reads again (1.8152 V, 0.842%). The coil peak (peak_coil_current,
+pending) rises from 410.6 to 416.3 mA. The copies of the deck that were run also wrote VC and the coil
+current, and were started with `.option acct`; CPU is user time with other sign-off runs on the machine.
+
+### Efficiency windows from running states
+
+The efficiency decks started from typed levels (VC 1.25 V at 1.8 V and 80 mA, where the loop runs at 1.35 V,
+and no coil current) and read their 48 cycles from 0.755 us. Copies of the old decks with `.option acct`
+wrote every loop state at 1.5 us, which falls at the same phase of the clock as t = 0 (96 periods), and the
+new decks type those states: output, VC, FB, soft start, the ramp and its bottom plate, the three nodes of
+the compensation network, and LX at the level that carries the coil current of that instant through the
+coil and bond wire resistance in the operating point, with both switches off.
+
+That alone was not enough. The first new eff_1v8_80ma, with its window from 0.208 us, read 75.27% against
+77.20%, because its input power was 3.1 mW higher. The operating point charges the 1 uF input capacitor to
+the full supply, and the supply trace (5 nH) then rings it down to the running level with a time constant
+near 0.14 us, while 1 mV on that capacitor is 3.3 nJ, 4.4 mW over the window. Typing the capacitor's node
+at the supply less the drop of the supply current across the 50 mohm trace fixed it.
+
+| eff_1v8_80ma at tt | simulated | window | efficiency | stored energy | device margin | accepted points | rejected | iterations | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| old deck | 1.51 us | 0.755 to 1.505 us | 77.200% | 2.76 mW | -0.748 V | 30 308 | 10 991 | 159 416 | 470 s |
+| running states, no supply state | 0.96 us | 0.208 to 0.958 us | 75.270% | 1.44 mW | -0.695 V | 19 135 | 6 843 | 100 643 | 317 s |
+| running states and supply, 1.51 us copy | 1.51 us | 0.208 to 0.958 us | 77.149% | 1.43 mW | -0.693 V | 30 107 | 10 816 | 158 226 | 616 s |
+
+The last run read 77.107, 77.200, 77.308, 77.328 and 77.318% over windows that start 16, 24, 32, 40 and 48
+cycles after the first edge, so the window from 13 cycles is within 0.06 points of the old figure and within
+0.2 points of the later windows. Output mean, ripple (31.4 against 31.1 mV) and lowest coil current (19.5
+against 19.4 mA) agree. The deck now ends at 0.96 us.
+
+eff_1v2_20ma was tried the same way and is left as it was. The logic must enter with four segments and narrow
+by itself, which takes 16 DCM cycles, and it narrowed at 0.304 us from the running states (0.288 us in the
+old deck). A 1.51 us copy of the new deck read, over 48 cycles from 20, 24, 32, 40 and 48 cycles after the
+first edge, 55.65, 58.45, 60.16, 58.62 and 59.45%, against 59.59% from the old deck. At 1.2 V and 20 mA the
+DCM plant's pole lies near 34 kHz, so the output is still moving after the width and setting change (1.212 to
+1.198 V over the first window, -2.4 mW of stored energy), and the figure scatters by about a point from one
+window to the next. No window before about 0.75 us is within 0.3 points.
+
+The model bench's whole-circuit run (1.8 V, 60 mA, entered with four segments and the ccm setting) was tried
+with the states of eff_1v8_80ma and its window from 13 cycles, and is left as it was. There was no 1.51 us run
+of the old deck with its states, so the old figure at tt is that of the CI run of 2026-12-24 (76.19%, same
+deck and netlists). Two 1.51 us copies of the new deck at tt read:
+
+| VC typed | over 48 cycles from 13, 16, 24, 32 and 48 cycles | mean VC in the windows | accepted points | rejected | iterations |
+|---|---|---|---|---|---|
+| 1.339 V (80 mA less the coil drop) | 75.36, 75.60, 76.23, 76.50, 76.99% | 1.300 to 1.295 V | 30 742 | 11 504 | 161 616 |
+| 1.2955 V (the first copy's late mean) | 77.06, 76.85, 76.33, 76.44, 76.63% | 1.294 to 1.295 V | 30 658 | 11 499 | 161 107 |
+
+With VC at its level the figure still moves by 0.7 points between windows, and the window from 13 cycles
+reads 0.87 points above the old deck's. At 60 mA the stage sits near the DCM boundary with four segments, and
+the figure is not steady to 0.3 points within 1.5 us from either start.
+
+### Runs at tt alone
+
+These were read but not changed or run again. Each row's case bounds how far its run can shrink:
+
+| testbench | simulated | what the row needs | lever |
+|---|---|---|---|
+| restart | 2.2 us | the lowest output after a 0.5 us reset pulse at 01, output charged to 1.8 V | the 0.1 us before the pulse only settles the typed start, since reset turns the stage off; the 1.6 us after release holds the soft start's return |
+| no_load | 1.2 us | the highest output with no load at 3.6 V, 0.1 mV inside its limit | none: a shorter run sees fewer skipped-cycle pulses and can only read lower |
+| width_sweep, _1v8, _1v2 | 1.85 us each | one narrowing and one widening through the DCM boundary, the profile and 1.85 us named in each row | running states as in eff_1v8_80ma for the first flat load (0.1 us); the dwells are set by the loop's 0.3 us in DCM and the logic's 16 cycles |
+| control_current | 1.01 us | AVDD and DVDD over 32 cycles at 1.8 V and 60 mA | running states would move its window from 0.505 to about 0.21 us, a run of about 0.71 us |
+
+Merging control_current into restart (60 mA, then the load released and the reset pulse) was considered and
+not done, because the output would then enter the reset from a load release instead of at rest.
+
+### Simulated time after these changes
+
+| testbench | before, each corner | after, each corner | before, tt alone | after, tt alone |
+|---|---|---|---|---|
+| converter | 3.0 + 1.5 + 1.5 us | 3.0 + 2.5 us | | |
+| state_change | 2 x 2.3 us | 2.3 us | | |
+| state_change_s0_first | | | | 2.3 us |
+| eff_1v8_80ma | 1.51 us | 0.96 us | | |
+| eff_1v2_20ma | 1.51 us | 1.51 us | | |
+| load_step | 1.5 us | 1.5 us | | |
+| model, whole-circuit run | 1.51 us | 1.51 us | | |
+| restart, no_load, width sweeps, control_current | | | 9.96 us | 9.96 us |
+| sum | 16.63 us | 13.28 us | 9.96 us | 12.26 us |
+
+Over four corners and tt that is 65.4 simulated microseconds against 76.5 (about 3 400 s of CPU less at 310 s
+a microsecond), still above the plan's 12 us a
+corner and 8 us at tt alone. The second pin order adds 2.3 us at tt, so tt alone now needs about 4.3 us
+from its own runs (see the table above).
