@@ -30,17 +30,19 @@ xinv_force force_ccm_d force_ccm_b DVDD AGND sg13g2_inv_1
 xinv_run run_d run_b DVDD AGND sg13g2_inv_1
 
 * level shifters up
+* The lines that change only at a width or state change take the shifter without an output buffer:
+* its latch node drives them, with edges within 5.2 ns on a 50 um leg switch at ss_cold.
 xup_clk DVDD AVDD AGND CLK clk_a level_up
-xup_en0 DVDD AVDD AGND en0_d en0_a level_up
-xup_en1 DVDD AVDD AGND en1_d en1_a level_up
-xup_en2 DVDD AVDD AGND en2_d en2_a level_up
-xup_en3 DVDD AVDD AGND en3_d en3_a level_up
-xup_leg0 DVDD AVDD AGND leg0_d leg0_a level_up
-xup_leg1 DVDD AVDD AGND leg1_d leg1_a level_up
-xup_leg2 DVDD AVDD AGND leg2_d leg2_a level_up
-xup_dcm DVDD AVDD AGND dcm_mode_d dcm_mode_a level_up
-xup_force DVDD AVDD AGND force_ccm_d force_ccm_a level_up
-xup_run DVDD AVDD AGND run_d run_a level_up
+xup_en0 DVDD AVDD AGND en0_d en0_a level_up_static
+xup_en1 DVDD AVDD AGND en1_d en1_a level_up_static
+xup_en2 DVDD AVDD AGND en2_d en2_a level_up_static
+xup_en3 DVDD AVDD AGND en3_d en3_a level_up_static
+xup_leg0 DVDD AVDD AGND leg0_d leg0_a level_up_static
+xup_leg1 DVDD AVDD AGND leg1_d leg1_a level_up_static
+xup_leg2 DVDD AVDD AGND leg2_d leg2_a level_up_static
+xup_dcm DVDD AVDD AGND dcm_mode_d dcm_mode_a level_up_static
+xup_force DVDD AVDD AGND force_ccm_d force_ccm_a level_up_static
+xup_run DVDD AVDD AGND run_d run_a level_up_static
 
 * level shifters down
 xdown_dcm AVDD DVDD AGND dcm_flag_a dcm_flag_d level_down

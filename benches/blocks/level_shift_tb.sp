@@ -26,7 +26,15 @@ cslow slow_in 0 10f
 xdown avdd dvdd 0 slow_in down_out level_down
 xload load_out down_out dvdd 0 sg13g2_inv_1
 
-.save v(clk_in) v(up_out) v(slow_in) v(down_out)
+* static up: a leg line, the largest gate load of the static lines (the divider's 50 um leg switch)
+vstatic static_src 0 pulse({vdd_core} 0 20n 100p 100p 25n 100n)
+xstatic_drv static_in static_src dvdd 0 sg13g2_inv_1
+xstatic dvdd avdd 0 static_in static_out level_up_static
+cstatic static_out 0 20f
+vvout vout 0 1.8
+xdivider 0 vout fb static_out 0 0 feedback_divider
+
+.save v(clk_in) v(up_out) v(slow_in) v(down_out) v(static_in) v(static_out)
 .tran 5p 65n
 
 * clock edges and high time after settling, 50% of each swing
@@ -43,5 +51,13 @@ xload load_out down_out dvdd 0 sg13g2_inv_1
 .meas tran down_fall trig v(slow_in) val='vdd/2' fall=1 targ v(down_out) val='vdd_core/2' fall=1
 .meas tran down_delay_rise_ps param='down_rise*1e12'
 .meas tran down_delay_fall_ps param='down_fall*1e12'
+
+* static line edges, 50% of each swing, and the levels it holds
+.meas tran static_rise trig v(static_in) val='vdd_core/2' rise=1 targ v(static_out) val='vdd/2' rise=1
+.meas tran static_fall trig v(static_in) val='vdd_core/2' fall=1 targ v(static_out) val='vdd/2' fall=1
+.meas tran static_delay_rise_ps param='static_rise*1e12'
+.meas tran static_delay_fall_ps param='static_fall*1e12'
+.meas tran static_high_v find v(static_out) at=44n
+.meas tran static_low_v find v(static_out) at=64n
 
 .end

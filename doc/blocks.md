@@ -1,10 +1,10 @@
 # Block interfaces
 
 Every control block runs from AVDD and AGND (3.0 to 3.6 V, same rail as PVIN). A logic-level signal between
-control blocks swings from AGND to AVDD. Signals from the width logic arrive through level_up, and the two
-signals going to it leave through level_down. Each IB pin sinks a nominal 10 uA out of the block into bias
-(an NMOS mirror drain in bias, compliance down to 0.5 V above AGND), so a block receives its current in a PMOS
-diode of its own. Port order is the order of the table.
+control blocks swings from AGND to AVDD. Signals from the width logic arrive through level_up_static, the
+clock through level_up, and the two signals going to the logic leave through level_down. Each IB pin sinks a
+nominal 10 uA out of the block into bias (an NMOS mirror drain in bias, compliance down to 0.5 V above AGND),
+so a block receives its current in a PMOS diode of its own. Port order is the order of the table.
 
 | cell | ports | notes |
 |---|---|---|
@@ -12,6 +12,7 @@ diode of its own. Port order is the order of the table.
 | gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX SKIP | PWM latch set at a copy of CLK rising delayed about 1 ns at tt, set dominant for a window of about 1 ns in which OFF is ignored; no set in a cycle when SKIP was high at CLK rising, unless FORCE_CCM is high; reset by OFF or ILIM for the rest of the cycle; HS_ON after LS_ON has fallen and a dead time; LS_ON once LX has fallen after HS_ON (a fallback timer turns it on when LX stays high); ZCD latch set by TRIP while LS_ON, cleared by the set; with FORCE_CCM high it also turns the HS on until the next set; RUN low holds both commands off; DCM_FLAG sampled at the set edge, set by a ZCD trip at least 1.2 ns (WIDE low) or 2.9 ns (WIDE high) before it or by a skipped cycle, held for a whole period |
 | input_decap | PVIN PGND | 1 nF, part behind damping rsil |
 | level_up | DVDD AVDD AGND IN OUT | IN from a kit standard cell on DVDD, OUT non-inverted at AVDD level |
+| level_up_static | DVDD AVDD AGND IN OUT | as level_up without the output buffer, for lines that change only at a width or state change; edges within 5.2 ns into 50 um of hv gate |
 | level_down | AVDD DVDD AGND IN OUT | OUT non-inverted at DVDD level |
 | error_amp | AVDD AGND VREF SS FB VC VALLEY RUN IB | the lower of VREF and SS is the reference; VC clamped about 100 mV below VALLEY from below, held there while RUN is low |
 | compensation | AVDD AGND VOUT FB VC DCM | VOUT is VSENSE of pin_damping; R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |

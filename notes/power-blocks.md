@@ -36,6 +36,14 @@ level_down is two inverters on DVDD. Their thick gates take the AVDD swing direc
 level_up is a cross-coupled PMOS pair on AVDD with hv NMOS pull-downs and a two-inverter output buffer.
 The right-hand pull-down has its gate on DVDD and its source on IN, so no DVDD inverter is needed.
 
+level_up_static is the same latch without the buffer, four devices against eight, and its output is the
+right-hand latch node. It carries the lines that change only at a width or state change (en0 to en3,
+leg0 to leg2, dcm_mode, force_ccm, run), while the clock keeps level_up. The heaviest of these loads
+are about 50 um of hv gate each: the divider's leg switch, and on en3 the ZCD's WIDE4 switches with the
+segment gating and gate_timing's WIDE switch. Into the 50 um leg switch and 20 fF of wiring the edges
+stay within 5.2 ns at every corner, a third of a clock period, which the loop and the width logic do
+not see.
+
 ## Layout
 
 `layout/power_segment.tcl` draws the segment in Magic with the kit's own device generator and no router
@@ -78,6 +86,7 @@ Ports are as listed in doc/blocks.md, in the same order.
 | gate_timing | AVDD AGND CLK OFF TRIP FORCE_CCM RUN HS_ON LS_ON DCM_FLAG WIDE ILIM LX |
 | input_decap | PVIN PGND |
 | level_up | DVDD AVDD AGND IN OUT |
+| level_up_static | DVDD AVDD AGND IN OUT |
 | level_down | AVDD DVDD AGND IN OUT |
 
 level_down does not use AVDD inside the cell. The port is kept so that the port list stays as in the table.
@@ -108,6 +117,16 @@ PGND, 1 nH on LX).
 | level_up delay, rise / fall | 584 / 559 ps | 913 / 1082 ps | 405 / 359 ps | level_shift_tb |
 | level_up high-time error | -25 ps | 168 ps | -46 ps | level_shift_tb |
 | level_down delay, rise / fall | 197 / 527 ps | 301 / 882 ps | 131 / 347 ps | level_shift_tb |
+
+level_up_static was measured on its own in level_shift_tb (`signoff sim benches/blocks/blocks.toml
+level_shift_tb`, 2026-12-24, schematic), driving a feedback_divider leg and 20 fF from a kit inverter on
+DVDD. The delays run from the input's 50% to the output's 50%, and the levels are read 20 ns after each
+edge.
+
+| figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| delay, rise / fall | 2.11 / 2.27 ns | 2.59 / 5.20 ns | 1.55 / 1.36 ns |
+| level held, high / low | 3.30 V / 0.6 mV | 3.00 V / 0.9 mV | 3.60 V / 0.4 mV |
 
 The power_stage_tb rows of this table come from the testbench's earlier open-loop form, with a fifth segment
 for the switching charge and the 22.5 ohm load. It now holds the output and prints the device peaks and
@@ -217,6 +236,13 @@ die. Take the input power at the board side of the PVIN bonds.
 **Level shifter delay.** Wider input pull-downs made level_up slower, not faster, because the
 standard-cell inverter that drives IN sees the larger gate. The delay is set by the fight between the
 pull-down (1.08 to 1.32 V on an hv gate) and the cross-coupled PMOS, plus the buffer.
+
+**Static shifter pull-up.** A first cut of level_up_static had its output PMOS at 1 um to charge the
+leg switch faster (1.0 ns rise at tt). The falling edge then took 6.1 ns at tt, and at ss_cold the latch
+never flipped: the output stayed at 2.48 V, because the source-driven pull-down, with only 1.08 V on its
+gate, lost the fight to the wider PMOS. The PMOS is back at level_up's 0.4 um, which gives 5.2 ns at
+ss_cold. The pull-down discharges the load through the DVDD inverter that drives IN, so that inverter
+also sets the falling edge.
 
 **ZCD cut-off latency.** With LS_ON taken from the ZCD latch output, TRIP reached LS_ON after 0.9 ns. The
 latch set term then entered the low-side NAND directly, which gave 0.51 ns. That set term returns as soon

@@ -238,3 +238,31 @@ corner a whole-circuit run of 1.5 us, 386 to 584 s of CPU, beside about 125 s of
 bench (13 s) and the logic flow (about 120 s), and two faults (the swapped hysteresis in Icarus and the
 dead-time slip, which replays power_stage on 40 sample-corner runs); the faults check took 228 s of wall
 time. The total rose by 1 583 s. The budget of 10 000 s stays missed by a factor of 2.5.
+
+## Static level shifters
+
+Ten of the eleven level_up instances carry lines that hold still through a run (en0 to en3, leg0 to leg2,
+dcm_mode, force_ccm, run). They now use level_up_static, the same latch without its output buffer (notes
+on the power stage blocks), so the level shifters up hold 48 MOS instead of 88 and the whole circuit about
+452 MOS instead of 492. The clock keeps level_up.
+
+A 0.3 us piece of eff_1v8_80ma at tt (a copy of the deck cut to `tran 0.2n 0.3u` with `.option acct` and
+`rusage all`, run through `signoff sim --corner tt`, one ngspice thread, schematic blocks and extracted
+segments, 2026-12-24). The counts do not depend on the machine's load. The CPU (user) time does, so every
+run is listed with the load average of the machine while it ran:
+
+| circuit | accepted time points | rejected | transient iterations | CPU (user) | load average |
+|---|---|---|---|---|---|
+| level_up on every line | 6 210 | 2 353 | 32 749 | 100.2 s | below 1 |
+| level_up on every line | 6 210 | 2 353 | 32 749 | 113.9 s | about 8 |
+| level_up_static on the static lines | 6 183 | 2 351 | 32 671 | 100.6 s | about 9 |
+| level_up_static on the static lines | 6 183 | 2 351 | 32 671 | 90.8 s | about 8 |
+
+The step count barely moves, since a static line has no edge in the run. The gain is in the cost of each
+iteration: 2.78 to 3.08 ms against 3.48 ms with the machine equally loaded, 11 to 20% less. That is more
+than the 8% of the MOS that were removed, so part of it is the machine's load, which moved the same deck
+on the unchanged circuit from 100 s to 114 s. Expect about 8 to 12% of the CPU of a whole-circuit run.
+
+The whole eff_1v8_80ma run at tt with level_up_static (`signoff sim signoff/morbuck.toml eff_1v8_80ma
+--corner tt`, 1.51 us) took 446 s of CPU, 296 s a simulated microsecond, with about eight other processes
+on the machine.
