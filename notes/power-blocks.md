@@ -120,8 +120,8 @@ PGND, 1 nH on LX).
 
 level_up_static was measured on its own in level_shift_tb (`signoff sim benches/blocks/blocks.toml
 level_shift_tb`, 2026-12-24, schematic), driving a feedback_divider leg and 20 fF from a kit inverter on
-DVDD. The delays run from the input's 50% to the output's 50%, and the levels are read 20 ns after each
-edge.
+DVDD. The delays run from the input's 50% to the output's 50%, and the levels are read about 20 ns after
+each edge.
 
 | figure | tt | ss_cold | ff_cold |
 |---|---|---|---|

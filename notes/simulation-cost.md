@@ -263,6 +263,16 @@ iteration: 2.78 to 3.08 ms against 3.48 ms with the machine equally loaded, 11 t
 than the 8% of the MOS that were removed, so part of it is the machine's load, which moved the same deck
 on the unchanged circuit from 100 s to 114 s. Expect about 8 to 12% of the CPU of a whole-circuit run.
 
-The whole eff_1v8_80ma run at tt with level_up_static (`signoff sim signoff/morbuck.toml eff_1v8_80ma
---corner tt`, 1.51 us) took 446 s of CPU, 296 s a simulated microsecond, with about eight other processes
-on the machine.
+The whole eff_1v8_80ma run at tt (`signoff sim signoff/morbuck.toml eff_1v8_80ma --corner tt`, 1.51 us,
+schematic blocks and extracted segments), one after the other with the load average near 8 throughout:
+
+| circuit | efficiency | device margin | CPU (user) | per simulated us |
+|---|---|---|---|---|
+| level_up on every line | 77.20% | -0.748 V | 567 s | 375 s |
+| level_up_static on the static lines | 77.16% | -0.749 V | 446 s | 296 s |
+
+The 21% of CPU between them is more than the devices explain and is again partly the machine. The
+efficiency and the device peaks agree within 0.04 points and 1 mV, and the first agrees with the
+77.2% of the clean-clone CI run. width_sweep_1v8 at tt with level_up_static gave 2 width changes, a VC
+step of 49.0 mV at the widening (49.2 mV in the CI run) and a device margin of -0.54 V, so the enable
+lines still change the width within the period that the width logic expects.
