@@ -275,4 +275,6 @@ The 21% of CPU between them is more than the devices explain and is again partly
 efficiency and the device peaks agree within 0.04 points and 1 mV, and the first agrees with the
 77.2% of the clean-clone CI run. width_sweep_1v8 at tt with level_up_static gave 2 width changes, a VC
 step of 49.0 mV at the widening (49.2 mV in the CI run) and a device margin of -0.54 V, so the enable
-lines still change the width within the period that the width logic expects.
+lines still change the width within the period that the width logic expects. restart at tt, where RUN
+falls and rises again through its static shifter, gave an output minimum of 1.791 V, as in the CI run,
+and a device margin of +0.11 V.
