@@ -368,3 +368,43 @@ Over four corners and tt that is 65.4 simulated microseconds against 76.5 (about
 a microsecond), still above the plan's 12 us a
 corner and 8 us at tt alone. The second pin order adds 2.3 us at tt, so tt alone now needs about 4.3 us
 from its own runs (see the table above).
+
+## Static level shifters
+
+Ten of the eleven level_up instances carry lines that hold still through a run (en0 to en3, leg0 to leg2,
+dcm_mode, force_ccm, run). They now use level_up_static, the same latch without its output buffer (notes
+on the power stage blocks), so the level shifters up hold 48 MOS instead of 88 and the whole circuit about
+452 MOS instead of 492. The clock keeps level_up.
+
+A 0.3 us piece of eff_1v8_80ma at tt (a copy of the deck cut to `tran 0.2n 0.3u` with `.option acct` and
+`rusage all`, run through `signoff sim --corner tt`, one ngspice thread, schematic blocks and extracted
+segments, 2026-12-24). The counts do not depend on the machine's load. The CPU (user) time does, so every
+run is listed with the load average of the machine while it ran:
+
+| circuit | accepted time points | rejected | transient iterations | CPU (user) | load average |
+|---|---|---|---|---|---|
+| level_up on every line | 6 210 | 2 353 | 32 749 | 100.2 s | below 1 |
+| level_up on every line | 6 210 | 2 353 | 32 749 | 113.9 s | about 8 |
+| level_up_static on the static lines | 6 183 | 2 351 | 32 671 | 100.6 s | about 9 |
+| level_up_static on the static lines | 6 183 | 2 351 | 32 671 | 90.8 s | about 8 |
+
+The step count barely moves, since a static line has no edge in the run. The gain is in the cost of each
+iteration: 2.78 to 3.08 ms against 3.48 ms with the machine equally loaded, 11 to 20% less. That is more
+than the 8% of the MOS that were removed, so part of it is the machine's load, which moved the same deck
+on the unchanged circuit from 100 s to 114 s. Expect about 8 to 12% of the CPU of a whole-circuit run.
+
+The whole eff_1v8_80ma run at tt (`signoff sim signoff/morbuck.toml eff_1v8_80ma --corner tt`, 1.51 us,
+schematic blocks and extracted segments), one after the other with the load average near 8 throughout:
+
+| circuit | efficiency | device margin | CPU (user) | per simulated us |
+|---|---|---|---|---|
+| level_up on every line | 77.20% | -0.748 V | 567 s | 375 s |
+| level_up_static on the static lines | 77.16% | -0.749 V | 446 s | 296 s |
+
+The 21% of CPU between them is more than the devices explain and is again partly the machine. The
+efficiency and the device peaks agree within 0.04 points and 1 mV, and the first agrees with the
+77.2% of the clean-clone CI run. width_sweep_1v8 at tt with level_up_static gave 2 width changes, a VC
+step of 49.0 mV at the widening (49.2 mV in the CI run) and a device margin of -0.54 V, so the enable
+lines still change the width within the period that the width logic expects. restart at tt, where RUN
+falls and rises again through its static shifter, gave an output minimum of 1.791 V, as in the CI run,
+and a device margin of +0.11 V.
