@@ -37,7 +37,12 @@ ipreset 0 lx pwl(0 {iavg} 10p 0)
 
 .save v(pvin) v(pgnd) v(xseg0.hs_gate) v(xseg1.hs_gate) v(xseg2.hs_gate) v(xseg3.hs_gate)
 + v(xseg0.ls_gate) v(xseg1.ls_gate) v(xseg2.ls_gate) v(xseg3.ls_gate)
-.tran 10p {t0+2*period+4n}
+.tran 10p {t0+2*period+4n} 0 50p
+
+* The operating point goes straight to source stepping: Newton and both gmin steppings fail on the
+* latches of gate_timing, which cost more than half of each run. The 50 ps step ceiling in place of
+* the 10 ps print step moves the dead time by under 2 ps (notes on simulation cost).
+.option gminsteps=0
 
 * Shoot-through can run from any segment's high side to any segment's low side, so each edge is
 * taken from the last high side to turn off (largest VGS) and the first low side to turn on.
