@@ -52,16 +52,16 @@ xinv_run run_d run_b dvdd agnd sg13g2_inv_1
 
 * level shifters up and down
 xup_clk dvdd avdd agnd clk clk_a level_up
-xup_en0 dvdd avdd agnd en0_d en0_a level_up
-xup_en1 dvdd avdd agnd en1_d en1_a level_up
-xup_en2 dvdd avdd agnd en2_d en2_a level_up
-xup_en3 dvdd avdd agnd en3_d en3_a level_up
-xup_leg0 dvdd avdd agnd leg0_d leg0_a level_up
-xup_leg1 dvdd avdd agnd leg1_d leg1_a level_up
-xup_leg2 dvdd avdd agnd leg2_d leg2_a level_up
-xup_dcm dvdd avdd agnd dcm_mode_d dcm_mode_a level_up
-xup_force dvdd avdd agnd force_ccm_d force_ccm_a level_up
-xup_run dvdd avdd agnd run_d run_a level_up
+xup_en0 dvdd avdd agnd en0_d en0_a level_up_static
+xup_en1 dvdd avdd agnd en1_d en1_a level_up_static
+xup_en2 dvdd avdd agnd en2_d en2_a level_up_static
+xup_en3 dvdd avdd agnd en3_d en3_a level_up_static
+xup_leg0 dvdd avdd agnd leg0_d leg0_a level_up_static
+xup_leg1 dvdd avdd agnd leg1_d leg1_a level_up_static
+xup_leg2 dvdd avdd agnd leg2_d leg2_a level_up_static
+xup_dcm dvdd avdd agnd dcm_mode_d dcm_mode_a level_up_static
+xup_force dvdd avdd agnd force_ccm_d force_ccm_a level_up_static
+xup_run dvdd avdd agnd run_d run_a level_up_static
 xdown_dcm avdd dvdd agnd dcm_flag_a dcm_flag_d level_down
 xdown_high avdd dvdd agnd ea_high_a ea_high_d level_down
 

@@ -57,8 +57,10 @@ ipreset 0 lx_m pwl(0 {iavg+20m} 10p 0)
 .save v(lx) v(pvin) v(pgnd) v(pvin_s) i(vpvin) i(vlx_meter) v(vout)
 
 .control
+* Both runs step at 50 ps at most, not at the 10 ps print step: the stage's power moves by 0.2%,
+* the dead-time share by 1.3%, and the deck takes a third of the CPU (notes on simulation cost).
 * first run: mean of LX over the second period, and the duty's step for the second run
-tran 10p 32.25n
+tran 10p 32.25n 0 50p
 meas tran lx_first_v avg v(lx) from=16.625n to=32.25n
 meas tran supply_v avg v(pvin_s) from=16.625n to=32.25n
 let step = (1.8 + 1.34*0.06 - lx_first_v) / supply_v
@@ -67,7 +69,7 @@ reset
 
 * second run, the last three of its five periods; the supply's power is taken ahead of its
 * bond resistance, which the model adds to both switches
-tran 10p 79.125n
+tran 10p 79.125n 0 50p
 let p_stage = -v(pvin_s)*i(vpvin) - v(lx)*i(vlx_meter)
 meas tran p_stage_w avg p_stage from=32.25n to=79.125n
 meas tran iout_a avg i(vlx_meter) from=32.25n to=79.125n
