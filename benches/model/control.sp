@@ -94,7 +94,8 @@ ipreset 0 lx pwl(0 60m 10p 0)
 .ic v(ss)=1.6 v(vc)=1.12 v(fb)=0.6
 
 .save v(lx) v(vc) i(vavdd) i(vdvdd)
-.tran 10p {t0+3*period}
+* a 50 ps step ceiling, not the 10 ps print step: the AVDD current moves by 0.3% at less than half the CPU
+.tran 10p {t0+3*period} 0 50p
 
 * third period; each supply current is negative into its source
 .param tw1={t0+2*period} tw2={t0+3*period}
