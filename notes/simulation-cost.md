@@ -312,7 +312,11 @@ at the supply less the drop of the supply current across the 50 mohm trace fixed
 The last run read 77.107, 77.200, 77.308, 77.328 and 77.318% over windows that start 16, 24, 32, 40 and 48
 cycles after the first edge, so the window from 13 cycles is within 0.06 points of the old figure and within
 0.2 points of the later windows. Output mean, ripple (31.4 against 31.1 mV) and lowest coil current (19.5
-against 19.4 mA) agree. The deck now ends at 0.96 us.
+against 19.4 mA) agree. That deck ended at 0.96 us, but at ss_hot it stopped 3.8 ps into the transient with
+a time step too small (`signoff sim --corner ss_hot`, 2026-12-24). The operating point holds LX 0.16 V over
+the output to carry the coil current with both switches off, and once the transient frees LX the coil drives
+it below PGND before any gate has moved. The states were read at tt and do not hold at the other corners, so
+eff_1v8_80ma is back to its 1.51 us deck and window from 0.755 us.
 
 eff_1v2_20ma was tried the same way and is left as it was. The logic must enter with four segments and narrow
 by itself, which takes 16 DCM cycles, and it narrowed at 0.304 us from the running states (0.288 us in the
@@ -357,17 +361,16 @@ not done, because the output would then enter the reset from a load release inst
 | converter | 3.0 + 1.5 + 1.5 us | 3.0 + 2.5 us | | |
 | state_change | 2 x 2.3 us | 2.3 us | | |
 | state_change_s0_first | | | | 2.3 us |
-| eff_1v8_80ma | 1.51 us | 0.96 us | | |
+| eff_1v8_80ma | 1.51 us | 1.51 us | | |
 | eff_1v2_20ma | 1.51 us | 1.51 us | | |
 | load_step | 1.5 us | 1.5 us | | |
 | model, whole-circuit run | 1.51 us | 1.51 us | | |
 | restart, no_load, width sweeps, control_current | | | 9.96 us | 9.96 us |
-| sum | 16.63 us | 13.28 us | 9.96 us | 12.26 us |
+| sum | 16.63 us | 13.83 us | 9.96 us | 12.26 us |
 
-Over four corners and tt that is 65.4 simulated microseconds against 76.5 (about 3 400 s of CPU less at 310 s
-a microsecond), still above the plan's 12 us a
-corner and 8 us at tt alone. The second pin order adds 2.3 us at tt, so tt alone now needs about 4.3 us
-from its own runs (see the table above).
+Over four corners and tt that is 67.6 simulated microseconds against 76.5 (about 2 800 s of CPU less at 310 s
+a microsecond), still above the plan's 12 us a corner and 8 us at tt alone. The second pin order adds 2.3 us
+at tt, so tt alone would need to lose about 4.3 us of its own runs (see the table above).
 
 ## Static level shifters
 
