@@ -411,3 +411,145 @@ step of 49.0 mV at the widening (49.2 mV in the CI run) and a device margin of -
 lines still change the width within the period that the width logic expects. restart at tt, where RUN
 falls and rises again through its static shifter, gave an output minimum of 1.791 V, as in the CI run,
 and a device margin of +0.11 V.
+## Looser tolerance for the whole-circuit testbenches
+
+The whole-circuit testbenches now take their clock from a smooth source and run at reltol 2e-3, except
+no_load, which keeps 1e-3. The block testbenches stay at 1e-3. In the board deck the clock is a B source
+`V = vdd_core/2*(1+tanh(68.3*sin(2*pi/15.625n*(time-5.05n))))`, which has the 80 ps 10-90% edge of the
+100 ps pulse and the same 50% points (5.05 ns and 12.8625 ns), and it sets no breakpoints. An
+`.option reltol=2e-3` in the board deck overrides the header's 1e-3 (the run log printed "reltol (current) =
+0.002"), and no_load's own `.option reltol=1e-3`, read after the board deck, overrides it again.
+
+Every whole-circuit run at tt and ss_hot with reltol 2e-3 ended normally, and every figure moved by less than
+its tolerance (0.3 points of efficiency, 0.05% of output error, 0.03 us of settling or recovery, 0.05 V of
+device margin) but one. The highest output of no_load moved by 4.8 mV (0.40% of 1.2 V). xtrtol 12 with
+reltol 1e-3 and the smooth clock, the fallback, moved it by 3.0 mV, and also passed everywhere else. The
+smooth clock alone moved it by 0.02 mV. A run at reltol 1e-4 read 0.7 mV higher than at 1e-3 (table below),
+so the 0.1 mV by which no_load_vout is met lies inside the simulator's error at 1e-3. no_load keeps 1e-3, at
+which its figure is the one the row was met with, and the tighter reading is written here.
+
+Counts of a 0.3 us copy of eff_1v8_80ma at tt (`.option acct`, through `signoff sim`, 2026-12-24, base
+commit "Notes: the noise run of loop_gain, and the model's defaults"):
+
+| setting | accepted | rejected | iterations | CPU (user) |
+|---|---|---|---|---|
+| reltol 1e-3, pulse clock | 6 210 | 2 353 | 32 749 | 108 s |
+| reltol 2e-3, smooth clock | 3 983 | 1 524 | 23 523 | 85 s |
+| xtrtol 12, reltol 1e-3, smooth clock | 4 346 | 1 707 | 25 377 | 73 s |
+
+Iterations fell by 28% with reltol 2e-3 and by 23% with xtrtol 12. The CPU column moves with the machine's
+load (six to nine other runs), so the iterations are the figure to compare.
+
+Every run below is `signoff sim signoff/morbuck.toml BENCH --corner CORNER` of 2026-12-24 on the same base
+commit, from the schematic with the extracted segments, in one worktree for each setting and corner. CPU is user
+plus system time from `/usr/bin/time`. For the model bench it is only the whole-circuit run. Other ngspice
+runs shared the machine, so CPU varies by about 15% between runs of one setting, and the counts above are
+the firmer figure. Where no baseline was rerun, the figure marked CI comes from the CI run on commit "CI: the
+stock OpenROAD flow's home and tools". Its circuit and testbenches are the same, and the rerun baselines
+matched its figures.
+
+| testbench | corner | figure | reltol 1e-3 | reltol 2e-3 | difference |
+|---|---|---|---|---|---|
+| converter | tt | output error, % | 0.842 | 0.836 | -0.006 |
+| converter | tt | start-up, us | 1.906 | 1.906 | +0 |
+| converter | tt | settling to 1.8 V, us | 0.641 | 0.641 | +0 |
+| converter | tt | settling to 2.5 V, us | 0.531 | 0.547 | +0.016 |
+| converter | tt | start-up overshoot, % | 5.023 | 5.023 | +0 |
+| converter | tt | coil peak, mA | 410.6 | 411.4 | +0.78 |
+| converter | tt | device margin, V | -1.419 | -1.408 | +0.0104 |
+| converter | ss_hot | output error, % | 0.702 | 0.714 | +0.012 |
+| converter | ss_hot | start-up, us | 2.453 | 2.438 | -0.015 |
+| converter | ss_hot | settling to 1.8 V, us | 0.984 | 0.984 | +0 |
+| converter | ss_hot | settling to 2.5 V, us | 0.734 | 0.734 | +0 |
+| converter | ss_hot | start-up overshoot, % | 5.364 | 5.269 | -0.095 |
+| converter | ss_hot | coil peak, mA | 306.8 | 306.7 | -0.03 |
+| converter | ss_hot | device margin, V | -1.209 | -1.224 | -0.0151 |
+| state_change | tt | settling, us | 1.094 | 1.094 | +0 |
+| state_change | tt | settling, S1 first, us | 1.094 | 1.094 | +0 |
+| state_change | tt | settling, S0 first, us | 1.094 | 1.094 | +0 |
+| state_change | tt | reverse current, mA | 145.2 | 145.1 | -0.12 |
+| state_change | tt | device margin, V | -0.7498 | -0.7302 | +0.0196 |
+| state_change | ss_hot | settling, us | 1.25 | 1.25 | +0 |
+| state_change | ss_hot | settling, S1 first, us | 1.25 | 1.25 | +0 |
+| state_change | ss_hot | settling, S0 first, us | 1.25 | 1.234 | -0.0156 |
+| state_change | ss_hot | reverse current, mA | 144 | 143.8 | -0.18 |
+| state_change | ss_hot | device margin, V | -0.8125 | -0.7686 | +0.0439 |
+| eff_1v8_80ma | tt | efficiency, % | 77.2 | 77.05 | -0.155 |
+| eff_1v8_80ma | tt | output, V | 1.809 | 1.808 | -0.0003 |
+| eff_1v8_80ma | tt | ripple, mV | 31.06 | 31.77 | +0.713 |
+| eff_1v8_80ma | tt | coil minimum, mA | 19.4 | 19.41 | +0.006 |
+| eff_1v8_80ma | tt | device margin, V | -0.7477 | -0.702 | +0.0457 |
+| no_load | tt | hs_vgs_peak_v | 3.614 | 3.611 | -0.0031 |
+| no_load | tt | hs_vds_peak_v | 4.444 | 4.431 | -0.0127 |
+| no_load | tt | ls_vgs_peak_v | 3.624 | 3.619 | -0.0053 |
+| no_load | tt | ls_vds_peak_v | 4.198 | 4.19 | -0.008 |
+| no_load | tt | pvin_ring_v | 0.0158 | 0.0158 | +2.9e-05 |
+| no_load | tt | device_margin_v | 0.156 | 0.1687 | +0.0127 |
+| no_load | tt | highest output, V (vout_max_v) | 1.2239 | 1.2191 | -0.0048 (0.40%) |
+| no_load | tt | vout_end_v | 1.199 | 1.199 | +0 |
+| no_load | tt | coil_max_a | 0.0296 | 0.0295 | -9e-05 |
+| no_load | tt | vc_min_v | 0.6679 | 0.6679 | -2e-05 |
+| no_load | tt | coil_max_ma | 29.6 | 29.51 | -0.09 |
+| eff_1v8_80ma | ss_hot | efficiency, % | 74.2 (CI) | 74.18 | -0.02 |
+| eff_1v2_20ma | tt | efficiency, % | 59.6 (CI) | 59.56 | -0.04 |
+| eff_1v2_20ma | ss_hot | efficiency, % | 54.1 (CI) | 54.06 | -0.04 |
+| load_step | tt | recovery, us | 0.86 (CI) | 0.8625 | +0.003 |
+| load_step | ss_hot | recovery, us | 0.91 (CI) | 0.9094 | -0.001 |
+| model | tt | whole-circuit efficiency, % | 76.19 (CI) | 75.96 | -0.23 |
+| model | tt | agreement, points | 1.03 (CI) | 0.79 | -0.24 |
+| model | ss_hot | agreement, points | 0.16 (CI) | 0.18 | +0.02 |
+| restart | tt | lowest output, V | 1.791 (CI) | 1.7913 | +0.0003 |
+| control_current | tt | control current, mA | 1.36 (CI) | 1.363 | +0.003 |
+
+The runs with reltol 2e-3 for which no baseline was rerun printed these device margins: eff_1v8_80ma at
+ss_hot -0.775 V, eff_1v2_20ma -0.257 V (tt) and -0.302 V (ss_hot), load_step -0.841 V (tt) and -0.864 V
+(ss_hot), control_current -0.607 V and restart +0.115 V. The largest moves that stayed within tolerance were the device margins of eff_1v8_80ma and
+state_change at ss_hot (+0.046 and +0.044 V, against 0.05 V) and the whole-circuit efficiency of the model
+bench at tt (-0.23 points, against 0.3).
+
+| testbench | corner | simulated | CPU, reltol 1e-3 | CPU, reltol 2e-3 | per us, 1e-3 | per us, 2e-3 |
+|---|---|---|---|---|---|---|
+| converter | tt | 6.0 us | 2248 s | 1410 s | 375 s | 235 s |
+| converter | ss_hot | 6.0 us | 1667 s | 1203 s | 278 s | 200 s |
+| state_change | tt | 4.6 us | 1569 s | 1280 s | 341 s | 278 s |
+| state_change | ss_hot | 4.6 us | 1502 s | 1041 s | 327 s | 226 s |
+| eff_1v8_80ma | tt | 1.51 us | 482 s | 363 s | 319 s | 240 s |
+| eff_1v8_80ma | ss_hot | 1.51 us | not run | 390 s |  | 259 s |
+| eff_1v2_20ma | tt | 1.51 us | not run | 459 s |  | 304 s |
+| eff_1v2_20ma | ss_hot | 1.51 us | not run | 394 s |  | 261 s |
+| load_step | tt | 1.5 us | not run | 418 s |  | 279 s |
+| load_step | ss_hot | 1.5 us | not run | 375 s |  | 250 s |
+| model, whole-circuit run | tt | 1.51 us | not run | 368 s |  | 244 s |
+| model, whole-circuit run | ss_hot | 1.51 us | not run | 340 s |  | 225 s |
+| restart | tt | 2.2 us | not run | 298 s |  | 135 s |
+| no_load | tt | 1.2 us | 238 s | 167 s | 199 s | 139 s |
+| control_current | tt | 1.01 us | not run | 283 s |  | 280 s |
+
+The width sweeps at tt, and the checks of no_load, were run afterwards in the same way (2026-12-24, same
+base commit):
+
+| testbench | figure | reltol 1e-3 | reltol 2e-3 | xtrtol 12 | difference at 2e-3 |
+|---|---|---|---|---|---|
+| width_sweep | width changes | 2 | 2 | 2 | 0 |
+| width_sweep | VC step, mV | 80.53 | 79.65 | 80.13 | -0.88 |
+| width_sweep | device margin, V | -0.2383 | -0.2349 | -0.2342 | +0.0034 |
+| width_sweep_1v8 | width changes | 2 | 2 | 2 | 0 |
+| width_sweep_1v8 | VC step, mV | 49.18 | 47.74 | 48.69 | -1.44 |
+| width_sweep_1v8 | device margin, V | -0.5441 | -0.5009 | -0.5218 | +0.0432 |
+| width_sweep_1v2 | width changes | 2 | 2 | 2 | 0 |
+| width_sweep_1v2 | VC step, mV | 61.69 | 61.81 | 61.87 | +0.12 |
+| width_sweep_1v2 | device margin, V | -0.6132 | -0.5795 | -0.5837 | +0.0337 |
+
+| no_load at tt | highest output | against reltol 1e-3 |
+|---|---|---|
+| reltol 1e-3, pulse clock (the row's setting) | 1.22390 V | |
+| reltol 1e-3, smooth clock | 1.22388 V | -0.02 mV |
+| reltol 2e-3, smooth clock | 1.21910 V | -4.8 mV |
+| xtrtol 12, reltol 1e-3, smooth clock | 1.22092 V | -3.0 mV |
+| reltol 1e-4, pulse clock | 1.22459 V | +0.7 mV, over the row's 1.224 V |
+
+The other xtrtol 12 figures against reltol 1e-3: converter output error 0.845 and 0.710% (tt, ss_hot), start-up
+1.906 and 2.453 us, device margin -1.414 and -1.218 V; state_change settling 1.094 and 1.250 us, margin -0.732
+and -0.823 V; eff_1v8_80ma 77.09 and 74.15%; eff_1v2_20ma 59.72 and 53.97%; load_step 0.8625 and 0.9094 us;
+model agreement 0.757 and 0.058 points; restart 1.7912 V; control current 1.361 mA. reltol 2e-3 saves more
+iterations, so it is the one kept.
