@@ -100,15 +100,8 @@ Vdsup dsup 0 {vdd_core}
 Vvref vref_src 0 0.6
 Iibias vsup ibias_src 10u
 
-* 64 MHz clock, first rising edge at 5 ns
-* The clock is a smooth source, so its edges set no breakpoints. k = 68.3 gives a
-* 10-90% edge of 80 ps, as a 100 ps linear ramp, and the rising edges cross
-* half supply at 5.05 ns + n * 15.625 ns, where the pulse source crossed.
-Bclk clk_src 0 V={vdd_core}/2*(1+tanh(68.3*sin(2*pi/15.625n*(time-5.05n))))
-
-* Run the whole-circuit testbenches at reltol 2e-3, which overrides the 1e-3 of the
-* simulator header. It cuts the Newton iterations by about a quarter (notes on simulation cost).
-.option reltol=2e-3
+* 64 MHz clock with 100 ps edges, first rising edge at 5 ns
+Vclk clk_src 0 pulse(0 {vdd_core} 5n 100p 100p 7.7125n 15.625n)
 
 * mid trim code 10000
 Vt0 t0 0 0

@@ -13,11 +13,6 @@ Vrst rst_src 0 {vdd_core}
 Vs0 s0_src 0 0
 Vs1 s1_src 0 0
 
-* Keep reltol at 1e-3, over the board deck's 2e-3. The highest output in pulse skipping read
-* 4.8 mV lower at 2e-3 and 0.7 mV higher at 1e-4, against 0.1 mV of margin (notes on
-* simulation cost).
-.option reltol=1e-3
-
 * the amplifier idle: 1 Mohm, 1.2 uA
 Vrload rload 0 1meg
 .param t_quiet=0.1u

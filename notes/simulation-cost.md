@@ -413,20 +413,30 @@ falls and rises again through its static shifter, gave an output minimum of 1.79
 and a device margin of +0.11 V.
 ## Looser tolerance for the whole-circuit testbenches
 
-The whole-circuit testbenches now take their clock from a smooth source and run at reltol 2e-3, except
-no_load, which keeps 1e-3. The block testbenches stay at 1e-3. In the board deck the clock is a B source
-`V = vdd_core/2*(1+tanh(68.3*sin(2*pi/15.625n*(time-5.05n))))`, which has the 80 ps 10-90% edge of the
-100 ps pulse and the same 50% points (5.05 ns and 12.8625 ns), and it sets no breakpoints. An
-`.option reltol=2e-3` in the board deck overrides the header's 1e-3 (the run log printed "reltol (current) =
-0.002"), and no_load's own `.option reltol=1e-3`, read after the board deck, overrides it again.
+Two looser settings were tried on the whole-circuit testbenches, each with the clock from a smooth source,
+and neither is kept. The block testbenches stayed at reltol 1e-3 throughout. In the board deck the clock was
+a B source `V = vdd_core/2*(1+tanh(68.3*sin(2*pi/15.625n*(time-5.05n))))`, which has the 80 ps 10-90% edge
+of the 100 ps pulse and the same 50% points (5.05 ns and 12.8625 ns), and sets no breakpoints. An
+`.option reltol=2e-3` in the board deck overrode the header's 1e-3 (the run log printed "reltol (current) =
+0.002").
 
-Every whole-circuit run at tt and ss_hot with reltol 2e-3 ended normally, and every figure moved by less than
-its tolerance (0.3 points of efficiency, 0.05% of output error, 0.03 us of settling or recovery, 0.05 V of
-device margin) but one. The highest output of no_load moved by 4.8 mV (0.40% of 1.2 V). xtrtol 12 with
-reltol 1e-3 and the smooth clock, the fallback, moved it by 3.0 mV, and also passed everywhere else. The
-smooth clock alone moved it by 0.02 mV. A run at reltol 1e-4 read 0.7 mV higher than at 1e-3 (table below),
-so the 0.1 mV by which no_load_vout is met lies inside the simulator's error at 1e-3. no_load keeps 1e-3, at
-which its figure is the one the row was met with, and the tighter reading is written here.
+At tt and ss_hot every run with reltol 2e-3 ended normally, and every figure moved by less than its
+tolerance (0.3 points of efficiency, 0.05% of output error, 0.03 us of settling or recovery, 0.05 V of device
+margin) but one. The highest output of no_load moved by 4.8 mV (0.40% of 1.2 V). xtrtol 12 with reltol 1e-3,
+the fallback, moved it by 3.0 mV and passed everywhere else. The smooth clock alone moved it by 0.02 mV. A run
+at reltol 1e-4 read 0.7 mV higher than at 1e-3 (table below), so the 0.1 mV by which no_load_vout is met lies
+inside the simulator's error at 1e-3.
+
+With no_load kept at 1e-3, reltol 2e-3 then went into a clean-clone CI run (2026-12-24, commit "Notes: the
+whole-circuit tolerance, xtrtol 12, the width sweeps and the no-load peak at three tolerances"). At ff_cold
+the runs of converter (change to 1.8 and 2.5 V), state_change, eff_1v8_80ma, eff_1v2_20ma and the model
+bench stopped with a time step too small, most of them at the supply trace node (xb.sup_l), after 0.02 to
+1.5 us. The same testbenches with xtrtol 12 in place of reltol 2e-3 (`signoff sim` at ff_cold and ss_cold,
+same day) stopped in state_change and eff_1v8_80ma at ff_cold and in load_step at ss_cold. Both settings
+fail the condition that every testbench runs to its end at every corner, so the whole-circuit testbenches
+run at reltol 1e-3 and xtrtol 7 with the pulse clock again. That run took 14 834 s of CPU for the build and
+`signoff run` before it stopped at the failed rows, with the stopped ff_cold runs counted only up to their
+stop.
 
 Counts of a 0.3 us copy of eff_1v8_80ma at tt (`.option acct`, through `signoff sim`, 2026-12-24, base
 commit "Notes: the noise run of loop_gain, and the model's defaults"):
@@ -551,5 +561,8 @@ base commit):
 The other xtrtol 12 figures against reltol 1e-3: converter output error 0.845 and 0.710% (tt, ss_hot), start-up
 1.906 and 2.453 us, device margin -1.414 and -1.218 V; state_change settling 1.094 and 1.250 us, margin -0.732
 and -0.823 V; eff_1v8_80ma 77.09 and 74.15%; eff_1v2_20ma 59.72 and 53.97%; load_step 0.8625 and 0.9094 us;
-model agreement 0.757 and 0.058 points; restart 1.7912 V; control current 1.361 mA. reltol 2e-3 saves more
-iterations, so it is the one kept.
+model agreement 0.757 and 0.058 points; restart 1.7912 V; control current 1.361 mA.
+
+At ss_cold and ff_cold, xtrtol 12 gave: converter output error 1.261 and 0.795%, start-up 2.109 and 1.578 us;
+eff_1v2_20ma 63.78 and 61.35%; model agreement 0.195 and 0.378 points; at ss_cold eff_1v8_80ma 76.31% and
+state_change settling 1.094 us. The other three runs stopped (above).
