@@ -7,7 +7,7 @@ set folder $env(SIGNOFF_DIR)
 # mean output over the last 0.3 us at each level: the end of the start run, and the 0.3 us
 # before each change of the change run and before its end
 set worst 0.0
-foreach {run target from to} {start 1.2 2.7e-6 3.0e-6 changes 1.8 1.2e-6 1.5e-6 changes 2.5 2.2e-6 2.5e-6} {
+foreach {run target from to} {start 1.2 2.7e-6 3.0e-6 changes 1.8 1.2e-6 1.5e-6 changes 2.5 2.5e-6 2.8e-6} {
     set wave [measure::read_wave [file join $folder $run.dat]]
     set mean [measure::mean $wave $from $to]
     set error [expr {abs($mean - $target) / $target * 100}]
@@ -29,7 +29,7 @@ puts [format "startup_overshoot_pct = %.3f" [measure::overshoot_pct $means 50e-9
 
 # settling after each state change, to 2 percent of the new level, judged up to the next change
 set wave [measure::read_wave [file join $folder changes.dat]]
-foreach {name target from to} {up 1.8 0.2e-6 1.5e-6 top 2.5 1.5e-6 2.5e-6} {
+foreach {name target from to} {up 1.8 0.2e-6 1.5e-6 top 2.5 1.5e-6 2.8e-6} {
     set means [measure::period_means $wave $from $period $to]
     set settling [measure::settle_time $means $from $target 0.02 [lindex $means 0 end]]
     puts [format "settling_%s_us = %.3f" $name [expr {$settling * 1e6}]]

@@ -272,8 +272,14 @@ The change to 1.8 V is slow. The mean over four cycles was 1.739 V at 0.8 us, 1.
 1.1 us and 1.816 V at 1.4 us, still creeping up by about 2 mV each 0.1 us. A first try with the second change
 at 1.1 us read 1.788 V over 0.8 to 1.1 us, and a second one at 1.4 us read 1.8125 V over 1.1 to 1.4 us, so the
 change waits until 1.5 us. After the second change the output reaches 2.500 V 0.7 us later and 2.515 V 0.9 us
-later, and the 2.5 V window is 0.7 to 1.0 us after the change (2.2 to 2.5 us), against 1.0 to 1.3 us in the
-old top run. The coil peaks higher in the change to 2.5 V from the reached state than from typed states.
+later. The coil peaks higher in the change to 2.5 V from the reached state than from typed states.
+
+The deck first ended at 2.5 us and read the 2.5 V level 0.7 to 1.0 us after the change. In a clean-clone CI
+run (2026-12-24, commit "Whole-circuit testbenches back to the pulse clock and reltol 1e-3") that read
+2.5317 V at ss_cold and gave regulation 1.266% there, against 0.78% at most before, because at ss_cold the
+output overshoots to about 2.536 V (period means) 0.75 us after the change and is still falling by 5 mV each
+0.1 us at 2.5 us. The deck now ends at 2.8 us and reads the level 1.0 to 1.3 us after the change, as the old
+top run did.
 
 | run at tt | simulated | 1.8 V | 2.5 V | settling up, top | coil peak | ripple at 2.5 V | device margin | accepted points | rejected | iterations | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -358,7 +364,7 @@ not done, because the output would then enter the reset from a load release inst
 
 | testbench | before, each corner | after, each corner | before, tt alone | after, tt alone |
 |---|---|---|---|---|
-| converter | 3.0 + 1.5 + 1.5 us | 3.0 + 2.5 us | | |
+| converter | 3.0 + 1.5 + 1.5 us | 3.0 + 2.8 us | | |
 | state_change | 2 x 2.3 us | 2.3 us | | |
 | state_change_s0_first | | | | 2.3 us |
 | eff_1v8_80ma | 1.51 us | 1.51 us | | |
@@ -366,9 +372,9 @@ not done, because the output would then enter the reset from a load release inst
 | load_step | 1.5 us | 1.5 us | | |
 | model, whole-circuit run | 1.51 us | 1.51 us | | |
 | restart, no_load, width sweeps, control_current | | | 9.96 us | 9.96 us |
-| sum | 16.63 us | 13.83 us | 9.96 us | 12.26 us |
+| sum | 16.63 us | 14.13 us | 9.96 us | 12.26 us |
 
-Over four corners and tt that is 67.6 simulated microseconds against 76.5 (about 2 800 s of CPU less at 310 s
+Over four corners and tt that is 68.8 simulated microseconds against 76.5 (about 2 400 s of CPU less at 310 s
 a microsecond), still above the plan's 12 us a corner and 8 us at tt alone. The second pin order adds 2.3 us
 at tt, so tt alone would need to lose about 4.3 us of its own runs (see the table above).
 
