@@ -284,3 +284,45 @@ Review of the first circuit
      - eff_1v2_20ma entered with four segments and the ccm setting, window after the logic has
        narrowed, width printed: one segment from 0.29 us at every corner, 54.1 to 63.6% (clean-clone
        CI run of 2026-12-24)
+
+Review of the corners, layout and model
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22 run cost
+     - the clean-clone CI run of 2026-12-24 took 25 277 s of CPU and 66 minutes on 8 cores, about
+       three and a half hours on 2 cores; the time points follow the events of each clock period, not
+       ringing
+     - serious
+     - the bar of 14 000 s (200 s a simulated microsecond, 12 us a corner, 8 us at tt alone), with
+       the 10 000 s aim listed. Kept: the second pin order of the state change at tt alone, the
+       converter's two changes as one run, static level shifters of four devices on the ten lines
+       that hold still, and the power stage testbench's operating point by source stepping. Tried
+       and not kept: reltol 2e-3 and xtrtol 12 with a smooth clock (runs stopped at ff_cold and
+       ss_cold), typed running states for the efficiency windows (eff_1v8_80ma stopped at ss_hot,
+       eff_1v2_20ma and the model's run did not settle within 0.3 points). The bar is still missed
+     - ``.ci/run`` prints the CPU and wall time of ``signoff run``: 22 392 s and 3 354 s in the
+       clean-clone CI run of 2026-12-24 on commit "Converter: the change run reads 2.5 V 1.0 to
+       1.3 us after its change, as before the merge; 2.8 us"; the notes on simulation cost hold the
+       counts of the same 0.3 us piece of eff_1v8_80ma before and after each change. Pending row
+       run_cost
+   * - R28 the run-cost bar against the runs
+     - with the second pin order at tt and the load release, the runs come to about 15.3 us a
+       corner and 13.25 us at tt alone, about 15 700 s, and the trim search already costs 1 668 s
+       against 1 000 s
+     - serious
+     - runs merged where a deck serves several rows: the changes to 1.8 and 2.5 V are one run of
+       2.8 us in place of two of 1.5 us, and the second pin order runs at tt alone. The runs now
+       simulate 14.13 us a corner and 12.26 us at tt alone, against 16.63 and 9.96 us. The trim
+       search is unchanged: source stepping for its operating point moved its result, because the
+       operating point sets the ZCD latch (notes on simulation cost)
+     - the notes on simulation cost (run schedule); pending row run_cost, with the shortfall: 22 392 s
+       of CPU against 14 000 s in the same CI run

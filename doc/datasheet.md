@@ -16,10 +16,11 @@ The figures of this datasheet come from four kinds of run, and each says which i
 | model | the real-number SystemVerilog model (model/morbuck_model.sv) with the parameters that its block testbenches measured at the same corner |
 | flow | the width logic through the kit's stock OpenROAD flow |
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 on commit "CI: the
-stock OpenROAD flow's home and tools" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and
-ff_cold, listed in spec/values.csv of that run). The plots are drawn from the same run by
-doc/plots/plots.tcl (`make plots`). Minimum
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 on commit "Converter:
+the change run reads 2.5 V 1.0 to 1.3 us after its change, as before the merge; 2.8 us" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and
+ff_cold, listed in spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`)
+from the CI run of 2026-12-24 on commit "CI: the stock OpenROAD flow's home and tools", with the same
+circuit but for the static level shifters. Minimum
 and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
 
 ## Operation
@@ -135,18 +136,18 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.59 | 0.84 | 0.84 | % | extracted |
-| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.59 | 1.91 | 2.45 | us | extracted |
-| start-up overshoot, period mean | same | 3.93 | 5.02 | 5.41 | % | extracted |
-| state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.09 | 1.09 | 1.25 | us | extracted |
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.69 | 0.84 | 0.84 | % | extracted |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.58 | 1.91 | 2.44 | us | extracted |
+| start-up overshoot, period mean | same | 3.93 | 5.02 | 5.37 | % | extracted |
+| state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.09 | 1.09 | 1.27 | us | extracted |
 | state change settling | same, S0 first | | 1.09 | | us | extracted, tt only |
-| reverse coil current in a state change | same | 144 | 145 | 154 | mA | extracted |
+| reverse coil current in a state change | same | 145 | 145 | 154 | mA | extracted |
 | efficiency | 1.8 V, 80 mA | 74.2 | 77.2 | 77.8 | % | extracted |
-| efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.6 | 63.6 | % | extracted |
-| load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.77 | 0.86 | 0.91 | us | extracted |
-| peak coil current | start and changes to 1.8 and 2.5 V | 307 | 411 | 421 | mA | extracted |
+| efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.7 | 63.6 | % | extracted |
+| load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.75 | 0.86 | 0.91 | us | extracted |
+| peak coil current | start and changes to 1.8 and 2.5 V | 292 | 424 | 424 | mA | extracted |
 | control current, AVDD and DVDD | switching, gate drive excluded | | 1.36 | | mA | extracted, tt only |
-| output at no load | 1.2 V, 3.6 V supply, 1.2 uA | | 1.2239 | | V | extracted, tt only |
+| output at no load | 1.2 V, 3.6 V supply, 1.2 uA | | 1.2240 | | V | extracted, tt only |
 | lowest output after a 0.5 us reset pulse | 1.8 V, output charged | | 1.791 | | V | extracted, tt only |
 | phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 61.7 | 68.1 | 96.4 | deg | schematic loop_gain, averaged stage |
 | coil current at LS turn-off after trim | 1.2 and 1.8 V at 20 mA, 10 samples | 10.1 | 18.6 | 45.4 | mA | extracted segment, zcd_trim |
@@ -162,10 +163,10 @@ For the amplifier it supplies, the ripple and the noise of the output matter mos
 
 | state | load | ripple at tt (mV p-p) | over the corners (mV p-p) | source |
 |---|---|---|---|---|
-| 1.2 V | 20 mA, DCM, one segment | 34.8 | 28.7 to 34.8 | extracted, eff_1v2_20ma |
-| 1.8 V | 60 mA, four segments | 34.8 | 33.2 to 34.8 | extracted, model bench |
-| 1.8 V | 80 mA, CCM, four segments | 31.1 | 30.4 to 39.1 | extracted, eff_1v8_80ma |
-| 2.5 V | 90 mA, CCM, four segments | 28.5 | 28.5 to 43.1 | extracted, converter (change to 2.5 V, last 8 cycles) |
+| 1.2 V | 20 mA, DCM, one segment | 34.8 | 29.3 to 34.8 | extracted, eff_1v2_20ma |
+| 1.8 V | 60 mA, four segments | 34.6 | 33.3 to 34.9 | extracted, model bench |
+| 1.8 V | 80 mA, CCM, four segments | 31.1 | 30.5 to 39.2 | extracted, eff_1v8_80ma |
+| 2.5 V | 90 mA, CCM, four segments | 28.9 | 28.9 to 40.5 | extracted, converter (change to 2.5 V, last 8 cycles) |
 
 The ripple is taken at the board's output node over the last 16 cycles of each run (8 for 2.5 V), and it
 holds what is left of the run's slow settling. The charge ripple of the 100 nF is only about 2.5 mV. The
@@ -264,14 +265,14 @@ DCM. The worst phase margin over the corners is 61.7 degrees (ff_cold, 1.2 V, 90
 The kit rates its sg13_hv devices at 3.0 V on VGS and VDS (the safe-operating-area parameters of its model
 cards), below the 3.6 V of the supply range, so every power device runs above the kit's rating at the top of
 the supply. The design's own bounds are the corner's supply plus 1.0 V on |VDS|, the supply plus 0.3 V on
-|VGS| and 0.3 V of PVIN ringing. Peaks of the converter testbench (extracted, worst of its three runs):
+|VGS| and 0.3 V of PVIN ringing. Peaks of the converter testbench (extracted, worst of its two runs):
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.72 V | 4.19 V | 3.47 V | 3.70 V | 0.41 V |
-| ss_hot | 5.21 V | 4.08 V | 3.10 V | 3.24 V | 0.31 V |
-| ss_cold | 5.17 V | 4.19 V | 3.11 V | 3.26 V | 0.29 V |
-| ff_cold | 6.20 V | 3.78 V | 3.89 V | 4.06 V | 0.59 V |
+| tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.41 V |
+| ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.31 V |
+| ss_cold | 5.11 V | 4.17 V | 3.12 V | 3.26 V | 0.30 V |
+| ff_cold | 6.20 V | 3.80 V | 3.89 V | 4.06 V | 0.58 V |
 
 These exceed the design's bounds. At each high-side turn-off LX falls below PGND before the low-side gate has
 risen, and because the kit's junction model turns linear above 2 mA the body diode barely clamps, so the low
@@ -327,15 +328,15 @@ corner of the CI run and writes them to model_params.txt in its run folder:
 | R_HS | on-resistance of one segment high side (ohm) | 4.864 | 7.497 | 6.312 | 3.340 |
 | R_LS | on-resistance of one segment low side (ohm) | 3.862 | 5.235 | 3.643 | 2.974 |
 | Q_G | charge from PVIN for one segment's gates a cycle (pC) | 13.42 | 11.87 | 11.50 | 15.43 |
-| T_DT | time a cycle with LX under -0.3 V at 60 mA (ns) | 0.976 | 1.629 | 1.278 | 0.505 |
-| V_DT | drop that gives the dead-time power at the peak current (V) | 0.766 | 0.737 | 0.729 | 0.829 |
-| E_SW | switching energy of the four-segment stage a cycle (pJ) | 22.8 | 15.4 | 20.1 | 22.5 |
+| T_DT | time a cycle with LX under -0.3 V at 60 mA (ns) | 0.963 | 1.634 | 1.287 | 0.503 |
+| V_DT | drop that gives the dead-time power at the peak current (V) | 0.768 | 0.731 | 0.723 | 0.822 |
+| E_SW | switching energy of the four-segment stage a cycle (pJ) | 22.7 | 15.7 | 19.8 | 21.3 |
 | T_ZCD | ZCD delay from the threshold to TRIP (ns) | 1.673 | 1.902 | 1.667 | 1.497 |
 | V_ZCD | ZCD threshold on LX, one segment, 1.8 V, code 10000 (mV) | -240.8 | -266.7 | -208.7 | -208.9 |
 | K_ZCD | change of that threshold with VOUT (V/V) | 0.213 | 0.257 | 0.190 | 0.175 |
 | T_BLANK | LS command to TRIP with the current already under the threshold (ns) | 1.593 | 1.927 | 1.644 | 1.376 |
-| I_AVDD | AVDD current of the control blocks while switching (mA) | 1.467 | 1.358 | 1.374 | 1.563 |
-| I_DVDD | DVDD current (nA) | 37 | 42 | 40 | -13 |
+| I_AVDD | AVDD current of the control blocks while switching (mA) | 1.470 | 1.356 | 1.373 | 1.563 |
+| I_DVDD | DVDD current (nA) | 63 | 115 | 37 | -7 |
 | A_EA | error amplifier DC gain | 11165 | 10563 | 11625 | 11019 |
 | TRIM | trim code of the runs | 16 | 16 | 16 | 16 |
 
@@ -349,10 +350,10 @@ corner (row model_agreement):
 
 | corner | transistor | model | agreement | segments, transistor and model |
 |---|---|---|---|---|
-| tt | 76.19% | 75.16% | 1.03 points | 4 and 4 |
-| ss_hot | 75.10% | 74.94% | 0.16 points | 4 and 4 |
-| ss_cold | 77.01% | 76.53% | 0.47 points | 4 and 4 |
-| ff_cold | 76.75% | 76.85% | 0.10 points | 4 and 2 |
+| tt | 76.26% | 75.19% | 1.07 points | 4 and 4 |
+| ss_hot | 75.08% | 74.96% | 0.13 points | 4 and 4 |
+| ss_cold | 76.94% | 76.55% | 0.39 points | 4 and 4 |
+| ff_cold | 76.81% | 76.90% | 0.09 points | 4 and 2 |
 
 The transistor figure is the whole circuit (extracted segments) over 48 cycles after 0.75 us, entered with
 four segments, the ccm setting and VC near its level, with the energy left in the coil and the capacitor

@@ -572,3 +572,61 @@ model agreement 0.757 and 0.058 points; restart 1.7912 V; control current 1.361 
 At ss_cold and ff_cold, xtrtol 12 gave: converter output error 1.261 and 0.795%, start-up 2.109 and 1.578 us;
 eff_1v2_20ma 63.78 and 61.35%; model agreement 0.195 and 0.378 points; at ss_cold eff_1v8_80ma 76.31% and
 state_change settling 1.094 us. The other three runs stopped (above).
+
+## Block testbenches of the run
+
+power_stage reruns its 36 ns deck on 40 sample-corner runs, and the planted dead-time fault replays them. Its
+operating point failed Newton and both gmin steppings on the latches of gate_timing before source stepping
+converged, and its 10 ps print step also capped the time step. A run at tt on nominal devices (`.option
+acct`, 2026-12-24):
+
+| deck | total iterations | transient iterations | accepted points | analysis time | dead time |
+|---|---|---|---|---|---|
+| 10 ps print step, gmin steppings first | | | | 16.9 s | 0.2439 ns |
+| 50 ps step ceiling, gmin steppings first | 7 425 | 4 184 | 1 033 | 11.7 s | 0.2454 ns |
+| 50 ps step ceiling, source stepping at once (`gminsteps=0`) | 4 630 | 4 184 | 1 033 | 5.2 s | 0.2454 ns |
+
+The operating point is the same either way. Over 10 samples the kept deck gave 0.2317 ns at tt, 0.3887 ns at
+ss_hot, 0.2816 ns at ss_cold and 0.1539 ns at ff_cold (0.1536 ns with the old deck at ff_cold), with 64 to 78 s
+of CPU for 10 samples against 192 s, and the planted fault still reads -0.29 ns at tt.
+
+The model bench's stage and control decks stepped at their 10 ps print step as well. With a 50 ps ceiling
+the stage deck took 14 s of CPU against 38 s (the stage's power moved by 0.2%, the dead-time share by 1.3%),
+and the control deck 23 s against 54 s (AVDD current +0.24%). Source stepping alone saved nothing there.
+
+The trim search was left as it is. Its cycle deck's operating point also needs gmin stepping, but source
+stepping at once moved the current at low-side turn-off of one cycle from -12.8 to -17.0 mA, because the
+operating point decides the state in which the ZCD latch starts.
+
+## CI run of the run schedule and static shifters
+
+A clean clone's `bash .ci/run` with an empty HOME on commit "Converter: the change run reads 2.5 V 1.0 to
+1.3 us after its change, as before the merge; 2.8 us" (2026-12-24) ended with exit 0 after 57 minutes:
+`signoff run signoff/morbuck.toml` 3 354 s of wall time and 22 392 s of CPU as `.ci/run` prints it, `signoff
+run signoff/power_segment.toml` 28 s and 102 s, then `171 passed, 0 failed`. Every row met before is met,
+and the pending rows are those of the run before. Against the CI run before (25 277 s):
+
+| change | simulated time or cost | effect on the CPU |
+|---|---|---|
+| second pin order of the state change at tt alone | 6.9 us less | about -1 900 s |
+| the changes to 1.8 and 2.5 V in one run of 2.8 us | 0.8 us less | about -200 s |
+| level_up_static on the ten static lines | 8 to 12% of each whole-circuit iteration | about -1 500 s, partly hidden by the machine's load |
+| power_stage and the dead-time fault | a third of the CPU a run | about -800 s |
+| model stage and control decks | less than half | about -200 s |
+| the second pin order's own run at tt | 2.3 us more | about +650 s |
+
+The sum is larger than the 2 885 s the total fell by, because the CPU a simulated microsecond moves by 10 to
+15% with the machine's load. The whole-circuit runs now simulate 68.8 us (14.13 us a corner and 12.26 us
+at tt alone) at about 280 s of CPU a simulated microsecond, which is still 1.4 times the 200 s of the bar.
+The bar of 14 000 s is missed by 8 400 s and the aim of 10 000 s by 12 400 s. A 2-core machine would need
+about three hours.
+
+Three attempts are recorded above: the looser tolerances (both stopped runs at the cold corners), the
+typed running states for the efficiency windows (one stopped at ss_hot, two did not settle within 0.3
+points), and the schedule with fewer devices, which gave the 11% kept. What remains is the cost of each
+clock period's edges: fewer distinct internal edges in gate_timing and the segment drivers, and a clock
+edge without breakpoints that keeps the cold corners running.
+
+A CI run before this one (commit "Notes: the whole-circuit tolerance, xtrtol 12, the width sweeps and the
+no-load peak at three tolerances", with reltol 2e-3) read 1.266% of regulation at ss_cold, because the merged
+converter run then read 2.5 V only 0.7 to 1.0 us after its change (notes above, run schedule).
