@@ -608,12 +608,11 @@ and the pending rows are those of the run before. Against the CI run before (25 
 
 | change | simulated time or cost | effect on the CPU |
 |---|---|---|
-| second pin order of the state change at tt alone | 6.9 us less | about -1 900 s |
+| second pin order of the state change at tt alone (three runs of 2.3 us fewer) | 6.9 us less | about -1 900 s |
 | the changes to 1.8 and 2.5 V in one run of 2.8 us | 0.8 us less | about -200 s |
 | level_up_static on the ten static lines | 8 to 12% of each whole-circuit iteration | about -1 500 s, partly hidden by the machine's load |
 | power_stage and the dead-time fault | a third of the CPU a run | about -800 s |
 | model stage and control decks | less than half | about -200 s |
-| the second pin order's own run at tt | 2.3 us more | about +650 s |
 
 The sum is larger than the 2 885 s the total fell by, because the CPU a simulated microsecond moves by 10 to
 15% with the machine's load. The whole-circuit runs now simulate 68.8 us (14.13 us a corner and 12.26 us
