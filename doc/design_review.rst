@@ -297,6 +297,46 @@ Review of the corners, layout and model
      - Severity
      - Fix
      - Covered by
+   * - R17 the ZCD threshold does not track the low side
+     - the trim search's cycle at ss_hot, 1.8 V: the comparator's input crosses at 8.3 mA against
+       31.7 mA at tt, because the threshold is the small difference of two bias-set drops while the
+       low side rises from 3.85 to 5.3 ohm
+     - serious
+     - open, not yet built: the threshold set across a replica of the active low side with the trim
+       and the VOUT term fed into it, a second gain stage, TRIP driving a split last stage of the LS
+       driver
+     - zcd_trim on 10 samples at every corner (row zcd_residual, in signoff/pending at 45.4 mA in the
+       clean-clone CI run named under R22)
+   * - R18 the trim search does not run a 20 mA cycle
+     - zcd_trim at ss_hot, 1.2 V: the measured cycle delivers -9.8 mA, and the ZCD latch starts
+       wherever the operating point leaves it
+     - serious
+     - open, not yet built: the HS pulse timed at each corner for 20 mA, the latch in a known state,
+       the second of two cycles measured
+     - zcd_trim, printing the delivered current of each measured cycle (row zcd_residual, pending)
+   * - R19 the LS turn-on follows LX through seven nodes
+     - every switching whole-circuit testbench: LX stays under -0.5 V for 1.6 to 1.8 ns a cycle and
+       the HS sees 5.2 to 6.2 V
+     - serious
+     - open, not yet built: the LS driver's early stages switch at the HS turn-off command and only
+       the last stage waits for LX
+     - the device_peaks rows of every whole-circuit testbench (pending, -1.60 V at worst in the CI
+       run named under R22) and dead_time on 10 samples (met, 0.154 ns at ff_cold)
+   * - R20 the compensation setting changes while the output is in error
+     - width_sweep at 2.5 V: VC steps by 80.5 mV at the widening
+     - serious
+     - open, not yet built: dcm_mode follows the width only once an output tap shows the error under
+       about 7 mV
+     - the three setting_vc_step rows (pending, 80.0, 49.0 and 61.1 mV in the CI run named under
+       R22), startup_overshoot (pending), loop_gain
+   * - R21 an upward state change winds up the integrator, so the current limit stays out of service
+     - converter, change to 2.5 V: with current_limit wired in the output overshoots to 2.57 to
+       2.63 V; held low, the coil reaches 424 mA at tt
+     - serious
+     - open, not yet built: the soft start pulled to the output tap's level at an upward change, the
+       integrator held while ILIM is asserted, current_limit in service
+     - peak_coil_current (pending, 424 mA at tt in the CI run named under R22) and regulation in the
+       converter's change to 2.5 V at every corner
    * - R22 run cost
      - the clean-clone CI run of 2026-12-24 took 25 277 s of CPU and 66 minutes on 8 cores, about
        three and a half hours on 2 cores; the time points follow the events of each clock period, not
@@ -314,6 +354,40 @@ Review of the corners, layout and model
        1.3 us after its change, as before the merge; 2.8 us"; the notes on simulation cost hold the
        counts of the same 0.3 us piece of eff_1v8_80ma before and after each change. Pending row
        run_cost
+   * - R23 a load release overshoots by 6%
+     - 1.8 V at tt, load from 90 to 30 mA in 10 ns: the output peaks at 1.906 V half a microsecond
+       after the step
+     - serious
+     - open, not yet built: a fast path on the output tap that skips the HS pulse while the output
+       sits about 1.5% high, or a faster DCM loop
+     - none yet: the release is to be added to load_step after its step up, with rows for its peak
+       and its recovery
+   * - R24 FB cannot tell the output's error
+     - an output error shows at FB divided by 46 to 74, so a comparison at FB cannot judge it
+     - serious
+     - open, not yet built: every such comparison reads an output tap switched by leg[2:0]
+     - the setting_vc_step rows, peak_coil_current (both pending) and the load-release rows to come
+   * - R25 a skip at the trip point starves the integrator
+     - 1.8 V at tt, release from 90 to 30 mA with a working skip: VC falls at 0.12 V/us and recovery
+       takes 2.0 to 2.8 us
+     - serious
+     - open, not yet built: a few uA drawn from the C1 node while skipping
+     - the load-release rows to come
+   * - R26 edges where LX never falls
+     - forced CCM at ss_hot: the reverse cut takes LX to 4.64 V; at 2.5 V a light HS turn-off
+       leaves LX above 0 V, so an LS that waits for LX never starts
+     - serious
+     - open, not yet built: the reverse cut ends on LX too, and the LS fallback runs from the HS
+       turn-off command
+     - device_peaks of state_change at every corner (pending), the width sweep at 2.5 V and
+       eff_1v2_20ma
+   * - R27 0.1 ns is too late for the LS
+     - LX passes -0.7 V 15 to 19 ps after PGND, and a gate that rises 0.1 ns after the crossing
+       leaves LX on the -1.2 V floor for about 70 ps
+     - serious
+     - open, not yet built: the LS gate pre-biased under the 0.6 V of the dead-time row from the HS
+       turn-off command
+     - the device_peaks rows (pending) and dead_time on 10 samples (met)
    * - R28 the run-cost bar against the runs
      - with the second pin order at tt and the load release, the runs come to about 15.3 us a
        corner and 13.25 us at tt alone, about 15 700 s, and the trim search already costs 1 668 s

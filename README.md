@@ -45,7 +45,7 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | phase_margin | at least 45 deg | 68.1 deg, worst of 6 cases | 61.7 deg at ff_cold | loop_gain (transistor amplifier, averaged stage) | met |
 | control_current | at most 2 mA | 1.36 mA from AVDD and DVDD | (tt only) | control_current | met |
 | restart_droop (own row) | at least 1.764 V | 1.791 V | (tt only) | restart | met |
-| no_load_vout (own row) | at most 1.224 V | 1.22397 V | (tt only) | no_load | met, with 0.03 mV of margin; 1.22459 V at reltol 1e-4 (notes on simulation cost) |
+| no_load_vout (own row) | at most 1.224 V | 1.22397 V | (tt only) | no_load | met, with 0.03 mV of margin; a copy of the deck at reltol 1e-4 read 1.22459 V, over the limit (`signoff sim` at tt of 2026-12-24 on the circuit before the static shifters, extracted segments; notes on simulation cost) |
 | width_changes, _1v8, _1v2 (own rows) | at most 2 | 2 at 2.5, 1.8 and 1.2 V | (tt only) | width_sweep, width_sweep_1v8, width_sweep_1v2 | met, one narrowing and one widening each |
 | setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 80.0, 49.0 and 61.1 mV at the widening | (tt only) | the three width sweeps | missed (pending) |
 | ea_divider_error (own row) | at most 1% | 0.38%, worst of 10 samples | 0.43% at ff_cold | ea_match | met |
