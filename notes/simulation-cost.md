@@ -590,6 +590,20 @@ The operating point is the same either way. Over 10 samples the kept deck gave 0
 ss_hot, 0.2816 ns at ss_cold and 0.1539 ns at ff_cold (0.1536 ns with the old deck at ff_cold), with 64 to 78 s
 of CPU for 10 samples against 192 s, and the planted fault still reads -0.29 ns at tt.
 
+The same decks at ss_hot (sample 1 of power_stage, copies with `.option acct` of the decks of the last CI
+run, 2026-12-24):
+
+| deck at ss_hot | total iterations | transient iterations | accepted points | rejected | analysis time | figure |
+|---|---|---|---|---|---|---|
+| power_stage, old | 13 410 | 10 560 | 3 696 | 3 | 14.0 s | dead time 0.3926 ns |
+| power_stage, kept | 4 041 | 3 829 | 959 | 140 | 5.7 s | dead time 0.3967 ns |
+| model control deck, old | 15 021 | 14 350 | 4 939 | 10 | 40.2 s | AVDD 1.35544 mA |
+| model control deck, kept | 5 614 | 4 943 | 1 205 | 163 | 14.1 s | AVDD 1.35569 mA |
+| model stage deck, old | | | | | 38.4 s of CPU | stage power 25.094 mW, dead-time share 0.1042 |
+| model stage deck, kept | | | | | 20.1 s of CPU | stage power 25.072 mW, dead-time share 0.1046 |
+
+The stage deck runs its transients from a control section, so `.option acct` printed no counts for it.
+
 The model bench's stage and control decks stepped at their 10 ps print step as well. With a 50 ps ceiling
 the stage deck took 14 s of CPU against 38 s (the stage's power moved by 0.2%, the dead-time share by 1.3%),
 and the control deck 23 s against 54 s (AVDD current +0.24%). Source stepping alone saved nothing there.
