@@ -12,7 +12,7 @@ vssb ib_ss 0 {vdd}
 * valley reference, clock held low
 vclk clk 0 0
 vrun run 0 {vdd}
-xramp avdd 0 clk run ib_ramp ramp valley ramp_generator
+xramp avdd 0 clk run ib_ramp ramp valley top ramp_generator
 vref vref 0 0.6
 vss ss 0 {vdd}
 
@@ -28,7 +28,7 @@ xdiv 0 vsense fb leg0 leg1 leg2 feedback_divider
 * The loop is broken at VC: the amplifier's output is driven by vdrive, and a copy of
 * the network that loads VC (compensation, divider and comparator gates) by vload.
 * The return ratio is the amplifier's output admittance times the load's impedance.
-xamp avdd 0 vref ss fb vc valley run ib_ea error_amp
+xamp avdd 0 vref ss fb vc valley top run ib_ea error_amp
 rbreak vc vc_d 1e12
 vdrive vc_d 0 dc 0 ac 1
 xcomp avdd 0 vsense fb_l vc_l dcm compensation

@@ -12,7 +12,7 @@ vssb ib_ss 0 {vdd}
 * valley reference, clock held low
 vclk clk 0 0
 vrun run 0 {vdd}
-xramp avdd 0 clk run ib_ramp ramp valley ramp_generator
+xramp avdd 0 clk run ib_ramp ramp valley top ramp_generator
 
 * reference through its pin filter, soft start finished
 vref vref_s 0 0.6
@@ -21,7 +21,7 @@ cref vref 0 10p
 vss ss 0 {vdd}
 
 * amplifier, compensation, divider and sense resistor as in the macro
-xamp avdd 0 vref ss fb vc valley run ib_ea error_amp
+xamp avdd 0 vref ss fb vc valley top run ib_ea error_amp
 vdcm dcm 0 0
 xcomp avdd 0 vsense fb vc dcm compensation
 vleg0 leg0 0 {vdd}

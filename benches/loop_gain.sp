@@ -13,9 +13,11 @@ morbuck loop gain around the averaged power stage
 .param leg2 = {vout_set >= 2.1 ? vdd : 0}
 
 * PWM timing
-* The ramp amplitude is the nominal 1.0 V. VALLEY comes from ramp_generator, whose clock is held
-* low because only its DC valley replica matters here.
-.param vramp=1.0 period=15.625n lcoil=100n
+* The duty is (VC less the ramp's start) over the ramp's amplitude, both read from a transient of
+* ramp_generator at the corner before the operating point, so that the upper clamp of VC limits
+* the duty as it does in the circuit. The clock is low at the operating point, and VALLEY is the
+* generator's DC valley replica.
+.param period=15.625n lcoil=100n
 .param gdcm = {dcm*period/(2*lcoil)}
 
 * supplies and bias
@@ -27,9 +29,18 @@ vld ib_ld 0 {vdd}
 vssb ib_ss 0 {vdd}
 
 * valley reference
-vclk clk 0 0
+vclk clk 0 pulse(0 {vdd} 2n 100p 100p 7.7125n 15.625n)
 vrun run 0 {vdd}
-xramp avdd 0 clk run ib_ramp ramp valley ramp_generator
+* the generator starts at 10 ns, as it does from reset, with TOP charged from below
+vrunr runr 0 pwl(0 0 10n 0 10.1n {vdd})
+xramp avdd 0 clk runr ib_ramp ramp valley top_ramp ramp_generator
+* PWM comparator input and wire on RAMP
+cramp ramp 0 30f
+* ramp amplitude, its start above VALLEY and the upper clamp level TOP, set from the transient,
+* since TOP is held on a capacitor that only a running ramp charges
+vramp_amp ramp_amp 0 1.0
+vramp_off ramp_off 0 0
+vtop top 0 1.8
 
 * reference and soft start above it
 vref vref_s 0 dc 0.6 ac 0
@@ -38,7 +49,7 @@ cref vref 0 10p
 vss ss 0 {vdd}
 
 * error amplifier, compensation and divider
-xamp avdd 0 vref ss fbi vc valley run ib_ea error_amp
+xamp avdd 0 vref ss fbi vc valley top run ib_ea error_amp
 vdcm dcm_pin 0 {dcm*vdd}
 xcomp avdd 0 vout fb vc dcm_pin compensation
 vleg0 leg0_pin 0 {leg0}
@@ -66,7 +77,7 @@ cpade vclp 0 {period/4/1k}
 bvcd vcd 0 v = 2*v(vclp) - v(vcbuf)
 
 * duty from the ramp comparison
-bduty duty 0 v = max(min((v(vcd) - v(valley))/{vramp}, 1), 0)
+bduty duty 0 v = max(min((v(vcd) - v(valley) - v(ramp_off))/v(ramp_amp), 1), 0)
 
 * averaged switch, CCM with switch resistance or DCM averaged switch
 bswitch 0 sw i = ccm*(vdd*v(duty) - v(sw))/rswitch
@@ -86,7 +97,7 @@ lsense vload sense_1 1n
 rsense sense_1 vsense 50m
 
 * amplifier copy for gm, VC held half a volt above VALLEY
-xgm avdd 0 vref ss fbgm vcgm valley run ib_gm error_amp
+xgm avdd 0 vref ss fbgm vcgm valley top run ib_gm error_amp
 vfbgm fbgm 0 dc 0.6 ac 1
 evhold vhold_s 0 valley 0 1
 vhold vhold_t vhold_s 0.5
@@ -101,6 +112,25 @@ vvcr vcr 0 1.0
 
 .control
 set noaskquit
+
+* the ramp one cycle after start-up (CLK crosses 50% at 95.8 ns and 111.4 ns)
+save ramp valley top_ramp
+tran 20p 112n
+meas tran ramp_start min v(ramp) from=96.5n to=99n
+meas tran ramp_peak max v(ramp) from=100n to=111.6n
+meas tran valley_mean avg v(valley) from=96n to=111.6n
+meas tran top_mean avg v(top_ramp) from=96n to=111.6n
+let ramp_amplitude_v = ramp_peak - ramp_start
+let ramp_offset_v = ramp_start - valley_mean
+echo "ramp_amplitude_v = $&ramp_amplitude_v"
+echo "ramp_offset_v = $&ramp_offset_v"
+let top_over_peak_mv = 1000 * (top_mean - ramp_peak)
+echo "top_over_peak_mv = $&top_over_peak_mv"
+alter vramp_amp dc = $&ramp_amplitude_v
+alter vramp_off dc = $&ramp_offset_v
+alter vtop dc = $&top_mean
+destroy all
+
 save vout vsense fb fbi vc valley duty verr setting vhold#branch vfbr#branch
 op
 echo "vout_dc = $&v(vout)"

@@ -265,7 +265,7 @@ Review of the first circuit
      - serious
      - leaf cell current_limit ends the HS pulse at about 300 mA, scaled by the active width and
        blanked at turn-on; it trips at 262 to 334 mA over the corners in its block testbench. The
-       error amplifier got an upper clamp of VC about 1.0 V above the valley. With the limit wired,
+       error amplifier got an upper clamp of VC, now at the ramp's peak (R29). With the limit wired,
        the change to 2.5 V then peaks at 252 to 326 mA but still overshoots to 2.57 to 2.63 V,
        because the output reaches 2.5 V with about 200 mA in the coil, so the limit stays held low
        in the top level and the row stands open

@@ -62,7 +62,7 @@ module morbuck_model (
     localparam real C3        = 2.56e-12;
     localparam real VC_MID    = 1.3;      // amplifier output at zero input
     localparam real V_CLAMP_LOW  = -0.015;
-    localparam real V_CLAMP_HIGH = 1.0;
+    localparam real V_CLAMP_HIGH = V_RAMP + 0.06;  // TOP, the ramp peak lifted by about 60 mV at tt
     localparam int  N_SUB     = 32;
 
     // parameters from the block testbenches, defaults from the model bench at tt

@@ -53,10 +53,10 @@ xbias AVDD AGND IBIAS ib_ea ib_pwm ib_zcd ib_ramp ib_ld ib_ss bias
 xsoft AVDD AGND run_a ib_ss ss VREF soft_start
 xdivider AGND vsense fb leg0_a leg1_a leg2_a feedback_divider
 xcomp AVDD AGND vsense fb vc dcm_mode_a compensation
-xea AVDD AGND VREF ss fb vc valley run_a ib_ea error_amp
+xea AVDD AGND VREF ss fb vc valley top run_a ib_ea error_amp
 
 * modulator
-xramp AVDD AGND clk_a run_a ib_ramp ramp valley ramp_generator
+xramp AVDD AGND clk_a run_a ib_ramp ramp valley top ramp_generator
 xpwm AVDD AGND ramp vc ib_pwm off valley skip pwm_comparator
 xlevel AVDD AGND vc valley ib_ld ea_high_a level_detector
 xzcd AVDD AGND DVDD LX PGND vsense ls_on force_ccm_a TRIM0 TRIM1 TRIM2 TRIM3 TRIM4

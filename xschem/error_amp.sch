@@ -12,6 +12,7 @@ C {iopin.sym} 360 -60 0 0 {name=p_SS lab=SS}
 C {iopin.sym} 480 -60 0 0 {name=p_FB lab=FB}
 C {iopin.sym} 600 -60 0 0 {name=p_VC lab=VC}
 C {iopin.sym} 720 -60 0 0 {name=p_VALLEY lab=VALLEY}
+C {iopin.sym} 1080 -60 0 0 {name=p_TOP lab=TOP}
 C {iopin.sym} 840 -60 0 0 {name=p_RUN lab=RUN}
 C {iopin.sym} 960 -60 0 0 {name=p_IB lab=IB}
 C {lab_pin.sym} 120 130 0 1 {name=l_MB0_D sig_type=std_logic lab=IB}
@@ -290,22 +291,6 @@ C {lab_pin.sym} 940 2030 0 1 {name=l_CPCO_c0 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 940 2090 0 1 {name=l_CPCO_c1 sig_type=std_logic lab=PCO}
 C {sg13g2_pr/cap_cmim.sym} 940 2060 0 0 {name=CPCO w=18u l=18u m=1 model=cap_cmim}
 T {0.5 pF, makes PCO the dominant pole of the upper clamp loop} 1000 2100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 1380 2090 0 1 {name=l_MBH_D sig_type=std_logic lab=VH}
-C {lab_pin.sym} 1340 2060 0 0 {name=l_MBH_G sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1380 2030 0 1 {name=l_MBH_S sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1380 2060 0 1 {name=l_MBH_B sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2060 0 0 {name=MBH w=10u l=2u ng=1 m=1 model=sg13_hv_pmos}
-T {10 uA through the clamp level divider} 1420 2100 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 100 2190 0 1 {name=l_RH_P sig_type=std_logic lab=VH}
-C {lab_pin.sym} 100 2250 0 1 {name=l_RH_M sig_type=std_logic lab=VD}
-C {sg13g2_pr/rppd.sym} 100 2220 0 0 {name=RH w=0.5u l=19u b=9 m=1 model=rppd body=AGND}
-T {100 kohm, VH about 1.0 V above the valley copy, near the ramp peak} 160 2260 0 0 0.2 0.2 {layer=8}
-C {lab_pin.sym} 540 2190 0 1 {name=l_MNV_D sig_type=std_logic lab=VD}
-C {lab_pin.sym} 500 2220 0 0 {name=l_MNV_G sig_type=std_logic lab=VD}
-C {lab_pin.sym} 540 2250 0 1 {name=l_MNV_S sig_type=std_logic lab=AGND}
-C {lab_pin.sym} 540 2220 0 1 {name=l_MNV_B sig_type=std_logic lab=AGND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2220 0 0 {name=MNV w=5u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
-T {copy of the valley replica of ramp_generator at its 10 uA, so VD follows VALLEY} 580 2260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 960 2190 0 1 {name=l_MUT_D sig_type=std_logic lab=CTU}
 C {lab_pin.sym} 920 2220 0 0 {name=l_MUT_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 960 2250 0 1 {name=l_MUT_S sig_type=std_logic lab=AGND}
@@ -319,11 +304,11 @@ C {lab_pin.sym} 1380 2220 0 1 {name=l_MU1_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2220 0 0 {name=MU1 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos}
 T {VC sense of the upper clamp, weak inversion} 1420 2260 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 120 2350 0 1 {name=l_MU2_D sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 80 2380 0 0 {name=l_MU2_G sig_type=std_logic lab=VH}
+C {lab_pin.sym} 80 2380 0 0 {name=l_MU2_G sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 120 2410 0 1 {name=l_MU2_S sig_type=std_logic lab=CTU}
 C {lab_pin.sym} 120 2380 0 1 {name=l_MU2_B sig_type=std_logic lab=AGND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2380 0 0 {name=MU2 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos}
-T {clamp level sense, matched to MU1} 160 2420 0 0 0.2 0.2 {layer=8}
+T {clamp level sense at TOP, the ramp peak from ramp_generator, matched to MU1} 160 2420 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 540 2410 0 1 {name=l_MU3_D sig_type=std_logic lab=CDU}
 C {lab_pin.sym} 500 2380 0 0 {name=l_MU3_G sig_type=std_logic lab=CDU}
 C {lab_pin.sym} 540 2350 0 1 {name=l_MU3_S sig_type=std_logic lab=AVDD}

@@ -12,6 +12,7 @@ C {iopin.sym} 360 -60 0 0 {name=p_RUN lab=RUN}
 C {iopin.sym} 480 -60 0 0 {name=p_IB lab=IB}
 C {iopin.sym} 600 -60 0 0 {name=p_RAMP lab=RAMP}
 C {iopin.sym} 720 -60 0 0 {name=p_VALLEY lab=VALLEY}
+C {iopin.sym} 840 -60 0 0 {name=p_TOP lab=TOP}
 C {lab_pin.sym} 120 130 0 1 {name=l_MP0_D sig_type=std_logic lab=IB}
 C {lab_pin.sym} 80 100 0 0 {name=l_MP0_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 120 70 0 1 {name=l_MP0_S sig_type=std_logic lab=AVDD}
@@ -168,3 +169,39 @@ C {lab_pin.sym} 100 1190 0 1 {name=l_Cwire_RESET_p sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 100 1250 0 1 {name=l_Cwire_RESET_m sig_type=std_logic lab=AGND}
 C {devices/capa.sym} 100 1220 0 0 {name=Cwire_RESET value=5f m=1}
 T {estimated wire load} 160 1260 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 120 1350 0 1 {name=l_MPK_D sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 80 1380 0 0 {name=l_MPK_G sig_type=std_logic lab=RAMP}
+C {lab_pin.sym} 120 1410 0 1 {name=l_MPK_S sig_type=std_logic lab=PK}
+C {lab_pin.sym} 120 1380 0 1 {name=l_MPK_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1380 0 0 {name=MPK w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {peak follower, charges CPK in the last few hundred ps of each ramp} 160 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 520 1350 0 1 {name=l_CPK_c0 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 520 1410 0 1 {name=l_CPK_c1 sig_type=std_logic lab=AGND}
+C {sg13g2_pr/cap_cmim.sym} 520 1380 0 0 {name=CPK w=26u l=26u m=1 model=cap_cmim}
+T {1 pF holds the peak, 2 uA net bleed droops it about 30 mV a period} 580 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 960 1350 0 1 {name=l_MNK_D sig_type=std_logic lab=PK}
+C {lab_pin.sym} 920 1380 0 0 {name=l_MNK_G sig_type=std_logic lab=VALLEY}
+C {lab_pin.sym} 960 1410 0 1 {name=l_MNK_S sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 960 1380 0 1 {name=l_MNK_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1380 0 0 {name=MNK w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {4 uA sink, two fifths of the valley replica, half of it returned by MNT} 1000 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1380 1410 0 1 {name=l_MPT_D sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 1340 1380 0 0 {name=l_MPT_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1380 1350 0 1 {name=l_MPT_S sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1380 1380 0 1 {name=l_MPT_B sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1380 0 0 {name=MPT w=0.8u l=2u ng=1 m=1 model=sg13_hv_pmos}
+T {2 uA, one fifth of MP0, through RTOP and MNT} 1420 1420 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 100 1510 0 1 {name=l_RTOP_P sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 100 1570 0 1 {name=l_RTOP_M sig_type=std_logic lab=TOPD}
+C {sg13g2_pr/rppd.sym} 100 1540 0 0 {name=RTOP w=0.5u l=19u b=7 m=1 model=rppd body=AGND}
+T {50 kohm, lifts TOP about 0.1 V so the clamp sits at or just above the ramp peak} 160 1580 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 540 1510 0 1 {name=l_MNT_D sig_type=std_logic lab=TOPD}
+C {lab_pin.sym} 500 1540 0 0 {name=l_MNT_G sig_type=std_logic lab=TOPD}
+C {lab_pin.sym} 540 1570 0 1 {name=l_MNT_S sig_type=std_logic lab=PK}
+C {lab_pin.sym} 540 1540 0 1 {name=l_MNT_B sig_type=std_logic lab=AGND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1540 0 0 {name=MNT w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos}
+T {copy of MPK from PK, at 2 uA, so TOP undoes its gate-source drop and body effect} 580 1580 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 940 1510 0 1 {name=l_Cwire_TOP_p sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 940 1570 0 1 {name=l_Cwire_TOP_m sig_type=std_logic lab=AGND}
+C {devices/capa.sym} 940 1540 0 0 {name=Cwire_TOP value=5f m=1}
+T {estimated wire load} 1000 1580 0 0 0.2 0.2 {layer=8}

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set config benches/blocks/crossings.toml
-set corners {ss_cold_low ff_hot_low ff_wcs ss_bcs}
+set corners {ss_cold_low ff_hot_low ff_wcs ss_bcs ss_bcs_cold}
 
 # read the bench names of the configuration
 set fh [open $config]

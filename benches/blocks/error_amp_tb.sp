@@ -12,6 +12,9 @@ vss ss_s 0 1.5
 rss ss_s ss 1k
 vvalley valley_s 0 0.7
 rvalley valley_s valley 1k
+* the ramp top at tt, from ramp_generator, for the upper clamp
+vtop top_s 0 1.75
+rtop top_s top 1k
 vrun run_s 0 {vdd}
 rrun run_s run 1k
 vrunlow runlow_s 0 0
@@ -21,35 +24,35 @@ rrunlow runlow_s runlow 1k
 * behind the ideal feedback source, so -VC/FB is the loaded gain with the DC loop closed
 * (a 1 Gohm and 1 F loop break left the transient operating point with VC at AVDD at
 * the slow crossings)
-xamp avdd 0 vref ss fb vc valley run ib_ea error_amp
+xamp avdd 0 vref ss fb vc valley top run ib_ea error_amp
 cload vc 0 1p
 efb fbd 0 vc 0 0.5
 vinj fb fbd dc 0 ac 1
 
 * transconductance with VC held
-xgm avdd 0 vref ss fbgm vcgm valley run ib_gm error_amp
+xgm avdd 0 vref ss fbgm vcgm valley top run ib_gm error_amp
 vfbgm fbgm 0 dc 0.6 ac 1
 vhold vcgm 0 1.2
 
 * clamp with FB 100 mV above VREF
-xclamp avdd 0 vref ss fbhi vcclamp valley run ib_clamp error_amp
+xclamp avdd 0 vref ss fbhi vcclamp valley top run ib_clamp error_amp
 vfbhi fbhi 0 0.7
 cclamp vcclamp 0 1p
 
 * hold with RUN low and FB under VREF
-xrun avdd 0 vref ss fblo vcrun valley runlow ib_run error_amp
+xrun avdd 0 vref ss fblo vcrun valley top runlow ib_run error_amp
 vfblo fblo 0 0.5
 crun vcrun 0 1p
 
 * soft start below VREF takes over
-xss avdd 0 vref ssl fbss vcss valley run ib_ss error_amp
+xss avdd 0 vref ssl fbss vcss valley top run ib_ss error_amp
 vssl ssl_s 0 0.45
 rssl ssl_s ssl 1k
 efbss fbss 0 vcss 0 0.5
 css vcss 0 1p
 
 * upper swing with FB 100 mV under VREF
-xswing avdd 0 vref ss fblo vcswing valley run ib_swing error_amp
+xswing avdd 0 vref ss fblo vcswing valley top run ib_swing error_amp
 cswing vcswing 0 1p
 
 .control

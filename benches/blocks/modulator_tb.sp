@@ -7,7 +7,9 @@ Iibias avdd ibias 10u
 xbias avdd agnd ibias ib_ea ib_pwm ib_zcd ib_ramp ib_ld ib_ss bias
 Vclk clk_src 0 pulse(0 {vdd} 5n 150p 150p 7.66n 15.625n)
 Rclk clk_src clk 200
-Vrun run 0 {vdd}
+* RUN rises at 10 ns, as after reset, so TOP charges from below; with RUN high at the
+* operating point, RAMP and TOP sit near AVDD and ngspice found no operating point at ss_cold
+Vrun run 0 pwl(0 0 10n 0 10.1n {vdd})
 Vforce force 0 0
 Vtrip trip 0 0
 
@@ -17,7 +19,7 @@ Rvc vc_src vc 10k
 Cvc vc 0 2p
 .param vc1=0.95 vc2=1.30 vc3=1.65
 
-xramp avdd agnd clk run ib_ramp ramp valley ramp_generator
+xramp avdd agnd clk run ib_ramp ramp valley top ramp_generator
 xpwm avdd agnd ramp vc ib_pwm off valley skip pwm_comparator
 xtiming avdd agnd clk off trip force run hs_on ls_on dcm_flag wide agnd agnd skip gate_timing
 Vwide wide 0 0

@@ -13,7 +13,7 @@ vlow low 0 0
 .subckt modulator avdd clk run low hs_on ls_on dcm_flag ramp vc offset=0
 iramp ib_ramp 0 10u
 ipwm ib_pwm 0 10u
-xramp avdd 0 clk run ib_ramp ramp valley ramp_generator
+xramp avdd 0 clk run ib_ramp ramp valley top ramp_generator
 cvalley valley 0 40f
 evc vc_source 0 valley 0 1
 voffset vc_offset vc_source {offset}

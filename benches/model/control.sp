@@ -70,8 +70,8 @@ xbias avdd agnd ibias ib_ea ib_pwm ib_zcd ib_ramp ib_ld ib_ss bias
 xsoft avdd agnd run_a ib_ss ss vref soft_start
 xdivider agnd vsense fb leg0_a leg1_a leg2_a feedback_divider
 xcomp avdd agnd vsense fb vc dcm_mode_a compensation
-xea avdd agnd vref ss fb vc valley run_a ib_ea error_amp
-xramp avdd agnd clk_a run_a ib_ramp ramp valley ramp_generator
+xea avdd agnd vref ss fb vc valley top run_a ib_ea error_amp
+xramp avdd agnd clk_a run_a ib_ramp ramp valley top ramp_generator
 xpwm avdd agnd ramp vc ib_pwm off valley skip pwm_comparator
 xlevel avdd agnd vc valley ib_ld ea_high_a level_detector
 xzcd avdd agnd dvdd lx pgnd vsense ls_on force_ccm_a trim0 trim1 trim2 trim3 trim4

@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-`make crossings` runs the shortest testbench of each block once at four corners that the four sign-off
+`make crossings` runs the shortest testbench of each block once at five corners that the four sign-off
 corners do not cover, and prints what each prints. The corners are in benches/blocks/crossings.toml:
 
 | corner | devices | supply | temperature | passives |
@@ -9,9 +9,12 @@ corners do not cover, and prints what each prints. The corners are in benches/bl
 | ff_hot_low | ff | 3.0 V | 85 C | bcs |
 | ff_wcs | ff | 3.6 V | 27 C | wcs |
 | ss_bcs | ss | 3.0 V | 27 C | bcs |
+| ss_bcs_cold | ss | 3.0 V | -20 C | bcs |
 
 The figures below come from one `make crossings` run of 2026-12-23 on the circuit with the delayed PWM set,
-the PMOS-pair ZCD and the two-rate soft start (schematic). Of 64 runs, 10 failed to give their figures.
+the PMOS-pair ZCD and the two-rate soft start (schematic), at the first four corners. Of 64 runs, 10 failed
+to give their figures. ss_bcs_cold was added on 2026-12-25, when the 2.5 V state from 3.0 V was found
+short of duty with bcs passives; `make crossings` has not been run at it as a whole.
 
 ## Results
 
@@ -20,6 +23,8 @@ the PMOS-pair ZCD and the two-rate soft start (schematic). Of 64 runs, 10 failed
 | bias_tb | mirror outputs | 10.13 to 10.16 uA, compliance current 9.87 to 9.93 uA: works |
 | ea_clamp_loop | clamp loop phase margin | 48.2 to 51.6 deg: works |
 | loop_gain | loop phase margin at 1.2 V, 90 mA | 62 to 72 deg, loaded gain 8.6 to 11.9: works |
+| loop_gain | 2.5 V at 10 and 90 mA, ramp amplitude and TOP read at the corner (`--at vout_set=2.5 --at iload=0.01,0.09`, five crossings, 2026-12-25) | output within 0.53% at 90 mA, duty 0.903 to 0.906, phase margin 52.7 to 81.5 deg, TOP 15 to 91 mV above the ramp peak: works |
+| ramp_generator_tb | TOP over the ramp peak (ss_bcs, ff_hot_low and ff_wcs, 2026-12-25; ss_cold_low has the settings of ss_cold) | 31, 20 and 88 mV, 76 mV at ss_cold: works |
 | error_amp_tb | open-loop amplifier into 1 pF | gain 80.2 to 81.4 dB, offset under 0.13 mV, unity gain at 61 to 67 MHz with 20.5 to 28.1 deg (the amplifier alone; the loop keeps 62 deg or more in loop_gain): works, after the testbench fix below |
 | input_decap_tb | PVIN at 150 mA high-side pulses | largest excursion from the supply 167 to 184 mV (the device-peak rows allow 0.3 V, the block 0.2 V), 318 to 336 mV peak to peak: works, see below |
 | level_detector_tb | threshold and hysteresis | 305 to 349 mV, 52 to 56 mV: works |

@@ -28,26 +28,31 @@ The sense device is half the width of the VALLEY device, so the clamp acts about
 RUN low, the PMOS mirror is switched off and a 5 uA sink pulls VC down onto the clamp.
 
 VC is also held from above, so that a cycle-by-cycle current limit cannot wind it far above the ramp. An
-NMOS pair with a 10 uA tail compares VC with VH, which sits 10 uA times 100 kohm (rppd) above VD, the drain
-of a copy of the ramp generator's valley replica at its own current density. VH therefore follows VALLEY
-plus about 1.0 V. When VC rises above VH, the pair's current is mirrored into PCO, the gate of the output
-PMOS cascode, which has its own 5 uA reference and 0.5 pF for this purpose. Beyond 5 uA the cascode turns
-off, and twice the clamp current pulls VC down, so VC settles a few millivolts above VH. The diode side of
-the PMOS mirror keeps its bias, so the amplifier recovers as soon as VC drops below VH.
-With FB stepped 100 mV under VREF and VC loaded by the compensation network, VC settles at 1.920 V against
-a VH of 1.914 V at ss_cold within about 100 ns, without ringing, and leaves the clamp when FB returns (a
-transient copy of `ea_clamp_tb`, 2026-12-23, schematic).
+NMOS pair with a 10 uA tail compares VC with TOP, which ramp_generator holds at the peak of the ramp. When
+VC rises above TOP, the pair's current is mirrored into PCO, the gate of the output PMOS cascode, which has
+its own 5 uA reference and 0.5 pF for this purpose. Beyond 5 uA the cascode turns off, and twice the clamp
+current pulls VC down, so VC settles 3 to 7 mV above TOP (`ea_clamp_tb`, TOP at 1.75 V, 2026-12-25,
+schematic). The diode side of the PMOS mirror keeps its bias, so the amplifier recovers as soon as VC
+drops below TOP.
 
-The level is a compromise between the corners, because rppd and the ramp capacitor both rise at the slow
-corners while the ramp amplitude falls. At ff_cold the clamp must stay above the VC that 2.5 V at 90 mA
-needs (about 0.87 V above VALLEY at 3.6 V), and 1.0 V nominal leaves about 0.07 V there. At ss_hot and
-ss_cold the clamp is then 0.13 to 0.21 V above the ramp peak.
+TOP comes from the ramp itself, so the clamp follows the ramp's amplitude, which rises by about 12% at the
+fast corner with bcs passives and falls by about 10% at the slow corners. In ramp_generator an NMOS
+follower (4 um by 0.45 um) from RAMP charges 1 pF at the end of each ramp, and a net 2 uA bleeds it. A
+copy of the follower, a quarter of its width, carries 2 uA from that node through 86 kohm (rppd) up to
+TOP, so TOP undoes the follower's gate-source drop and body effect and is lifted a little above the
+peak: 54, 94, 76 and 19 mV above the peak of the same cycle at tt, ss_hot, ss_cold and ff_cold, and 20 to
+88 mV at the crossings (`ramp_generator_tb`, 2026-12-25, schematic). The node charges within the first
+cycle after RUN rises; with RUN low it rests about 0.1 V above VALLEY, above VC, which the lower clamp
+then holds under VALLEY.
 
-A variant with 82 kohm in RH and 0.9 Mohm (rhigh) from AVDD into VH raised the clamp with AVDD and put it
-at the ramp peak at ss_cold (984, 1038, 1001 and 947 mV above VALLEY at tt, ss_hot, ss_cold and ff_cold in
-`ea_clamp_tb`, 2026-12-23). It did not change the overshoot of the whole circuit at ss_cold, and its
-whole-circuit run at ff_cold stopped with a time step too small at 0.38 us, so it was not kept (notes on
-the current limit).
+The 2.5 V state at 90 mA from 3.0 V needs a duty of about 0.90 (0.904 to 0.906 in `loop_gain` at every
+corner), so VC must reach about 0.9 of the ramp's amplitude above its start. With TOP at the peak it does
+at every corner and crossing: `loop_gain` at 3.0 V holds 2.5 V within 0.52% at 90 mA with phase margins
+of 52.4 to 79.2 degrees, and `regulation_3v0` (whole circuit, 3.0 V) reads 2.5083 V at ff_cold with VC
+1.047 V above VALLEY against TOP at 1.202 V (2026-12-25, schematic). The duty there is about 0.92 and
+the off time about 1.2 ns, too short for the low side to turn on after its LX-qualified dead time, so the
+low side's channel carries the coil current in reverse with its gate low and LX reaches -1.3 to -1.45 V
+each cycle (the device-peak finding of the notes on the power stage blocks).
 
 ## Compensation and divider
 
@@ -101,7 +106,8 @@ The loaded gain gm (R1 parallel R3) is 10.3 at tt. The worst phase margin is 71.
 | error_amp | DC gain | 80.9 dB | 79.1 dB | 81.2 dB |
 | error_amp | gm | 1.55 mS | 1.36 mS | 1.74 mS |
 | error_amp | clamp, VC under VALLEY | 13 mV | 16 mV | 12 mV |
-| error_amp | upper clamp, VC over VALLEY | 1034 mV | 1135 mV | 938 mV |
+| error_amp | upper clamp, VC over TOP (TOP at 1.75 V) | 5.1 mV | 2.8 mV | 7.1 mV |
+| ramp_generator | TOP over the ramp peak | 54 mV | 94 mV | 19 mV |
 | error_amp | VC with RUN low, above VALLEY | 28 mV | 32 mV | 25 mV |
 | error_amp | unity gain into 1 pF | 62 MHz | 57 MHz | 66 MHz |
 | loop | loaded gain | 10.3 | 12.1 | 8.6 |
@@ -110,17 +116,19 @@ The loaded gain gm (R1 parallel R3) is 10.3 at tt. The worst phase margin is 71.
 | bias | sink at 0.5 V | 9.90 uA | 9.91 uA | 9.90 uA |
 | bias | total with reference | 70.8 uA | 70.7 uA | 71.0 uA |
 
-The upper clamp row comes from `ea_clamp_tb` (2026-12-23, schematic), where it reads 1118 mV at ss_cold.
-The error amplifier draws about 330 uA with its share of the testbench bias, above the 250 uA budget. The
-upper clamp adds about 29 uA of it (error_amp_tb at tt, 2026-12-23, six amplifiers: 2052 uA against
-1877 uA without the clamp).
+The upper clamp rows come from `ea_clamp_tb` and `ramp_generator_tb` (2026-12-25, schematic), where they
+read 5.8 mV and 76 mV at ss_cold. The error amplifier draws about 330 uA with its share of the testbench
+bias, above the 250 uA budget. The upper clamp adds about 19 uA of it, now that its level comes from TOP (error_amp_tb at tt, 2026-12-25,
+six amplifiers: 1991 uA against 1877 uA without the clamp); TOP adds about 6 uA to ramp_generator.
 
-After the upper clamp was added, on 2026-12-23 with the schematic, `error_amp_tb` gives the same gain
-(81.0 dB), gm (1.55 mS) and unity-gain frequency (62.9 MHz) at tt as before, and its upper swing now ends
-at the clamp (1.747 V at tt, 1.892 V at ss_hot, 1.598 V at ff_cold). At ss_cold its operating point
-fails and the AC figures are not found, with or without the clamp. The lower clamp loop keeps a phase
-margin of 50.2 degrees at tt and 51.1 degrees at ss_hot (`ea_clamp_loop`), and `loop_gain` gives a worst
-phase margin of 68.1 degrees at tt, 71.2 degrees at ss_hot and 61.7 degrees at ff_cold.
+With TOP from ramp_generator, on 2026-12-25 with the schematic, `error_amp_tb` (TOP at 1.75 V) gives a
+gain of 81.0 dB, a gm of 1.55 mS and a unity-gain frequency of 65.0 MHz at tt, and its upper swing ends at
+the clamp (1.755 V at tt, 1.757 V at ff_cold); its operating point now converges at ss_cold as well
+(81.4 dB). The lower clamp loop keeps a phase margin of 50.2, 51.1, 52.3 and 49.5 degrees at tt, ss_hot,
+ss_cold and ff_cold (`ea_clamp_loop`). `loop_gain`, with the ramp's amplitude and TOP read at the corner,
+gives a worst phase margin of 68.0 degrees at tt, 62.1 degrees at ss_hot, 68.0 degrees at ss_cold and
+58.8 degrees at ff_cold (1.2, 1.8 and 2.5 V at 10 and 90 mA), and 52.4 degrees from a 3.0 V supply
+(ff_cold, 2.5 V, 10 mA).
 
 ## Design notes
 
@@ -142,6 +150,19 @@ phase margin of 68.1 degrees at tt, 71.2 degrees at ss_hot and 61.7 degrees at f
   `ea_clamp_tb` failed at ss_cold and fell back to a transient one, which left the amplifiers with a
   forced VALLEY at 0.52 V and 0.57 V above it instead of on the lower clamp. The testbench now sets
   rshunt to 1 Gohm as the top level does, and the operating point converges at every corner.
+- **Upper clamp under the ramp peak at the fast corner.** The first upper clamp sat 10 uA times
+  100 kohm (rppd) above a copy of the valley replica, about 1.0 V. rppd falls at the bcs corner while the
+  bcs cap_cmim makes the ramp taller, so at ff_cold the clamp was 0.94 V above VALLEY against a ramp of
+  1.17 V, and the duty stopped near 0.80. From a 3.0 V supply the 2.5 V state at 90 mA needs about 0.90:
+  the whole circuit read 2.2004 V at ff_cold from 3.0 V (`regulation_3v0`, 2026-12-25), and `loop_gain`
+  at 3.0 V, with the ramp's measured amplitude, 2.158 V and no crossover. The level had been set against
+  2.5 V from 3.6 V only, and the loop-gain bench used the nominal 1.0 V ramp, so neither showed it. Fix:
+  TOP, the ramp's own peak held by a follower, replaces the resistor level (first attempt); `loop_gain`
+  now reads the ramp's amplitude, start and TOP from a transient of ramp_generator at the corner.
+- **Operating point with RUN high and the clock held.** With RUN high at the operating point and CLK low,
+  RAMP and TOP sit near AVDD, and `modulator_tb` found no operating point at ss_cold after TOP was added.
+  The testbench now raises RUN at 10 ns, as the circuit does after reset; the whole-circuit benches start
+  with RUN low at the operating point, since the output bridges report every logic output low there.
 - **Loaded gain at ff_cold.** rsil is 0.66 times nominal at ff_cold, so R1 parallel R3 drops and the
   loaded gain is 8.6, under the target of 10. More tail current or a larger R3 with a smaller C3 would
   restore it, at the cost of supply current or of the pole near 8 MHz. The phase margin holds at
