@@ -26,7 +26,9 @@ Vrload rload 0 27.78
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
 save v(vload) v(xb.xdut.vc) v(xb.xdut.valley) v(xb.xdut.ramp) v(xb.lx) i(v.xb.vcoil_meter)
-tran 0.2n 1.3u
+* A 100 ps step ceiling: with the default of 0.2 ns the run at ss_hot stopped at a clock fall
+* 0.747 us in with a time step too small (notes on simulation cost).
+tran 0.2n 1.3u 0 100p
 
 * mean output over the last 0.3 us, 19.2 cycles, against 2.5 V
 meas tran vout_v avg v(vload) from=1.0u to=1.3u

@@ -643,3 +643,23 @@ edge without breakpoints that keeps the cold corners running.
 A CI run before this one (commit "Notes: the whole-circuit tolerance, xtrtol 12, the width sweeps and the
 no-load peak at three tolerances", with reltol 2e-3) read 1.266% of regulation at ss_cold, because the merged
 converter run then read 2.5 V only 0.7 to 1.0 us after its change (notes above, run schedule).
+
+## The 2.5 V state from 3.0 V
+
+regulation_3v0 runs the whole circuit at 2.5 V and 90 mA from 3.0 V for 1.3 us at each of the four corners,
+from a running state (output, VC, soft start and logic typed), and reads the mean output from 1.0 to 1.3 us.
+At tt (2026-12-25, schematic blocks, `rusage all` in a copy of the deck) it took 20 236 accepted and 6 621
+rejected time points, 101 389 Newton iterations and 206 s of analysis time, about 158 s a simulated
+microsecond: the switching at a duty near 0.92 leaves fewer edges inside each period than the lighter
+loads. Its first run at ff_cold took 260 s. The bench adds 5.2 us of simulated time and about 900 s of
+CPU to a CI run.
+
+In its first clean-clone CI run (commit "Upper clamp of VC at the ramp's own peak, so 2.5 V holds at 90 mA
+from 3.0 V at every corner") the run at ss_hot stopped 0.747 us in with a time step too small, trouble
+with node ibias_src. The waveforms up to the stop are quiet: the high side on, the ramp rising, and the
+clock's falling edge at 747.19 ns, after which every node dithers by about 1 mV at a 10 ps spacing until
+the step collapses. The converter's change run passes the same state (2.5 V, 90 mA, 3.0 V, ss_hot) in
+the same CI run. A step ceiling gets it through: at ss_hot, 100 ps took 23 072 accepted and 5 910
+rejected points, 104 613 iterations and 235 s, and read 2.5193 V; 50 ps took 32 373 and 3 779 points,
+121 943 iterations and 272 s, and read 2.5194 V (2026-12-25, schematic). The deck keeps 100 ps. loop_gain's 112 ns transient of ramp_generator, which sets the ramp's amplitude and TOP
+before each operating point, adds about 1 s to each of its cases.
