@@ -400,8 +400,8 @@ Review of the corners, layout and model
        operating point sets the ZCD latch (notes on simulation cost)
      - the notes on simulation cost (run schedule); pending row run_cost, with the shortfall: 22 392 s
        of CPU against 14 000 s in the same CI run
-   * - R29 the upper clamp stops 2.5 V short from 3.0 V
-     - ff, bcs, -20 C, 3.0 V, 90 mA: 2.200 V, VC clamped 0.92 V above VALLEY under a 1.20 V ramp
+   * - R29 upper clamp under the ramp peak
+     - ff, bcs, -20 C, 3.0 V, 90 mA: 2.200 V; clamp 0.92 V, ramp 1.20 V
      - serious
-     - TOP, the ramp's held peak, sets the upper clamp
-     - regulation_2v5_3v0 and phase_margin_3v0 at every corner (met, CI_RUN_FIGURES)
+     - TOP, the ramp's held peak
+     - regulation_2v5_3v0, phase_margin_3v0 (met, CI run of 2026-12-25)

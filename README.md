@@ -24,8 +24,7 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-24 (`bash .ci/run` on commit "Converter: the
-change run reads 2.5 V 1.0 to 1.3 us after its change, as before the merge; 2.8 us", `signoff run` over tt,
+Every figure below comes from one clean-clone CI run of 2026-12-25 (`bash .ci/run` on commit "regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a time step too small", `signoff run` over tt,
 ss_hot, ss_cold and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
 transistors from its schematic, except the four power segments, which are the extracted layout
 (capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
@@ -34,30 +33,32 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 0.84% | 0.84% at tt (0.69 to 0.78% elsewhere) | converter | met |
+| regulation_tt, regulation | at most 2% | 0.84% | 0.84% at tt (0.65 to 0.77% elsewhere) | converter | met |
+| regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.77% at ss_hot (0.33% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
 | startup | at most 10 us | 1.91 us | 2.44 us at ss_hot | converter | met |
-| state_change_settling | at most 2.0 us | 1.09 us | 1.27 us at ss_hot | state_change (S1 first) | met |
-| efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.2% | 74.2% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
+| state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
+| efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.7% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
 | load_step_recovery | at most 1.0 us | 0.86 us | 0.91 us at ss_hot | load_step | met |
 | zcd_residual | at most 25 mA | 18.6 mA, worst of 10 samples | 45.4 mA at ss_hot, 18 of 40 samples over 25 mA | zcd_trim | missed at the slow corners (pending) |
 | zcd_untrimmed | none | 25.8 mA | 50.6 mA at ss_hot | zcd_trim | printed |
-| phase_margin | at least 45 deg | 68.1 deg, worst of 6 cases | 61.7 deg at ff_cold | loop_gain (transistor amplifier, averaged stage) | met |
-| control_current | at most 2 mA | 1.36 mA from AVDD and DVDD | (tt only) | control_current | met |
+| phase_margin | at least 45 deg | 68.0 deg, worst of 6 cases | 58.8 deg at ff_cold | loop_gain (transistor amplifier and ramp generator, averaged stage) | met |
+| phase_margin_3v0 (own row) | at least 45 deg | 64.6 deg, worst of 2 cases | 52.4 deg at ff_cold, 2.5 V, 10 mA | loop_gain at 2.5 V and 10 and 90 mA from 3.0 V | met |
+| control_current | at most 2 mA | 1.38 mA from AVDD and DVDD | (tt only) | control_current | met |
 | restart_droop (own row) | at least 1.764 V | 1.791 V | (tt only) | restart | met |
-| no_load_vout (own row) | at most 1.224 V | 1.22397 V | (tt only) | no_load | met, with 0.03 mV of margin; a copy of the deck at reltol 1e-4 read 1.22459 V, over the limit (`signoff sim` at tt of 2026-12-24 on the circuit before the static shifters, extracted segments; notes on simulation cost) |
+| no_load_vout (own row) | at most 1.224 V | 1.22399 V | (tt only) | no_load | met, with 0.01 mV of margin; a copy of the deck at reltol 1e-4 read 1.22459 V, over the limit (`signoff sim` at tt of 2026-12-24 on the circuit before the static shifters, extracted segments; notes on simulation cost) |
 | width_changes, _1v8, _1v2 (own rows) | at most 2 | 2 at 2.5, 1.8 and 1.2 V | (tt only) | width_sweep, width_sweep_1v8, width_sweep_1v2 | met, one narrowing and one widening each |
-| setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 80.0, 49.0 and 61.1 mV at the widening | (tt only) | the three width sweeps | missed (pending) |
-| ea_divider_error (own row) | at most 1% | 0.38%, worst of 10 samples | 0.43% at ff_cold | ea_match | met |
+| setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 77.8, 34.8 and 60.8 mV | (tt only) | the three width sweeps | missed (pending) |
+| ea_divider_error (own row) | at most 1% | 0.67%, worst of 10 samples | 0.76% at ff_cold | ea_match | met; the added devices of the upper clamp changed each sample's mismatch draws (per-sample figures uncorrelated with the run before, sigma 0.28% against 0.22% at 2.5 V at tt) |
 | clamp_phase_margin (own row) | at least 45 deg | 50.2 deg | 49.5 deg at ff_cold | ea_clamp_loop | met |
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
-| peak_reverse_current (own row) | at most 250 mA | 145 mA | 154 mA at ff_cold | state_change (S1 first) | met |
-| state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.09 us, 145 mA | (tt only) | state_change_s0_first | met |
-| startup_overshoot (own row) | at most 3% | 5.02% | 5.37% at ss_cold | converter | missed (pending) |
-| peak_coil_current (own row) | at most 350 mA | 424 mA | 424 mA at tt (416 mA at ff_cold) | converter | missed, current limit held low (pending) |
-| device_peaks_* (own rows) | margin at least 0 V | -0.24 to -1.41 V | -1.60 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
+| peak_reverse_current (own row) | at most 250 mA | 150 mA | 156 mA at ff_cold | state_change (S1 first) | met |
+| state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.16 us, 150 mA | (tt only) | state_change_s0_first | met |
+| startup_overshoot (own row) | at most 3% | 4.99% | 5.35% at ss_cold | converter | missed (pending) |
+| peak_coil_current (own row) | at most 350 mA | 429 mA | 509 mA at ff_cold | converter | missed, current limit held low (pending); at ff_cold the change to 2.5 V now runs up to the ramp's peak |
+| device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
-| model_agreement | at most 3 points | 1.07 points (76.26% transistor, 75.19% model) | 1.07 at tt (0.13 ss_hot, 0.39 ss_cold, 0.09 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
+| model_agreement | at most 3 points | 1.30 points (76.51% transistor, 75.20% model) | 1.30 at tt (0.07 ss_hot, 0.30 ss_cold, 0.46 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
 | logic_selfcheck | at most 0 | 0 failed of 201 checks | (no corner) | logic_bench, width_select in the model, Icarus | met |
 | logic_reset | at most 0 | 0 unknown outputs | (no corner) | logic_bench, reset test in Icarus | met |
 | flow_violations | at most 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow, routed | met |
@@ -70,10 +71,10 @@ testbench in the same run, worst of its two runs (start, and the changes to 1.8 
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.41 V |
-| ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.31 V |
+| tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.42 V |
+| ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.30 V |
 | ss_cold | 5.11 V | 4.17 V | 3.12 V | 3.26 V | 0.30 V |
-| ff_cold | 6.20 V | 3.80 V | 3.89 V | 4.06 V | 0.58 V |
+| ff_cold | 6.21 V | 3.80 V | 3.90 V | 4.14 V | 0.62 V |
 
 The high side's VDS peaks when LX falls below PGND at each high-side turn-off, before the low-side gate has
 risen, and when a change of state commutates a large coil current into the supply loop. The current limit
@@ -81,12 +82,19 @@ risen, and when a change of state commutates a large coil current into the suppl
 is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
 then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-`signoff run signoff/morbuck.toml` took 3 354 s of wall time and 22 392 s of CPU (user plus system, as
-`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 28 s and 102 s of CPU. The whole CI run
-took 57 minutes (3 394 s). The whole-circuit runs simulate 14.13 us at each corner and 12.26 us more at tt,
-at about 280 s of CPU a simulated microsecond, and the trim search takes about 1 670 s. The run-cost bar is
-14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and the aim is 10 000 s: this run misses
-both, and a 2-core machine would need about three hours (notes on simulation cost).
+`signoff run signoff/morbuck.toml` took 3 267 s of wall time and 20 892 s of CPU (user plus system, as
+`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 31 s and 116 s of CPU. The whole CI run
+took about 56 minutes (3 302 s before the project tests). The whole-circuit runs simulate 15.43 us at each
+corner and 12.26 us more at tt, at about 240 s of CPU a simulated microsecond, and the trim search takes
+about 1 670 s. The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and
+the aim is 10 000 s: this run misses both, and a 2-core machine would need about 2.9 hours (notes on
+simulation cost).
+
+The 2.5 V state holds at 90 mA from 3.0 V at every corner: regulation_3v0 reads 2.5083 to 2.5193 V, and the
+upper clamp of VC sits at the ramp's own peak (TOP from ramp_generator), so the duty reaches the 0.9 or so
+that it needs there. At that duty the off time is about 1.2 ns, too short for the low side to turn on after
+its dead time, so the low side's channel carries the coil current with its gate low and LX falls to about
+-1.4 V each cycle (device_peaks_regulation_3v0, pending with the other device-peak rows).
 
 ## Layout
 

@@ -16,11 +16,12 @@ The figures of this datasheet come from four kinds of run, and each says which i
 | model | the real-number SystemVerilog model (model/morbuck_model.sv) with the parameters that its block testbenches measured at the same corner |
 | flow | the width logic through the kit's stock OpenROAD flow |
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-24 on commit "Converter:
-the change run reads 2.5 V 1.0 to 1.3 us after its change, as before the merge; 2.8 us" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and
-ff_cold, listed in spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`)
-from the CI run of 2026-12-24 on commit "CI: the stock OpenROAD flow's home and tools", with the same
-circuit but for the static level shifters. Minimum
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-25 on commit
+"regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a
+time step too small" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in
+spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`) from the CI run of
+2026-12-24 on commit "CI: the stock OpenROAD flow's home and tools", on the circuit before the static level
+shifters and before the upper clamp at the ramp's peak. Minimum
 and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
 
 ## Operation
@@ -136,23 +137,25 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.69 | 0.84 | 0.84 | % | extracted |
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.65 | 0.84 | 0.84 | % | extracted |
+| output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.33 | 0.49 | 0.77 | % | extracted, regulation_3v0 |
 | start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.58 | 1.91 | 2.44 | us | extracted |
-| start-up overshoot, period mean | same | 3.93 | 5.02 | 5.37 | % | extracted |
-| state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.09 | 1.09 | 1.27 | us | extracted |
-| state change settling | same, S0 first | | 1.09 | | us | extracted, tt only |
-| reverse coil current in a state change | same | 145 | 145 | 154 | mA | extracted |
-| efficiency | 1.8 V, 80 mA | 74.2 | 77.2 | 77.8 | % | extracted |
-| efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.7 | 63.6 | % | extracted |
+| start-up overshoot, period mean | same | 3.89 | 4.99 | 5.35 | % | extracted |
+| state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.16 | 1.16 | 1.34 | us | extracted |
+| state change settling | same, S0 first | | 1.16 | | us | extracted, tt only |
+| reverse coil current in a state change | same | 148 | 150 | 156 | mA | extracted |
+| efficiency | 1.8 V, 80 mA | 74.0 | 77.0 | 77.9 | % | extracted |
+| efficiency | 1.2 V, 20 mA, DCM, one segment | 54.1 | 59.7 | 63.7 | % | extracted |
 | load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.75 | 0.86 | 0.91 | us | extracted |
-| peak coil current | start and changes to 1.8 and 2.5 V | 292 | 424 | 424 | mA | extracted |
-| control current, AVDD and DVDD | switching, gate drive excluded | | 1.36 | | mA | extracted, tt only |
+| peak coil current | start and changes to 1.8 and 2.5 V | 292 | 429 | 509 | mA | extracted |
+| control current, AVDD and DVDD | switching, gate drive excluded | | 1.38 | | mA | extracted, tt only |
 | output at no load | 1.2 V, 3.6 V supply, 1.2 uA | | 1.2240 | | V | extracted, tt only |
 | lowest output after a 0.5 us reset pulse | 1.8 V, output charged | | 1.791 | | V | extracted, tt only |
-| phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 61.7 | 68.1 | 96.4 | deg | schematic loop_gain, averaged stage |
+| phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 58.8 | 68.0 | 98.1 | deg | schematic loop_gain, averaged stage |
+| phase margin | 2.5 V at 10 and 90 mA, 3.0 V supply | 52.4 | 64.6 | 79.2 | deg | schematic loop_gain, averaged stage |
 | coil current at LS turn-off after trim | 1.2 and 1.8 V at 20 mA, 10 samples | 10.1 | 18.6 | 45.4 | mA | extracted segment, zcd_trim |
 | dead time at the power gates | four segments, 10 samples | 0.15 | 0.23 | 0.40 | ns | extracted segment, power_stage |
-| output error from amplifier, divider, sense resistor | 10 samples | 0.03 | 0.38 | 0.43 | % | schematic ea_match |
+| output error from amplifier, divider, sense resistor | 10 samples | 0.05 | 0.67 | 0.76 | % | schematic ea_match |
 
 The typical efficiency at 1.8 V and 80 mA is the stretch figure of the specification (72% at tt). Where the
 table gives one corner, the testbench runs at tt alone.
@@ -163,10 +166,10 @@ For the amplifier it supplies, the ripple and the noise of the output matter mos
 
 | state | load | ripple at tt (mV p-p) | over the corners (mV p-p) | source |
 |---|---|---|---|---|
-| 1.2 V | 20 mA, DCM, one segment | 34.8 | 29.3 to 34.8 | extracted, eff_1v2_20ma |
-| 1.8 V | 60 mA, four segments | 34.6 | 33.3 to 34.9 | extracted, model bench |
-| 1.8 V | 80 mA, CCM, four segments | 31.1 | 30.5 to 39.2 | extracted, eff_1v8_80ma |
-| 2.5 V | 90 mA, CCM, four segments | 28.9 | 28.9 to 40.5 | extracted, converter (change to 2.5 V, last 8 cycles) |
+| 1.2 V | 20 mA, DCM, one segment | 34.9 | 28.6 to 34.9 | extracted, eff_1v2_20ma |
+| 1.8 V | 60 mA, four segments | 32.8 | 32.8 to 35.6 | extracted, model bench |
+| 1.8 V | 80 mA, CCM, four segments | 31.2 | 30.9 to 40.4 | extracted, eff_1v8_80ma |
+| 2.5 V | 90 mA, CCM, four segments | 28.6 | 28.6 to 40.4 | extracted, converter (change to 2.5 V, last 8 cycles) |
 
 The ripple is taken at the board's output node over the last 16 cycles of each run (8 for 2.5 V), and it
 holds what is left of the run's slow settling. The charge ripple of the 100 nF is only about 2.5 mV. The
@@ -182,15 +185,15 @@ comparator are not part of this estimate.
 
 | state | load | noise 100 Hz to 10 MHz | density at 1 MHz | source |
 |---|---|---|---|---|
-| 1.2 V | 10 mA, dcm setting | 44.0 uV rms | 20.7 nV/sqrt(Hz) | schematic, loop_gain at tt |
-| 1.2 V | 90 mA, ccm setting | 73.9 uV rms | 39.5 nV/sqrt(Hz) | same |
-| 1.8 V | 10 mA, dcm setting | 47.9 uV rms | 19.6 nV/sqrt(Hz) | same |
-| 1.8 V | 90 mA, ccm setting | 84.7 uV rms | 45.7 nV/sqrt(Hz) | same |
-| 2.5 V | 10 mA, dcm setting | 50.1 uV rms | 14.8 nV/sqrt(Hz) | same |
-| 2.5 V | 90 mA, ccm setting | 95.1 uV rms | 51.8 nV/sqrt(Hz) | same |
+| 1.2 V | 10 mA, dcm setting | 43.7 uV rms | 20.4 nV/sqrt(Hz) | schematic, loop_gain at tt |
+| 1.2 V | 90 mA, ccm setting | 72.8 uV rms | 39.3 nV/sqrt(Hz) | same |
+| 1.8 V | 10 mA, dcm setting | 47.5 uV rms | 19.2 nV/sqrt(Hz) | same |
+| 1.8 V | 90 mA, ccm setting | 83.5 uV rms | 45.4 nV/sqrt(Hz) | same |
+| 2.5 V | 10 mA, dcm setting | 49.8 uV rms | 14.4 nV/sqrt(Hz) | same |
+| 2.5 V | 90 mA, ccm setting | 94.6 uV rms | 51.7 nV/sqrt(Hz) | same |
 
-Over the four corners the integrated noise lies between 37.5 and 105.8 uV rms, the highest at ss_hot, 2.5 V
-and 90 mA (`signoff sim signoff/morbuck.toml loop_gain` at the four corners, 2026-12-24, schematic).
+Over the four corners the integrated noise lies between 37.4 and 109.6 uV rms, the highest at ss_hot, 2.5 V
+and 90 mA (loop_gain of the CI run, schematic).
 
 ![output noise](output_noise.png)
 
@@ -207,7 +210,8 @@ transistor run of the model bench). Efficiency counts the power from PVIN, AVDD 
 in the coil and the output capacitor over the window taken into account.
 
 Against the other transistor points, the model's curves lie within 1.7 points at 1.8 V and 80 mA (76.8,
-75.9, 77.6 and 76.9% against 77.2, 74.2, 76.2 and 77.8% at tt, ss_hot, ss_cold and ff_cold). At 1.2 V and
+75.9, 77.6 and 76.9% against 77.2, 74.2, 76.2 and 77.8% at tt, ss_hot, ss_cold and ff_cold, the transistor
+figures of the CI run of 2026-12-24; this CI run reads 77.0, 74.0, 76.0 and 77.9%). At 1.2 V and
 20 mA they lie within 1.4 points at tt, ss_hot and ff_cold, but 5.0 points low at ss_cold (58.6% against
 63.6%), so read the model's light-load curves at the slow corners with that margin. At ss_hot the model
 runs two segments at 20 mA where the circuit runs one.
@@ -240,7 +244,7 @@ The load steps from 30 to 90 mA in 10 ns at 1.8 V (extracted, load_step).
 The state pins change from 1.8 V to 1.2 V at 60 mA at 0.3 us with S1 first at every corner (extracted,
 state_change), and with S0 first at tt alone (extracted, state_change_s0_first), because the width logic
 takes the pins on two clock samples and no corner changes which order it sees. Forced CCM pulls the output
-down through the low side, with reverse coil current down to 154 mA at ff_cold. The plot still shows the CI run of
+down through the low side, with reverse coil current down to 156 mA at ff_cold. The plot still shows the CI run of
 2026-12-24, in which both orders ran at every corner.
 
 ## Loop
@@ -249,8 +253,11 @@ down through the low side, with reverse coil current down to 154 mA at ff_cold. 
 
 The loop gain is taken at the VOUT sense pin around the averaged stage, with the transistor error amplifier
 and compensation, at each state at 10 mA (DCM, one segment, dcm setting) and 90 mA (CCM, four segments, ccm
-setting) (schematic, loop_gain at tt, 2026-12-24). The crossover is near 2.3 MHz in CCM and 0.3 to 0.7 MHz in
-DCM. The worst phase margin over the corners is 61.7 degrees (ff_cold, 1.2 V, 90 mA).
+setting) (schematic, loop_gain at tt of the CI run; the plot is from the CI run of 2026-12-24). The duty
+is taken against the ramp's amplitude and start as ramp_generator gives them at the corner, and VC is held
+under TOP. The crossover is near 2.1 to 2.2 MHz in CCM and 0.3 to 0.7 MHz in DCM. The worst phase margin
+over the corners is 58.8 degrees (ff_cold, 2.5 V, 10 mA), and 52.4 degrees from a 3.0 V supply (ff_cold,
+2.5 V, 10 mA).
 
 | element | value | sets |
 |---|---|---|
@@ -269,10 +276,10 @@ the supply. The design's own bounds are the corner's supply plus 1.0 V on |VDS|,
 
 | corner | high-side VDS | low-side VDS | high-side VGS | low-side VGS | PVIN ringing |
 |---|---|---|---|---|---|
-| tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.41 V |
-| ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.31 V |
+| tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.42 V |
+| ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.30 V |
 | ss_cold | 5.11 V | 4.17 V | 3.12 V | 3.26 V | 0.30 V |
-| ff_cold | 6.20 V | 3.80 V | 3.89 V | 4.06 V | 0.58 V |
+| ff_cold | 6.21 V | 3.80 V | 3.90 V | 4.14 V | 0.62 V |
 
 These exceed the design's bounds. At each high-side turn-off LX falls below PGND before the low-side gate has
 risen, and because the kit's junction model turns linear above 2 mA the body diode barely clamps, so the low
@@ -316,7 +323,7 @@ equations:
 | switching loss | P_SW = E_SW f N / 4 |
 | dead-time loss | P_DT = V_DT i_peak T_DT f |
 | control loss | P_CTRL = I_AVDD VIN + I_DVDD VDVDD |
-| loop | type-III network around the error amplifier of gain A_EA, its three capacitor voltages as state |
+| loop | type-III network around the error amplifier of gain A_EA, its three capacitor voltages as state; VC held between VALLEY - 15 mV and VALLEY + V_RAMP + 60 mV, the upper clamp at the ramp's peak |
 | soft start | SS rises at 0.7 V/us up to 0.5 V and at 0.1 V/us after; the reference is the lower of SS and VREF |
 
 N is the number of segments in force, f the clock frequency and R_PKG the bond wires of the pins. The
@@ -335,9 +342,9 @@ corner of the CI run and writes them to model_params.txt in its run folder:
 | V_ZCD | ZCD threshold on LX, one segment, 1.8 V, code 10000 (mV) | -240.8 | -266.7 | -208.7 | -208.9 |
 | K_ZCD | change of that threshold with VOUT (V/V) | 0.213 | 0.257 | 0.190 | 0.175 |
 | T_BLANK | LS command to TRIP with the current already under the threshold (ns) | 1.593 | 1.927 | 1.644 | 1.376 |
-| I_AVDD | AVDD current of the control blocks while switching (mA) | 1.470 | 1.356 | 1.373 | 1.563 |
-| I_DVDD | DVDD current (nA) | 63 | 115 | 37 | -7 |
-| A_EA | error amplifier DC gain | 11165 | 10563 | 11625 | 11019 |
+| I_AVDD | AVDD current of the control blocks while switching (mA) | 1.462 | 1.346 | 1.365 | 1.554 |
+| I_DVDD | DVDD current (nA) | 70 | 93 | 37 | 21 |
+| A_EA | error amplifier DC gain | 11169 | 10378 | 11624 | 11299 |
 | TRIM | trim code of the runs | 16 | 16 | 16 | 16 |
 
 Each parameter is a plusarg (`+R_HS=...`), and the model prints the values it uses. A testbench drives
@@ -350,10 +357,10 @@ corner (row model_agreement):
 
 | corner | transistor | model | agreement | segments, transistor and model |
 |---|---|---|---|---|
-| tt | 76.26% | 75.19% | 1.07 points | 4 and 4 |
-| ss_hot | 75.08% | 74.96% | 0.13 points | 4 and 4 |
-| ss_cold | 76.94% | 76.55% | 0.39 points | 4 and 4 |
-| ff_cold | 76.81% | 76.90% | 0.09 points | 4 and 2 |
+| tt | 76.51% | 75.20% | 1.30 points | 4 and 4 |
+| ss_hot | 74.90% | 74.97% | 0.07 points | 4 and 4 |
+| ss_cold | 76.86% | 76.56% | 0.30 points | 4 and 4 |
+| ff_cold | 76.45% | 76.91% | 0.46 points | 4 and 2 |
 
 The transistor figure is the whole circuit (extracted segments) over 48 cycles after 0.75 us, entered with
 four segments, the ccm setting and VC near its level, with the energy left in the coil and the capacitor
@@ -366,7 +373,7 @@ value of 1.2 ns at every corner, because at ss_hot the low side's gate rises onl
 the cycle and a trip cannot be placed in its conduction. Its DCM flag follows the cycle's computed trip
 time. At 1.8 V and 60 mA the trip falls within a few tenths of a nanosecond of the flag's 2.9 ns threshold,
 and at ff_cold the model narrows to two segments where the circuit keeps four, with efficiencies that still
-agree within 0.1 point. At 1.8 V and 20 mA the model's equations put the low side's turn-off at about
+agree within 0.5 point. At 1.8 V and 20 mA the model's equations put the low side's turn-off at about
 +8 mA with the tt parameters, where zcd_trim measured -15.1 to -25.8 mA at code 10000 over its ten tt
 samples (CI run of 2026-12-24).
 The comparator's delay grows when the sensed level sits only tens of millivolts beyond the threshold as the
