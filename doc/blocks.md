@@ -19,7 +19,7 @@ so a block receives its current in a PMOS diode of its own. Port order is the or
 | feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | VOUT is VSENSE of pin_damping; R1 with the sense resistor 40 kohm from the VOUT pin to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
 | soft_start | AVDD AGND RUN IB SS VREF | SS at AGND while RUN is low; after RUN rises SS is charged by 3.5 uA until it nears VREF, then by 0.5 uA, so it passes VREF at about a fifth of its early rate |
 | bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
-| ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY TOP | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low; TOP is the peak of RAMP held on a capacitor and lifted by 10 to 100 mV, charged within the first cycle after RUN rises |
+| ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY TOP | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low; TOP is the peak of RAMP held on a capacitor and lifted by 10 to 100 mV; it comes within 0.1 V of its level about three cycles after RUN rises |
 | pwm_comparator | AVDD AGND RAMP VC IB OFF VALLEY SKIP | OFF high when RAMP is above VC; SKIP high when VC is under VALLEY (5 uA pair, slow) |
 | zcd_comparator | AVDD AGND DVDD LX PGND VOUT LS_ON FORCE T0 T1 T2 T3 T4 WIDE2 WIDE4 IB TRIP | senses LX against PGND once the blanking time after LS_ON rising is over; TRIP high when the coil current falls to the trimmed threshold, which rises with VOUT; T0..T4 trim code at DVDD level (the TRIM pins, no level shifters), DVDD for the matched trim switch; FORCE high (AVDD level) moves the threshold to a reverse current near -150 mA with four segments; WIDE2, WIDE4 tell that two or four segments are on |
 | current_limit | AVDD AGND PVIN PGND LX HS_ON WIDE4 IB ILIM | compares the HS drop (PVIN to LX) with a replica of the high side once 1.3 ns of blanking after HS_ON rising is over; ILIM high while the coil current is above about 300 mA with four segments (WIDE4 high) or 150 mA a segment with one or two; IB is the ZCD's bias line (the gate of its PMOS diode), mirrored without a diode of its own |

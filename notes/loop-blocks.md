@@ -41,9 +41,11 @@ follower (4 um by 0.45 um) from RAMP charges 1 pF at the end of each ramp, and a
 copy of the follower, a quarter of its width, carries 2 uA from that node through 86 kohm (rppd) up to
 TOP, so TOP undoes the follower's gate-source drop and body effect and is lifted a little above the
 peak: 54, 94, 76 and 19 mV above the peak of the same cycle at tt, ss_hot, ss_cold and ff_cold, and 20 to
-88 mV at the crossings (`ramp_generator_tb`, 2026-12-25, schematic). The node charges within the first
-cycle after RUN rises; with RUN low it rests about 0.1 V above VALLEY, above VC, which the lower clamp
-then holds under VALLEY.
+88 mV at the crossings (`ramp_generator_tb`, 2026-12-25, schematic). With RUN low TOP rests about 0.33 V
+above VALLEY (1.047 V at tt), above VC, which the lower clamp then holds under VALLEY. After RUN rises the
+follower charges the node over the first few ramps: TOP reads 1.50 V at 24 ns and 1.71 V at 40 ns after RUN
+at tt, within 0.1 V of its level about three cycles after RUN (`ramp_generator_tb` with added readings,
+2026-12-25, schematic), while the soft start still holds VC low.
 
 The 2.5 V state at 90 mA from 3.0 V needs a duty of about 0.90 (0.904 to 0.906 in `loop_gain` at every
 corner), so VC must reach about 0.9 of the ramp's amplitude above its start. With TOP at the peak it does
