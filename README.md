@@ -84,7 +84,10 @@ then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
 `signoff run signoff/morbuck.toml` took 3 267 s of wall time and 20 892 s of CPU (user plus system, as
 `.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 31 s and 116 s of CPU. The whole CI run
-took about 56 minutes (3 302 s before the project tests). The whole-circuit runs simulate 15.43 us at each
+took about 56 minutes (3 302 s before the project tests). A second clean-clone CI run of the same circuit
+(commit "README, datasheet, review table and pending: figures of the clean-clone CI run with the upper clamp
+at the ramp's peak") gave the same figures and took 22 876 s of CPU and 3 520 s of wall time, so the
+machine's load moves the CPU by about 10%. The whole-circuit runs simulate 15.43 us at each
 corner and 12.26 us more at tt, at about 240 s of CPU a simulated microsecond, and the trim search takes
 about 1 670 s. The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and
 the aim is 10 000 s: this run misses both, and a 2-core machine would need about 2.9 hours (notes on
