@@ -113,7 +113,8 @@ vvcr vcr 0 1.0
 .control
 set noaskquit
 
-* the ramp one cycle after start-up (CLK crosses 50% at 95.8 ns and 111.4 ns)
+* the ramp in the sixth cycle after RUN rises (CLK crosses 50% at 95.8 ns and 111.4 ns), when TOP
+* has settled: it reads 55 to 56 mV over the peak at tt here and in the whole circuit
 save ramp valley top_ramp
 tran 20p 112n
 meas tran ramp_start min v(ramp) from=96.5n to=99n

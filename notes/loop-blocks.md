@@ -56,6 +56,13 @@ the off time about 1.2 ns, too short for the low side to turn on after its LX-qu
 low side's channel carries the coil current in reverse with its gate low and LX reaches -1.3 to -1.45 V
 each cycle (the device-peak finding of the notes on the power stage blocks).
 
+The row's worst corner is ss_hot (0.77%). Read cycle by cycle over its last 0.35 us (copy of
+`regulation_3v0` at ss_hot with the 100 ps ceiling, 2026-12-25): the high side is on 14.8 ns of each
+15.6 ns period, the low side's gate never rises, LX falls to -1.52 V, the coil current runs from 76 to
+102 mA, and VC stays 0.844 V above VALLEY, under the ramp's peak (0.960 V) and TOP (1.058 V), so the loop
+regulates off its clamp. The output is 2.518 V and still falls by about 0.2 mV a cycle toward 2.5 V from
+the typed start, so the row's 0.3 us window reads the error a little high, not low.
+
 ## Compensation and divider
 
 | element | value | sets |

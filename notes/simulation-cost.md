@@ -661,5 +661,10 @@ clock's falling edge at 747.19 ns, after which every node dithers by about 1 mV 
 the step collapses. The converter's change run passes the same state (2.5 V, 90 mA, 3.0 V, ss_hot) in
 the same CI run. A step ceiling gets it through: at ss_hot, 100 ps took 23 072 accepted and 5 910
 rejected points, 104 613 iterations and 235 s, and read 2.5193 V; 50 ps took 32 373 and 3 779 points,
-121 943 iterations and 272 s, and read 2.5194 V (2026-12-25, schematic). The deck keeps 100 ps. loop_gain's 112 ns transient of ramp_generator, which sets the ramp's amplitude and TOP
+121 943 iterations and 272 s, and read 2.5194 V (2026-12-25, schematic). The deck keeps 100 ps. At tt
+the ceiling costs 10%: 24 222 accepted and 6 148 rejected points, 110 509 iterations and 227 s against
+20 236, 6 621, 101 389 and 206 s with the default, and the output moves from 2.51222 to 2.51227 V; at
+ss_cold and ff_cold it took 24 366 and 25 430 accepted points, 111 841 and 116 532 iterations, 238 and
+241 s, and read 2.5122 and 2.5083 V, as with the default (2026-12-25, schematic, `rusage all` in copies of
+the deck). loop_gain's 112 ns transient of ramp_generator, which sets the ramp's amplitude and TOP
 before each operating point, adds about 1 s to each of its cases.
