@@ -67,4 +67,20 @@ test converter-short "a change run that ends early fails" -body {
     post_figures converter.tcl converter_short start changes
 } -returnCodes error -match glob -result {*does not cover*}
 
+# start into no load: 5% over at 1.0 us, back at 1.2 V by 1.5 us; the band edge is crossed
+# at 1.46 us, 1.41 us after the reset release
+test start-no-load "time from the release until the period means stay within 2%, and the overshoot" -body {
+    set figures [post_figures start_no_load.tcl start_no_load]
+    list [near [dict get $figures startup_no_load_us] 1.41 0.02] \
+        [near [dict get $figures overshoot_no_load_pct] 5.0 0.01] [near [dict get $figures vout_end_v] 1.2 1e-4]
+} -result {1 1 1}
+
+test start-no-load-high "an output still outside the band at the end of the run fails" -body {
+    post_figures start_no_load.tcl start_no_load_high
+} -returnCodes error -match glob -result {*does not settle*}
+
+test start-no-load-missing "a folder without the waveform fails" -body {
+    post_figures start_no_load.tcl converter
+} -returnCodes error -match glob -result {*start_no_load.dat*}
+
 cleanupTests
