@@ -246,11 +246,9 @@ Review of the first circuit
    * - R12 start-up overshoot
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
      - serious
-     - a soft start with a fast ramp while SS is under VREF and a slow one as it hands over
-       (9% down to 4.4% at tt); still open, because after the hand-over the stage runs in DCM with
-       four segments and the ccm setting and the integrator unwinds slowly. A slower approach to
-       VREF gave 0.6% at tt and 1.1% at ss_hot, but the VC step of the following narrowing then left
-       the output outside 2% at the end of the start run at ss_hot, so it was not kept
+     - a soft start whose degenerated pair slows SS over the 0.4 V below VREF, so SS passes VREF
+       at about 0.09 V/us: 0.58% at tt and at most 0.95% (copies of the start deck, 2026-12-25); the
+       narrowing after the hand-over still sags the output by up to 2.3% at 20 mA (R20)
      - converter prints the start-up overshoot at every corner (own row startup_overshoot, at most
        3%)
    * - R13 dead time under mismatch
@@ -328,7 +326,7 @@ Review of the corners, layout and model
      - open, not yet built: dcm_mode follows the width only once an output tap shows the error under
        about 7 mV
      - the three setting_vc_step rows (pending, 80.0, 49.0 and 61.1 mV in the CI run named under
-       R22), startup_overshoot (pending), loop_gain
+       R22), the sag after the start at 20 mA (notes on the soft start), loop_gain
    * - R21 an upward state change winds up the integrator, so the current limit stays out of service
      - converter, change to 2.5 V: with current_limit wired in the output overshoots to 2.57 to
        2.63 V; held low, the coil reaches 424 mA at tt
@@ -405,3 +403,8 @@ Review of the corners, layout and model
      - serious
      - TOP, the ramp's held peak
      - regulation_2v5_3v0, phase_margin_3v0 (met, CI run of 2026-12-25)
+   * - R30 a start into no load keeps its overshoot
+     - tt, 3.6 V, 1.2 uA: 1.289 V after the hand-over, still 1.288 V at 3 us
+     - serious
+     - the soft start of R12, landing the reference over about 1 us
+     - startup_no_load, 1.45 us (signoff sim, 2026-12-25)

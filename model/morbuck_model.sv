@@ -50,9 +50,11 @@ module morbuck_model (
 
     // reference, soft start, divider and type-III network
     localparam real V_REF     = 0.6;
-    localparam real SS_FAST   = 0.7e6;    // V/s, 3.5 uA into 5 pF
-    localparam real SS_SLOW   = 0.1e6;    // V/s, 0.5 uA into 5 pF
-    localparam real SS_KNEE   = 0.5;
+    localparam real SS_FAST   = 0.49e6;   // V/s, the pair's 3 uA into 5 pF, at most
+    localparam real SS_KEEP   = 0.06e6;   // V/s, 0.3 uA into 5 pF
+    localparam real SS_END    = 0.62;     // where the pair has steered its current away
+    localparam real SS_TAU    = 0.86e-6;  // 5 pF over the degenerated pair's transconductance
+    localparam real V_SHARE   = 0.05;     // width of the hand-over between SS and VREF (FB against SS, whole-circuit start)
     localparam real R1        = 40e3;
     localparam real R2        = 21e3;
     localparam real R2_DCM    = 115.5e3;  // series segment in the dcm setting
@@ -147,7 +149,7 @@ module morbuck_model (
             logic_core.en          = start_width == 2 ? 4'b1111 : start_width == 1 ? 4'b0011 : 4'b0001;
             logic_core.leg         = logic_core.level_of(2'(start_state));
             vout = V_REF * (1.0 + R1 / leg_resistance(logic_core.level_of(2'(start_state))));
-            ss   = V_REF + 0.2;
+            ss   = 1.6;  // the running level of the testbenches, far above VREF
             v_c3 = vout - V_REF;
             v_c2 = V_REF - (V_VALLEY + 0.6);
             v_c1 = v_c2;
@@ -266,10 +268,16 @@ module morbuck_model (
         i_coil = i_end;
 
         // soft start
-        if (!running)          ss = 0.0;
-        else if (ss < SS_KNEE) ss = ss + SS_FAST * T_SW;
-        else                   ss = ss + SS_SLOW * T_SW;
-        reference = (ss < V_REF) ? ss : V_REF;
+        if (!running) ss = 0.0;
+        else begin
+            real pair_rate;
+            pair_rate = (SS_END - ss) / SS_TAU;
+            if (pair_rate > SS_FAST) pair_rate = SS_FAST;
+            if (pair_rate < 0.0)     pair_rate = 0.0;
+            ss = ss + (SS_KEEP + pair_rate) * T_SW;
+        end
+        // SS and VREF share the amplifier's reference side, so the lower one wins smoothly
+        reference = V_REF - V_SHARE * $ln(1.0 + $exp((V_REF - ss) / V_SHARE));
 
         // type-III network around the amplifier, in sub-steps
         r2_now = (dcm_mode === 1'b0) ? R2 : R2 + R2_DCM;

@@ -24,7 +24,7 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-25 (`bash .ci/run` on commit "regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a time step too small", `signoff run` over tt,
+Every figure below comes from one clean-clone CI run of 2026-12-25, except where a row names its own run, (`bash .ci/run` on commit "regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a time step too small", `signoff run` over tt,
 ss_hot, ss_cold and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
 transistors from its schematic, except the four power segments, which are the extracted layout
 (capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
@@ -33,9 +33,10 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 0.84% | 0.84% at tt (0.65 to 0.77% elsewhere) | converter | met |
+| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25); the 1.8 and 2.5 V levels from the CI run |
 | regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.77% at ss_hot (0.33% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
-| startup | at most 10 us | 1.91 us | 2.44 us at ss_hot | converter | met |
+| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25) |
+| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met (`signoff sim` at tt of 2026-12-25 on the degenerated soft start; 7.3% over 1.2 V at the end of the run on the two-rate soft start) |
 | state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.7% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
@@ -54,9 +55,9 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
 | peak_reverse_current (own row) | at most 250 mA | 150 mA | 156 mA at ff_cold | state_change (S1 first) | met |
 | state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.16 us, 150 mA | (tt only) | state_change_s0_first | met |
-| startup_overshoot (own row) | at most 3% | 4.99% | 5.35% at ss_cold | converter | missed (pending) |
+| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25; 3.89 to 5.35% on the two-rate soft start) |
 | peak_coil_current (own row) | at most 350 mA | 429 mA | 509 mA at ff_cold | converter | missed, current limit held low (pending); at ff_cold the change to 2.5 V now runs up to the ramp's peak |
-| device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
+| device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V; start_no_load -1.16 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
 | model_agreement | at most 3 points | 1.30 points (76.51% transistor, 75.20% model) | 1.30 at tt (0.07 ss_hot, 0.30 ss_cold, 0.46 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
 | logic_selfcheck | at most 0 | 0 failed of 201 checks | (no corner) | logic_bench, width_select in the model, Icarus | met |
@@ -82,7 +83,7 @@ risen, and when a change of state commutates a large coil current into the suppl
 is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
 then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-`signoff run signoff/morbuck.toml` took 3 267 s of wall time and 20 892 s of CPU (user plus system, as
+The runs of that CI run did not yet hold start_no_load, which adds 3.0 us at tt (516 to 578 s of CPU at tt alone on its core: 51 161 accepted and 17 564 rejected time points, 254 099 iterations, in a copy of the deck with `rusage all`, 2026-12-25). `signoff run signoff/morbuck.toml` took 3 267 s of wall time and 20 892 s of CPU (user plus system, as
 `.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 31 s and 116 s of CPU. The whole CI run
 took about 56 minutes (3 302 s before the project tests). A second clean-clone CI run of the same circuit
 (commit "README, datasheet, review table and pending: figures of the clean-clone CI run with the upper clamp

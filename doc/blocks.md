@@ -17,7 +17,7 @@ so a block receives its current in a PMOS diode of its own. Port order is the or
 | error_amp | AVDD AGND VREF SS FB VC VALLEY TOP RUN IB | the lower of VREF and SS is the reference; VC clamped about 100 mV below VALLEY from below, held there while RUN is low, and a few millivolts above TOP from above |
 | compensation | AVDD AGND VOUT FB VC DCM | VOUT is VSENSE of pin_damping; R3 C3 from VOUT to FB, R2 C1 and C2 from FB to VC; DCM high adds the series R2 segment |
 | feedback_divider | AGND VOUT FB LEG0 LEG1 LEG2 | VOUT is VSENSE of pin_damping; R1 with the sense resistor 40 kohm from the VOUT pin to FB; LEG0 1.2 V, LEG1 1.8 V, LEG2 2.5 V leg to AGND |
-| soft_start | AVDD AGND RUN IB SS VREF | SS at AGND while RUN is low; after RUN rises SS is charged by 3.5 uA until it nears VREF, then by 0.5 uA, so it passes VREF at about a fifth of its early rate |
+| soft_start | AVDD AGND RUN IB SS VREF | SS at AGND while RUN is low; after RUN rises SS is charged by 0.3 uA and by 3 uA through a degenerated pair that steers the 3 uA away over the 0.4 V below VREF, so SS rises at about 0.55 V/us at first, passes VREF at 0.08 to 0.10 V/us and goes on at about 0.06 V/us |
 | bias | AVDD AGND IBIAS IB_EA IB_PWM IB_ZCD IB_RAMP IB_LD IB_SS | 10 uA into IBIAS, each IB_ output sinks 10 uA |
 | ramp_generator | AVDD AGND CLK RUN IB RAMP VALLEY TOP | 1.0 V peak to peak from VALLEY, reset at CLK rising within 1 ns; VALLEY is a DC output; RAMP rests at VALLEY while RUN is low; TOP is the peak of RAMP held on a capacitor and lifted by 10 to 100 mV; it comes within 0.1 V of its level about three cycles after RUN rises |
 | pwm_comparator | AVDD AGND RAMP VC IB OFF VALLEY SKIP | OFF high when RAMP is above VC; SKIP high when VC is under VALLEY (5 uA pair, slow) |

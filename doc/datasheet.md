@@ -137,10 +137,12 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output error, mean | 1.2, 1.8 and 2.5 V, converter runs | 0.65 | 0.84 | 0.84 | % | extracted |
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V at the end of the start run | 0.77 | 1.50 | 1.55 | % | extracted; 1.2 V from copies of the start deck, 2026-12-25 |
 | output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.33 | 0.49 | 0.77 | % | extracted, regulation_3v0 |
-| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.58 | 1.91 | 2.44 | us | extracted |
-| start-up overshoot, period mean | same | 3.89 | 4.99 | 5.35 | % | extracted |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.80 | 2.59 | 2.59 | us | extracted, copies of the start deck, 2026-12-25 |
+| start-up overshoot, period mean | same | 0.57 | 0.58 | 0.95 | % | extracted, copies of the start deck, 2026-12-25 |
+| start-up time to within 2%, no load | reset release at 1.2 V, 3.6 V supply, 1.2 uA | | 1.45 | | us | extracted, tt only, start_no_load |
+| highest output after a start into no load, period mean | same | | 1.2175 | | V | extracted, tt only, start_no_load |
 | state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.16 | 1.16 | 1.34 | us | extracted |
 | state change settling | same, S0 first | | 1.16 | | us | extracted, tt only |
 | reverse coil current in a state change | same | 148 | 150 | 156 | mA | extracted |
@@ -149,7 +151,7 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 | load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.75 | 0.86 | 0.91 | us | extracted |
 | peak coil current | start and changes to 1.8 and 2.5 V | 292 | 429 | 509 | mA | extracted |
 | control current, AVDD and DVDD | switching, gate drive excluded | | 1.38 | | mA | extracted, tt only |
-| output at no load | 1.2 V, 3.6 V supply, 1.2 uA | | 1.2240 | | V | extracted, tt only |
+| output at no load, highest | 1.2 V, 3.6 V supply, 1.2 uA, entered in regulation at 1.2 V | | 1.2240 | | V | extracted, tt only, no_load |
 | lowest output after a 0.5 us reset pulse | 1.8 V, output charged | | 1.791 | | V | extracted, tt only |
 | phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 58.8 | 68.0 | 98.1 | deg | schematic loop_gain, averaged stage |
 | phase margin | 2.5 V at 10 and 90 mA, 3.0 V supply | 52.4 | 64.6 | 79.2 | deg | schematic loop_gain, averaged stage |
@@ -230,10 +232,16 @@ sweep directions near the boundary.
 
 ![start-up](startup.png)
 
-The output starts from reset on the soft start, which charges 5 pF with 3.5 uA until SS nears VREF and with
-0.5 uA after. The left plot is the transistor start at 1.2 V and 20 mA over the four corners (extracted,
-converter). The right plot is the model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for
-the transistor testbenches.
+The output starts from reset on the soft start, which charges 5 pF with 3.3 uA at first; a degenerated
+pair steers 3 uA of it away over the 0.4 V below VREF, so SS passes VREF at about 0.09 V/us and the
+reference lands on VREF over about 1 us. Into no load the output then rises to 1.2175 V (1.46%, period
+mean) and, since pulse skipping cannot take charge back, stays near there and falls at about 0.8 mV/us
+(start_no_load, tt, 2026-12-25). At 20 mA the width logic narrows to one segment after the hand-over, and
+the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The plots have
+not been redrawn for this soft start: the left plot is the transistor start at 1.2 V and 20 mA over the
+four corners with the earlier two-rate soft start (extracted, converter, CI run of 2026-12-25), which
+overshot by 3.9 to 5.3%, and the right plot is the earlier model's start at 2.5 V and 20 mA (`make
+model-curves`).
 
 ![load step](load_step.png)
 
@@ -324,7 +332,7 @@ equations:
 | dead-time loss | P_DT = V_DT i_peak T_DT f |
 | control loss | P_CTRL = I_AVDD VIN + I_DVDD VDVDD |
 | loop | type-III network around the error amplifier of gain A_EA, its three capacitor voltages as state; VC held between VALLEY - 15 mV and VALLEY + V_RAMP + 60 mV, the upper clamp at the ramp's peak |
-| soft start | SS rises at 0.7 V/us up to 0.5 V and at 0.1 V/us after; the reference is the lower of SS and VREF |
+| soft start | dSS/dt = 0.06 V/us + min(0.49 V/us, (0.62 V - SS) / 0.86 us); the reference is VREF - V_SHARE ln(1 + exp((VREF - SS) / V_SHARE)), the smooth lower of SS and VREF, V_SHARE = 50 mV |
 
 N is the number of segments in force, f the clock frequency and R_PKG the bond wires of the pins. The
 parameters come from block testbenches at the corner you simulate; the model bench measures them at each

@@ -352,7 +352,7 @@ These were read but not changed or run again. Each row's case bounds how far its
 
 | testbench | simulated | what the row needs | lever |
 |---|---|---|---|
-| restart | 2.2 us | the lowest output after a 0.5 us reset pulse at 01, output charged to 1.8 V | the 0.1 us before the pulse only settles the typed start, since reset turns the stage off; the 1.6 us after release holds the soft start's return |
+| restart | 2.2 us | the lowest output after a 0.5 us reset pulse at 01, output charged to 1.8 V | the 0.1 us before the pulse only settles the typed start, since reset turns the stage off; the 1.6 us after release holds the lowest output, 1.7914 V at 0.72 us; with the degenerated soft start the loop takes over only about 5.1 us in, and a 5.2 us copy of the deck (tt, 2026-12-25) read the output falling by 1.45 mV/us to 1.7946 V at 5.0 us, above that minimum |
 | no_load | 1.2 us | the highest output with no load at 3.6 V, 0.1 mV inside its limit | none: a shorter run sees fewer skipped-cycle pulses and can only read lower |
 | width_sweep, _1v8, _1v2 | 1.85 us each | one narrowing and one widening through the DCM boundary, the profile and 1.85 us named in each row | running states as in eff_1v8_80ma for the first flat load (0.1 us); the dwells are set by the loop's 0.3 us in DCM and the logic's 16 cycles |
 | control_current | 1.01 us | AVDD and DVDD over 32 cycles at 1.8 V and 60 mA | running states would move its window from 0.505 to about 0.21 us, a run of about 0.71 us |
@@ -668,3 +668,13 @@ ss_cold and ff_cold it took 24 366 and 25 430 accepted points, 111 841 and 116 5
 241 s, and read 2.5122 and 2.5083 V, as with the default (2026-12-25, schematic, `rusage all` in copies of
 the deck). loop_gain's 112 ns transient of ramp_generator, which sets the ramp's amplitude and TOP
 before each operating point, adds about 1 s to each of its cases.
+
+## Start into no load
+
+start_no_load starts the whole circuit from reset into no load at tt and runs 3.0 us, the length of the
+converter's start run: on the degenerated soft start the output enters 2% of 1.2 V at 1.45 us and has no
+pulse after about 1.8 us, so the last 1.2 us show it flat at 1.2165 V and falling at about 0.8 mV/us. At
+tt it took 51 161 accepted and 17 564 rejected time points and 254 099 iterations (`rusage all` in a copy
+of the deck, 2026-12-25) and 516 to 578 s of analysis time, about 190 s of CPU a simulated microsecond. The runs now simulate 15.43 us a corner and
+15.26 us at tt alone (77.0 us in all).
+

@@ -5,17 +5,21 @@ below VREF. The first circuit charged it with a constant 2 uA, 0.4 V/us, and the
 at 1.2 V and 20 mA overshot to 1.31 V (9%) at tt, then took until 2.8 us to settle within 2%. The start run
 needed 4 us of simulated time, the longest run of the configuration.
 
-## Two-rate ramp
+## Degenerated steering pair
 
-SS is now charged by 0.5 uA throughout and by 3 uA more through a PMOS pair (MPA, MPB) that compares SS with
-VREF. While SS is well below VREF the 3 uA flows into SS, and as SS nears VREF the pair steers it to AGND, so
-SS passes VREF at about a fifth of its early rate. The pair is sized 1:8 so that the fast part ends below
-VREF. The slow 0.5 uA carries SS more than 100 mV past VREF within the 3 us start run, because an SS only
-tens of millivolts above VREF still takes part of the amplifier's reference pair and pulls the output low.
+SS is charged by 0.3 uA throughout (MP1) and by 3 uA more through a PMOS pair (MPA, MPB) that compares SS
+with VREF. MPA, the SS side, is an eighth of MPB and has about 55 kohm of rppd (RSA) in its source, so the
+pair steers the 3 uA away from SS over about 0.4 V of SS rather than 0.15 V: SS rises at about 0.55 V/us
+near AGND, slows steadily from about 0.2 V, passes VREF at 0.083 to 0.102 V/us and goes on at 0.06 to
+0.07 V/us, reaching VREF 1.71 to 2.35 us after RUN over the four corners (soft_start_tb, schematic,
+2026-12-25). SS and VREF share the amplifier's reference side, so the reference lands on VREF over the
+100 mV or so that SS rises past it, about 1 us, and the coil current falls with it.
 
-soft_start_tb (block testbench, RUN at 1 us) prints the time to VREF and the slow slope.
+soft_start_tb (block testbench, RUN at 1 us) prints the time to VREF and the slope there.
 
 ## Failures on the way
+
+### Two-rate ramp (3 uA through an undegenerated 1:8 pair, 0.5 uA after)
 
 Equal fast current with a 2:1 ratio between the two rates (first try, 3 uA and 0.5 uA, pair 1:4). The
 whole-circuit start at tt (copy of the converter's start deck, 2026-12-23) still overshot to 1.268 V (5.7%,
@@ -53,3 +57,50 @@ the compensation changes to its dcm setting. VC falls by 85 mV at ss_hot and 109
 lifts VC by only about 0.2 V/us. With the faster soft start the same dip cancels the overshoot. The
 change is not kept; the remaining cause is the VC step at the setting change and the slow recovery
 in DCM, which the width logic and the compensation must mend together.
+
+## Start into no load (the two-rate ramp)
+
+A start from reset into no load (1.2 uA, tt, 3.6 V; start_no_load, and a 5.0 us copy of it with SS, VC,
+FB, the enables and the coil current saved, signoff sim of 2026-12-25) peaked at 1.2894 V, 7.4% over 1.2 V,
+1.5 us after the release and still read 1.2864 V at 5 us. Read by period: SS rose at 0.66 V/us, the output
+at up to 1.8 V/us with four segments in CCM and the coil at 100 to 250 mA; from SS = 0.47 V the pair cut
+the charge to 0.15 V/us within about 0.5 us, but the output kept rising, 70 to 120 mV ahead of twice FB,
+while VC came down from 0.33 V above VALLEY at about 0.38 V/us. At 1.57 us the logic narrowed to one
+segment, VC sat on its lower clamp, no cycle had a pulse after 1.66 us, and the dividers alone discharged
+100 nF at 0.7 mV/us.
+
+Cause: in DCM the coil current goes as the square of the on time, so cutting the charge current to zero
+takes VC from its CCM level (about 0.33 V above VALLEY at 1.2 V) down to the valley. The type-III
+integrator moves VC only as fast as the output error over R1 C1 allows, and the current that it draws
+through R1 shows as an output lead of R1 (C1 + C2) times the rate of VC, 0.244 us times 0.5 V/us or about
+120 mV. The output gets that lead on top of the reference; at no load nothing takes it back.
+
+Fix: the degenerated pair above. SS now decelerates from about 0.2 V on and crosses VREF at about
+0.09 V/us, so VC comes down while the reference is still well below its end. start_no_load at tt
+(schematic blocks, extracted segments, 2026-12-25) reads 1.453 us to within 2%, a peak period mean of
+1.2175 V (1.46%) and 1.2165 V at the end of the 3.0 us run, with no pulse after about 1.8 us; the output
+then falls at about 0.8 mV/us, so it stays in the band. The converter's start at 20 mA (copies of its deck,
+signoff sim of 2026-12-25) overshoots by 0.58, 0.95, 0.87 and 0.57% at tt, ss_hot, ss_cold and ff_cold
+(startup_overshoot, 3%, was 3.89 to 5.35%) and is within 2% after 2.59, 2.05, 1.80 and 2.28 us. After the
+hand-over at 20 mA the logic narrows to one segment with the dcm setting, VC steps down by about 0.12 V
+(the open setting_vc_step finding), and the output sags to 1.172 V at tt before it returns; the mean over
+the last 0.3 us of the run is 1.1814 to 1.1927 V, 0.6 to 1.55% low, because SS
+is only about 65 mV over VREF at 3 us, where the shared reference side still holds the reference under VREF.
+
+Attempts (tt, whole circuit, start into no load, 2.5 to 3.2 us copies of start_no_load):
+
+| attempt | soft start | peak period mean | kept |
+|---|---|---|---|
+| 1 | pair of equal devices, about 60 kohm in each source, 0.5 uA keeper | 1.2827 V (6.9%) | no: the steering spans about 0.36 V but is centred on VREF, so SS passed VREF at 0.35 V/us |
+| 1 | the 1:8 pair, about 60 kohm in each source, 0.5 uA keeper | 1.2426 V (3.6%) | no: SS passed VREF at 0.25 V/us |
+| 1 | equal devices, about 120 kohm in each source, 0.5 uA keeper | 1.2674 V (5.6%) | no |
+| 2 | 1:8 pair, 55 kohm in the SS side alone, 0.3 uA keeper | 1.2175 V (1.46%) | yes |
+| 2 | 1:8 pair, 86 kohm in the SS side alone, 0.4 uA keeper | 1.2196 V (1.63%) | no, a little higher and slower |
+| 3 | attempt 2 with width_select holding its width until the 192 start-up cycles have passed | 1.2199 V (1.66%); at 20 mA the output still sagged to 1.1774 V with four segments and the ccm setting, since the ccm setting recovers DCM slowly | no |
+
+The model's soft start follows the new ramp (dSS/dt = 0.06 V/us + min(0.49 V/us, (0.62 V - SS)/0.86 us),
+fitted to soft_start_tb at tt) and takes the reference as the smooth lower of SS and VREF over 50 mV, read
+from FB against SS in the whole-circuit start. With the hard lower of the two the model overshot at no
+load by 3% on the two-rate ramp and by 4% on the new one, against 7.4% and 1.46% on transistors; with the
+smooth hand-over it settles from below at no load and sags to 1.165 V after the narrowing at 20 mA, as
+the transistors do.
