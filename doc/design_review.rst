@@ -247,7 +247,7 @@ Review of the first circuit
      - converter start at 1.2 V and 20 mA, tt: the output overshoots to 1.31 V (9%)
      - serious
      - a soft start whose degenerated pair slows SS over the 0.4 V below VREF, so SS passes VREF
-       at about 0.09 V/us: 0.58% at tt and at most 0.95% (copies of the start deck, 2026-12-25); the
+       at about 0.09 V/us: 0.58% at tt and at most 0.95% (CI run of 2026-12-25); the
        narrowing after the hand-over still sags the output by up to 2.3% at 20 mA (R20)
      - converter prints the start-up overshoot at every corner (own row startup_overshoot, at most
        3%)
@@ -407,4 +407,4 @@ Review of the corners, layout and model
      - tt, 3.6 V, 1.2 uA: 1.289 V after the hand-over, still 1.288 V at 3 us
      - serious
      - the soft start of R12, landing the reference over about 1 us
-     - startup_no_load, 1.45 us (signoff sim, 2026-12-25)
+     - startup_no_load, 1.45 us (met, CI run of 2026-12-25)

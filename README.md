@@ -24,7 +24,7 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-25, except where a row names its own run, (`bash .ci/run` on commit "regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a time step too small", `signoff run` over tt,
+Every figure below comes from one clean-clone CI run of 2026-12-25 (`bash .ci/run` on commit "soft_start: a degenerated steering pair lands the reference over about 1 us, so a start into no load stays within 2% of 1.2 V", `signoff run` over tt,
 ss_hot, ss_cold and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
 transistors from its schematic, except the four power segments, which are the extracted layout
 (capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
@@ -33,10 +33,10 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25); the 1.8 and 2.5 V levels from the CI run |
-| regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.77% at ss_hot (0.33% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
-| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25) |
-| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met (`signoff sim` at tt of 2026-12-25 on the degenerated soft start; 7.3% over 1.2 V at the end of the run on the two-rate soft start) |
+| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands (0.2 to 0.4% high on the two-rate soft start) |
+| regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.78% at ss_hot (0.34% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
+| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met (1.58 to 2.44 us on the two-rate soft start) |
+| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met (on the two-rate soft start the output was still 7.3% over 1.2 V at the end of the run, `signoff sim` at tt of 2026-12-25) |
 | state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.7% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
@@ -47,19 +47,19 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | phase_margin_3v0 (own row) | at least 45 deg | 64.6 deg, worst of 2 cases | 52.4 deg at ff_cold, 2.5 V, 10 mA | loop_gain at 2.5 V and 10 and 90 mA from 3.0 V | met |
 | control_current | at most 2 mA | 1.38 mA from AVDD and DVDD | (tt only) | control_current | met |
 | restart_droop (own row) | at least 1.764 V | 1.791 V | (tt only) | restart | met |
-| no_load_vout (own row) | at most 1.224 V | 1.22399 V | (tt only) | no_load | met, with 0.01 mV of margin; a copy of the deck at reltol 1e-4 read 1.22459 V, over the limit (`signoff sim` at tt of 2026-12-24 on the circuit before the static shifters, extracted segments; notes on simulation cost) |
+| no_load_vout (own row) | at most 1.224 V | 1.1998 V | (tt only) | no_load | met, but no high-side pulse came in this run's 1.2 us: VC climbs from its clamp to the valley at about 0.05 V/us and the first burst falls near the end of the window, so a few millivolts of VC decide whether the run sees it; the CI run before read 1.22399 V with a burst inside the window, and a copy of the deck at reltol 1e-4 read 1.22459 V, over the limit (notes on simulation cost; pending no_load_window) |
 | width_changes, _1v8, _1v2 (own rows) | at most 2 | 2 at 2.5, 1.8 and 1.2 V | (tt only) | width_sweep, width_sweep_1v8, width_sweep_1v2 | met, one narrowing and one widening each |
-| setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 77.8, 34.8 and 60.8 mV | (tt only) | the three width sweeps | missed (pending) |
+| setting_vc_step, _1v8, _1v2 (own rows) | at most 20 mV | 82.9, 34.8 and 60.7 mV | (tt only) | the three width sweeps | missed (pending) |
 | ea_divider_error (own row) | at most 1% | 0.67%, worst of 10 samples | 0.76% at ff_cold | ea_match | met; the added devices of the upper clamp changed each sample's mismatch draws (per-sample figures uncorrelated with the run before, sigma 0.28% against 0.22% at 2.5 V at tt) |
 | clamp_phase_margin (own row) | at least 45 deg | 50.2 deg | 49.5 deg at ff_cold | ea_clamp_loop | met |
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
 | peak_reverse_current (own row) | at most 250 mA | 150 mA | 156 mA at ff_cold | state_change (S1 first) | met |
 | state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.16 us, 150 mA | (tt only) | state_change_s0_first | met |
-| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met (copies of the start deck on the degenerated soft start, `signoff sim` of 2026-12-25; 3.89 to 5.35% on the two-rate soft start) |
+| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met (3.89 to 5.35% on the two-rate soft start) |
 | peak_coil_current (own row) | at most 350 mA | 429 mA | 509 mA at ff_cold | converter | missed, current limit held low (pending); at ff_cold the change to 2.5 V now runs up to the ramp's peak |
 | device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V; start_no_load -1.16 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
-| model_agreement | at most 3 points | 1.30 points (76.51% transistor, 75.20% model) | 1.30 at tt (0.07 ss_hot, 0.30 ss_cold, 0.46 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
+| model_agreement | at most 3 points | 1.26 points (76.46% transistor, 75.20% model) | 1.26 at tt (0.10 ss_hot, 0.20 ss_cold, 0.46 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
 | logic_selfcheck | at most 0 | 0 failed of 201 checks | (no corner) | logic_bench, width_select in the model, Icarus | met |
 | logic_reset | at most 0 | 0 unknown outputs | (no corner) | logic_bench, reset test in Icarus | met |
 | flow_violations | at most 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow, routed | met |
@@ -83,18 +83,18 @@ risen, and when a change of state commutates a large coil current into the suppl
 is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
 then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-The runs of that CI run did not yet hold start_no_load, which adds 3.0 us at tt (516 to 578 s of CPU at tt alone on its core: 51 161 accepted and 17 564 rejected time points, 254 099 iterations, in a copy of the deck with `rusage all`, 2026-12-25). `signoff run signoff/morbuck.toml` took 3 267 s of wall time and 20 892 s of CPU (user plus system, as
-`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 31 s and 116 s of CPU. The whole CI run
-took about 56 minutes (3 302 s before the project tests). A second clean-clone CI run of the same circuit
-(commit "README, datasheet, review table and pending: figures of the clean-clone CI run with the upper clamp
-at the ramp's peak") gave the same figures and took 22 876 s of CPU and 3 520 s of wall time, so the
-machine's load moves the CPU by about 10%. The whole-circuit runs simulate 15.43 us at each
-corner and 12.26 us more at tt, at about 240 s of CPU a simulated microsecond, and the trim search takes
-about 1 670 s. The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and
+`signoff run signoff/morbuck.toml` took 3 164 s of wall time and 20 966 s of CPU (user plus system, as
+`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 21 s and 78 s of CPU. The whole CI run
+took about 55 minutes (3 189 s before the project tests). Two CI runs of the circuit before, with the same
+figures, took 20 892 and 22 876 s of CPU, so the machine's load moves the CPU by about 10%. The
+whole-circuit runs simulate 15.43 us at each corner and 15.26 us more at tt, at about 235 s of CPU a
+simulated microsecond, and the trim search takes about 1 670 s. start_no_load, new in this run, is 3.0 us at
+tt: 51 161 accepted and 17 564 rejected time points and 254 099 iterations, 516 to 578 s of CPU alone on
+its core (a copy of the deck with `rusage all`, 2026-12-25). The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and
 the aim is 10 000 s: this run misses both, and a 2-core machine would need about 2.9 hours (notes on
 simulation cost).
 
-The 2.5 V state holds at 90 mA from 3.0 V at every corner: regulation_3v0 reads 2.5083 to 2.5193 V, and the
+The 2.5 V state holds at 90 mA from 3.0 V at every corner: regulation_3v0 reads 2.5086 to 2.5196 V, and the
 upper clamp of VC sits at the ramp's own peak (TOP from ramp_generator), so the duty reaches the 0.9 or so
 that it needs there. At that duty the off time is about 1.2 ns, too short for the low side to turn on after
 its dead time, so the low side's channel carries the coil current with its gate low and LX falls to about
@@ -146,7 +146,7 @@ Take the width logic through the kit's stock OpenROAD flow into build/flow:
     make flow
 
 Make the model's records over load and start-up from the parameters of the last `signoff run`, and the
-datasheet's plots from that run:
+datasheet's plots from that run (the plots need gnuplot, which `.ci/run` does not install):
 
     make model-curves
     make plots

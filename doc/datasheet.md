@@ -17,11 +17,10 @@ The figures of this datasheet come from four kinds of run, and each says which i
 | flow | the width logic through the kit's stock OpenROAD flow |
 
 Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-25 on commit
-"regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a
-time step too small" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in
-spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`) from the CI run of
-2026-12-24 on commit "CI: the stock OpenROAD flow's home and tools", on the circuit before the static level
-shifters and before the upper clamp at the ramp's peak. Minimum
+"soft_start: a degenerated steering pair lands the reference over about 1 us, so a start into no load
+stays within 2% of 1.2 V" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in
+spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`, with gnuplot) from
+the same CI run and from the model records of `make model-curves` on its model bench's parameters. Minimum
 and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
 
 ## Operation
@@ -137,10 +136,10 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V at the end of the start run | 0.77 | 1.50 | 1.55 | % | extracted; 1.2 V from copies of the start deck, 2026-12-25 |
-| output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.33 | 0.49 | 0.77 | % | extracted, regulation_3v0 |
-| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.80 | 2.59 | 2.59 | us | extracted, copies of the start deck, 2026-12-25 |
-| start-up overshoot, period mean | same | 0.57 | 0.58 | 0.95 | % | extracted, copies of the start deck, 2026-12-25 |
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V at the end of the start run | 0.77 | 1.50 | 1.55 | % | extracted |
+| output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.34 | 0.49 | 0.78 | % | extracted, regulation_3v0 |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.80 | 2.59 | 2.59 | us | extracted |
+| start-up overshoot, period mean | same | 0.57 | 0.58 | 0.95 | % | extracted |
 | start-up time to within 2%, no load | reset release at 1.2 V, 3.6 V supply, 1.2 uA | | 1.45 | | us | extracted, tt only, start_no_load |
 | highest output after a start into no load, period mean | same | | 1.2175 | | V | extracted, tt only, start_no_load |
 | state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.16 | 1.16 | 1.34 | us | extracted |
@@ -151,7 +150,7 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 | load step recovery to within 1% | 1.8 V, 30 to 90 mA in 10 ns | 0.75 | 0.86 | 0.91 | us | extracted |
 | peak coil current | start and changes to 1.8 and 2.5 V | 292 | 429 | 509 | mA | extracted |
 | control current, AVDD and DVDD | switching, gate drive excluded | | 1.38 | | mA | extracted, tt only |
-| output at no load, highest | 1.2 V, 3.6 V supply, 1.2 uA, entered in regulation at 1.2 V | | 1.2240 | | V | extracted, tt only, no_load |
+| output at no load, highest | 1.2 V, 3.6 V supply, 1.2 uA, entered in regulation at 1.2 V | | 1.2240 | | V | extracted, tt only, no_load in the CI run of 2026-12-25 on commit "regulation_3v0: a 100 ps step ceiling, since with 0.2 ns its run at ss_hot stopped at a clock fall with a time step too small"; this CI run saw no pulse in the 1.2 us window and read 1.1998 V |
 | lowest output after a 0.5 us reset pulse | 1.8 V, output charged | | 1.791 | | V | extracted, tt only |
 | phase margin | 1.2, 1.8, 2.5 V at 10 and 90 mA | 58.8 | 68.0 | 98.1 | deg | schematic loop_gain, averaged stage |
 | phase margin | 2.5 V at 10 and 90 mA, 3.0 V supply | 52.4 | 64.6 | 79.2 | deg | schematic loop_gain, averaged stage |
@@ -211,11 +210,10 @@ runs at the same corners: 80 mA at 1.8 V (eff_1v8_80ma), 20 mA at 1.2 V (eff_1v2
 transistor run of the model bench). Efficiency counts the power from PVIN, AVDD and DVDD, with the energy left
 in the coil and the output capacitor over the window taken into account.
 
-Against the other transistor points, the model's curves lie within 1.7 points at 1.8 V and 80 mA (76.8,
-75.9, 77.6 and 76.9% against 77.2, 74.2, 76.2 and 77.8% at tt, ss_hot, ss_cold and ff_cold, the transistor
-figures of the CI run of 2026-12-24; this CI run reads 77.0, 74.0, 76.0 and 77.9%). At 1.2 V and
-20 mA they lie within 1.4 points at tt, ss_hot and ff_cold, but 5.0 points low at ss_cold (58.6% against
-63.6%), so read the model's light-load curves at the slow corners with that margin. At ss_hot the model
+Against the other transistor points, the model's curves lie within 1.9 points at 1.8 V and 80 mA (76.8,
+75.9, 77.6 and 76.9% against 77.0, 74.0, 76.1 and 77.9% at tt, ss_hot, ss_cold and ff_cold). At 1.2 V and
+20 mA they lie within 1.4 points at tt, ss_hot and ff_cold, but 5.0 points low at ss_cold (58.7% against
+63.7%), so read the model's light-load curves at the slow corners with that margin. At ss_hot the model
 runs two segments at 20 mA where the circuit runs one.
 
 At 2.5 V the slow corners run from a 3.0 V supply, and there the model keeps four segments and the ccm
@@ -237,11 +235,9 @@ pair steers 3 uA of it away over the 0.4 V below VREF, so SS passes VREF at abou
 reference lands on VREF over about 1 us. Into no load the output then rises to 1.2175 V (1.46%, period
 mean) and, since pulse skipping cannot take charge back, stays near there and falls at about 0.8 mV/us
 (start_no_load, tt, 2026-12-25). At 20 mA the width logic narrows to one segment after the hand-over, and
-the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The plots have
-not been redrawn for this soft start: the left plot is the transistor start at 1.2 V and 20 mA over the
-four corners with the earlier two-rate soft start (extracted, converter, CI run of 2026-12-25), which
-overshot by 3.9 to 5.3%, and the right plot is the earlier model's start at 2.5 V and 20 mA (`make
-model-curves`).
+the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The left plot
+is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
+model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for the transistor testbenches.
 
 ![load step](load_step.png)
 
@@ -252,8 +248,7 @@ The load steps from 30 to 90 mA in 10 ns at 1.8 V (extracted, load_step).
 The state pins change from 1.8 V to 1.2 V at 60 mA at 0.3 us with S1 first at every corner (extracted,
 state_change), and with S0 first at tt alone (extracted, state_change_s0_first), because the width logic
 takes the pins on two clock samples and no corner changes which order it sees. Forced CCM pulls the output
-down through the low side, with reverse coil current down to 156 mA at ff_cold. The plot still shows the CI run of
-2026-12-24, in which both orders ran at every corner.
+down through the low side, with reverse coil current down to 156 mA at ff_cold.
 
 ## Loop
 
@@ -261,7 +256,7 @@ down through the low side, with reverse coil current down to 156 mA at ff_cold. 
 
 The loop gain is taken at the VOUT sense pin around the averaged stage, with the transistor error amplifier
 and compensation, at each state at 10 mA (DCM, one segment, dcm setting) and 90 mA (CCM, four segments, ccm
-setting) (schematic, loop_gain at tt of the CI run; the plot is from the CI run of 2026-12-24). The duty
+setting) (schematic, loop_gain at tt). The duty
 is taken against the ramp's amplitude and start as ramp_generator gives them at the corner, and VC is held
 under TOP. The crossover is near 2.1 to 2.2 MHz in CCM and 0.3 to 0.7 MHz in DCM. The worst phase margin
 over the corners is 58.8 degrees (ff_cold, 2.5 V, 10 mA), and 52.4 degrees from a 3.0 V supply (ff_cold,
@@ -365,10 +360,10 @@ corner (row model_agreement):
 
 | corner | transistor | model | agreement | segments, transistor and model |
 |---|---|---|---|---|
-| tt | 76.51% | 75.20% | 1.30 points | 4 and 4 |
-| ss_hot | 74.90% | 74.97% | 0.07 points | 4 and 4 |
-| ss_cold | 76.86% | 76.56% | 0.30 points | 4 and 4 |
-| ff_cold | 76.45% | 76.91% | 0.46 points | 4 and 2 |
+| tt | 76.46% | 75.20% | 1.26 points | 4 and 4 |
+| ss_hot | 74.88% | 74.97% | 0.10 points | 4 and 4 |
+| ss_cold | 76.77% | 76.57% | 0.20 points | 4 and 4 |
+| ff_cold | 76.46% | 76.91% | 0.46 points | 4 and 2 |
 
 The transistor figure is the whole circuit (extracted segments) over 48 cycles after 0.75 us, entered with
 four segments, the ccm setting and VC near its level, with the energy left in the coil and the capacitor

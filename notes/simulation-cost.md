@@ -678,3 +678,12 @@ tt it took 51 161 accepted and 17 564 rejected time points and 254 099 iteration
 of the deck, 2026-12-25) and 516 to 578 s of analysis time, about 190 s of CPU a simulated microsecond. The runs now simulate 15.43 us a corner and
 15.26 us at tt alone (77.0 us in all).
 
+In the clean-clone CI run on the degenerated soft start (commit "soft_start: a degenerated steering pair
+lands the reference over about 1 us, so a start into no load stays within 2% of 1.2 V") no_load saw no
+high-side pulse in its 1.2 us and read 1.1998 V, against 1.22399 V in the CI run before. Copies of the deck
+to 0.6 us at tt with SS, VC and FB saved (2026-12-25), one on each soft start, run alike: SS is pulled from
+its typed 1.6 V to about 1.19 V in the first nanoseconds, while the bridges hold RUN low, and stays far
+above VREF; VC climbs from its clamp toward the valley at about 0.05 V/us and reads 0.6913 V on the degenerated
+soft start and 0.6930 V on the two-rate one at 0.59 us, against a valley of 0.715 V. The first burst of pulses therefore comes near the end of the 1.2 us
+window, and a few millivolts of VC decide whether the run sees it; the figure of no_load_vout is not a
+margin on the skipping regime (pending no_load_window).
