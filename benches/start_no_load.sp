@@ -23,7 +23,7 @@ Vrload rload 0 1meg
 set xtrtol=7
 * the highest supply of the specification, whatever the corner's own
 alter vsup dc=3.6
-save v(vload) v(xb.xdut.ss) v(xb.xdut.vc) i(v.xb.vcoil_meter)
+save v(vload) i(v.xb.vcoil_meter)
 tran 0.2n 3.0u
 meas tran vout_max_v max v(vload) from=0.1u to=3.0u
 meas tran coil_peak_a max i(v.xb.vcoil_meter)
