@@ -87,6 +87,14 @@ hand-over at 20 mA the logic narrows to one segment with the dcm setting, VC ste
 the last 0.3 us of the run is 1.1814 to 1.1927 V, 0.6 to 1.55% low, because SS
 is only about 65 mV over VREF at 3 us, where the shared reference side still holds the reference under VREF.
 
+Waveforms of the start at 20 mA at ss_hot and ss_cold, the worst corners of startup_overshoot and of
+the 1.2 V level (copies of the start deck with the gates of segment 0, LX, PVIN and the coil current saved,
+signoff sim of 2026-12-25), read cycle by cycle: the power gates never overlap; the coil peaks at 189 and
+212 mA in the first cycles, with one segment, and at about 170 mA with four; once narrowed to one segment
+the stage runs in DCM with the low side cut at -15 to -25 mA (the open zcd_residual finding at the slow
+corners); LX falls to about -2.0 V at the high-side turn-offs and stays under -0.5 V for 250 to 300 ns
+of the 3 us (the open device-peak finding).
+
 Attempts (tt, whole circuit, start into no load, 2.5 to 3.2 us copies of start_no_load):
 
 | attempt | soft start | peak period mean | kept |
