@@ -408,3 +408,8 @@ Review of the corners, layout and model
      - serious
      - the soft start of R12, landing the reference over about 1 us
      - startup_no_load, 1.45 us (met, CI run of 2026-12-25)
+   * - R31 no power-on reset
+     - RST_N rising with DVDD: width_select is never reset and starts in any state
+     - serious
+     - README and datasheet pin tables: hold RST_N low until supplies are in range and CLK runs
+     - documents only, no run

@@ -121,7 +121,7 @@ document (doc/power_segment.md).
 | VREF | input | 0.6 V | reference voltage |
 | IBIAS | input | 10 uA into the pin | reference current, the only bias source |
 | CLK | input | DVDD | 64 MHz clock, 50% duty |
-| RST_N | input | DVDD | reset, active low, asserts at once and releases on a clock edge, holds the macro off |
+| RST_N | input | DVDD | reset, active low, asserts at once and releases on a clock edge, holds the macro off. Hold RST_N low until PVIN, AVDD and DVDD are within their ranges and CLK runs; the macro has no power-on reset. |
 | S1, S0 | input | DVDD | 00 1.2 V, 01 1.8 V, 11 2.5 V, 10 1.2 V |
 | TRIM4 to TRIM0 | input | DVDD | ZCD offset code, static after production trim; switches the ZCD's trim sinks directly, without level shifters |
 

@@ -108,7 +108,7 @@ The DRC of the routed block runs without the kit's global density rules, which a
 | VREF | input | 0.6 V | reference voltage |
 | IBIAS | input | 10 uA into the pin | reference current, the only bias source |
 | CLK | input | DVDD | 64 MHz clock, 50% duty |
-| RST_N | input | DVDD | reset, active low |
+| RST_N | input | DVDD | reset, active low. Hold RST_N low until PVIN, AVDD and DVDD are within their ranges and CLK runs; the macro has no power-on reset. |
 | S1, S0 | input | DVDD | 00 and 10 give 1.2 V, 01 gives 1.8 V, 11 gives 2.5 V |
 | TRIM4 to TRIM0 | input | DVDD | ZCD trim code, static after the production trim |
 
@@ -297,9 +297,9 @@ is fixed.
 The ZCD's threshold is trimmed once, at production test, at 27 C and 3.3 V. The tester runs the converter at
 20 mA at 1.2 V and at 1.8 V, measures the coil current at the low side's turn-off for a code on TRIM4 to TRIM0,
 and searches the 32 codes for the one that puts the two cases' currents either side of zero with the smallest
-worst case (tester/zcd_trim.tcl). Each code raises the threshold by about 1.5 mA. The search brackets the
-zero of the centre of the two currents and interpolates, so it needs four to six measurements. Program the
-code it returns into the TRIM pins and keep it static.
+worst case (tester/zcd_trim.tcl). Each code raises the threshold by 8 mV on LX, about 2.1 mA with one segment
+at tt. The search brackets the zero of the centre of the two currents and interpolates, so it needs four to six
+measurements. Program the code it returns into the TRIM pins and keep it static.
 
 The plot shows every code that the search measured for the 10 mismatch samples at tt (extracted segment,
 zcd_trim of the CI run). After trim the worst current over the samples is 18.6 mA at tt, but the comparator
