@@ -33,10 +33,10 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands (0.2 to 0.4% high on the two-rate soft start) |
+| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands |
 | regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.78% at ss_hot (0.34% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
-| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met (1.58 to 2.44 us on the two-rate soft start) |
-| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met (on the two-rate soft start the output was still 7.3% over 1.2 V at the end of the run, `signoff sim` at tt of 2026-12-25) |
+| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met |
+| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met |
 | state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.7% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
@@ -55,7 +55,7 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
 | peak_reverse_current (own row) | at most 250 mA | 150 mA | 156 mA at ff_cold | state_change (S1 first) | met |
 | state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.16 us, 150 mA | (tt only) | state_change_s0_first | met |
-| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met (3.89 to 5.35% on the two-rate soft start) |
+| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met |
 | peak_coil_current (own row) | at most 350 mA | 429 mA | 509 mA at ff_cold | converter | missed, current limit held low (pending); at ff_cold the change to 2.5 V now runs up to the ramp's peak |
 | device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V; start_no_load -1.16 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |

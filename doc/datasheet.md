@@ -233,9 +233,9 @@ sweep directions near the boundary.
 The output starts from reset on the soft start, which charges 5 pF with 3.3 uA at first; a degenerated
 pair steers 3 uA of it away over the 0.4 V below VREF, so SS passes VREF at about 0.09 V/us and the
 reference lands on VREF over about 1 us. Into no load the output then rises to 1.2175 V (1.46%, period
-mean) and, since pulse skipping cannot take charge back, stays near there and falls at about 0.8 mV/us
-(start_no_load, tt, 2026-12-25). At 20 mA the width logic narrows to one segment after the hand-over, and
-the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The left plot
+mean) and, since pulse skipping cannot take charge back, stays near there and falls at about 0.9 mV/us
+(start_no_load at tt, extracted, in the CI run named above). At 20 mA the width logic narrows to one segment
+after the hand-over, and the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The left plot
 is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
 model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for the transistor testbenches.
 
@@ -298,8 +298,9 @@ The ZCD's threshold is trimmed once, at production test, at 27 C and 3.3 V. The 
 20 mA at 1.2 V and at 1.8 V, measures the coil current at the low side's turn-off for a code on TRIM4 to TRIM0,
 and searches the 32 codes for the one that puts the two cases' currents either side of zero with the smallest
 worst case (tester/zcd_trim.tcl). Each code raises the threshold by 8 mV on LX, about 2.1 mA with one segment
-at tt. The search brackets the zero of the centre of the two currents and interpolates, so it needs four to six
-measurements. Program the code it returns into the TRIM pins and keep it static.
+at tt (design values: one 2 uA trim unit into the 4 kohm one-segment network, over R_LS of the model's
+parameter table below). The search brackets the zero of the centre of the two currents and interpolates, so
+it needs four to six measurements. Program the code it returns into the TRIM pins and keep it static.
 
 The plot shows every code that the search measured for the 10 mismatch samples at tt (extracted segment,
 zcd_trim of the CI run). After trim the worst current over the samples is 18.6 mA at tt, but the comparator

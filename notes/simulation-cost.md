@@ -673,7 +673,7 @@ before each operating point, adds about 1 s to each of its cases.
 
 start_no_load starts the whole circuit from reset into no load at tt and runs 3.0 us, the length of the
 converter's start run: on the degenerated soft start the output enters 2% of 1.2 V at 1.45 us and has no
-pulse after about 1.8 us, so the last 1.2 us show it flat at 1.2165 V and falling at about 0.8 mV/us. At
+pulse after about 1.8 us, so the last 1.2 us show it flat at 1.2165 V and falling at about 0.9 mV/us. At
 tt it took 51 161 accepted and 17 564 rejected time points and 254 099 iterations (`rusage all` in a copy
 of the deck, 2026-12-25) and 516 to 578 s of analysis time, about 190 s of CPU a simulated microsecond. The runs now simulate 15.43 us a corner and
 15.26 us at tt alone (77.0 us in all).

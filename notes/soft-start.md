@@ -79,7 +79,7 @@ Fix: the degenerated pair above. SS now decelerates from about 0.2 V on and cros
 0.09 V/us, so VC comes down while the reference is still well below its end. start_no_load at tt
 (schematic blocks, extracted segments, 2026-12-25) reads 1.453 us to within 2%, a peak period mean of
 1.2175 V (1.46%) and 1.2165 V at the end of the 3.0 us run, with no pulse after about 1.8 us; the output
-then falls at about 0.8 mV/us, so it stays in the band. The converter's start at 20 mA (copies of its deck,
+then falls at about 0.9 mV/us, so it stays in the band. The converter's start at 20 mA (copies of its deck,
 signoff sim of 2026-12-25) overshoots by 0.58, 0.95, 0.87 and 0.57% at tt, ss_hot, ss_cold and ff_cold
 (startup_overshoot, 3%, was 3.89 to 5.35%) and is within 2% after 2.59, 2.05, 1.80 and 2.28 us. After the
 hand-over at 20 mA the logic narrows to one segment with the dcm setting, VC steps down by about 0.12 V
