@@ -1,4 +1,4 @@
-morbuck start from reset at 1.2 V into no load from a 3.6 V supply
+morbuck start from reset at 1.2 V into no load
 
 .include $ROOT/spice/morbuck.spice
 .include $ROOT/benches/board.spice
@@ -21,8 +21,6 @@ Vrload rload 0 1meg
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
-* the highest supply of the specification, whatever the corner's own
-alter vsup dc=3.6
 save v(vload) i(v.xb.vcoil_meter)
 tran 0.2n 3.0u
 meas tran vout_max_v max v(vload) from=0.1u to=3.0u

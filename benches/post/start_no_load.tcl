@@ -11,7 +11,8 @@ set release 50e-9
 set period 15.625e-9
 set wave [measure::read_wave [file join $folder start_no_load.dat]]
 set means [measure::period_means $wave $release $period [lindex $wave 0 end]]
-set startup [measure::settle_time $means $release 1.2 0.02 [lindex $means 0 end]]
-puts [format "startup_no_load_us = %.3f" [expr {$startup * 1e6}]]
+# the peak and the end are printed first, so that a start that does not settle still shows them
 puts [format "overshoot_no_load_pct = %.3f" [measure::overshoot_pct $means $release 1.2]]
 puts [format "vout_end_v = %.4f" [lindex $means 1 end]]
+set startup [measure::settle_time $means $release 1.2 0.02 [lindex $means 0 end]]
+puts [format "startup_no_load_us = %.3f" [expr {$startup * 1e6}]]
