@@ -19,6 +19,10 @@ module width_select (
     localparam int CCM_RUN = 4;
     localparam int HOLD_CYCLES = 64;
     localparam int STARTUP_CYCLES = 192;
+    // While the start-up count runs, the soft start is landing the output, and with four segments
+    // and the ccm setting the loop on a DCM plant is underdamped: at no load it runs the output past
+    // its target. Four DCM cycles then already select the narrow stage and the dcm setting.
+    localparam int START_WINDOW = 4;
 
     // reset: asserts at once, releases on a clock edge
     logic [1:0] reset_sync;
@@ -111,7 +115,7 @@ module width_select (
             // count DCM cycles; a full window of them allows a narrower stage
             if (dcm_cycle) begin
                 ccm_run <= '0;
-                if (dcm_run == 5'(WINDOW - 1)) begin
+                if (dcm_run == 5'(WINDOW - 1) || (startup != 0 && dcm_run == 5'(START_WINDOW - 1))) begin
                     dcm_run  <= '0;
                     width    <= wants_wide ? 2'd1 : 2'd0;
                     dcm_setting <= 1'b1;

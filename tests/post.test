@@ -67,6 +67,10 @@ test converter-short "a change run that ends early fails" -body {
     post_figures converter.tcl converter_short start changes
 } -returnCodes error -match glob -result {*does not cover*}
 
+test converter-start-short "a start run that ends before its 3.7 to 4.0 us window fails" -body {
+    post_figures converter.tcl converter_start_short start changes
+} -returnCodes error -match glob -result {*does not cover*}
+
 # start into no load: 5% over at 1.0 us, back at 1.2 V by 1.5 us; the band edge is crossed
 # at 1.46 us, 1.41 us after the reset release
 test start-no-load "time from the release until the period means stay within 2%, and the overshoot" -body {

@@ -64,16 +64,16 @@ module width_select_tb;
         cycles(10);
         check("four segments without DCM", en == 4'b1111 && dcm_mode == 1'b0);
 
-        // a full window of DCM narrows it, by ea_high
+        // while the start-up count runs, a window of four DCM cycles narrows it, by ea_high
         dcm_flag = 1'b1;
         ea_high = 1'b1;
-        cycles(12);
-        check("no narrowing before a full window", en == 4'b1111);
-        cycles(12);
-        check("two segments after a DCM window with ea_high", en == 4'b0011 && dcm_mode == 1'b1);
+        cycles(3);
+        check("no narrowing before the start-up window", en == 4'b1111);
+        cycles(6);
+        check("two segments after a start-up window with ea_high", en == 4'b0011 && dcm_mode == 1'b1);
         ea_high = 1'b0;
-        cycles(20);
-        check("one segment after a DCM window without ea_high", en == 4'b0001);
+        cycles(8);
+        check("one segment after a start-up window without ea_high", en == 4'b0001);
 
         // DCM flags stop: back to four segments within a few cycles
         dcm_flag = 1'b0;
@@ -89,6 +89,20 @@ module width_select_tb;
         check("change during soft start without forced CCM", force_ccm == 1'b0);
         s = 2'b01;
         cycles(300);
+
+        // after the start-up count, a full window of DCM narrows it, by ea_high
+        dcm_flag = 1'b0;
+        cycles(7);
+        check("four segments again after the start-up count", en == 4'b1111 && dcm_mode == 1'b0);
+        dcm_flag = 1'b1;
+        ea_high = 1'b1;
+        cycles(12);
+        check("no narrowing before a full window", en == 4'b1111);
+        cycles(12);
+        check("two segments after a DCM window with ea_high", en == 4'b0011 && dcm_mode == 1'b1);
+        ea_high = 1'b0;
+        cycles(20);
+        check("one segment after a DCM window without ea_high", en == 4'b0001);
 
         // 1.8 V to 1.2 V with s[0] falling 3 ns after s[1] rises: passes 11 (2.5 V) for 3 ns
         leg_seen_other = 1'b0;

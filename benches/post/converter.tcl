@@ -7,7 +7,7 @@ set folder $env(SIGNOFF_DIR)
 # mean output over the last 0.3 us at each level: the end of the start run, and the 0.3 us
 # before each change of the change run and before its end
 set worst 0.0
-foreach {run target from to} {start 1.2 2.7e-6 3.0e-6 changes 1.8 1.2e-6 1.5e-6 changes 2.5 2.5e-6 2.8e-6} {
+foreach {run target from to} {start 1.2 3.7e-6 4.0e-6 changes 1.8 1.2e-6 1.5e-6 changes 2.5 2.5e-6 2.8e-6} {
     set wave [measure::read_wave [file join $folder $run.dat]]
     set mean [measure::mean $wave $from $to]
     set error [expr {abs($mean - $target) / $target * 100}]
@@ -22,7 +22,7 @@ set period 15.625e-9
 
 # start-up from reset release to 2 percent of 1.2 V, and the overshoot on the way
 set wave [measure::read_wave [file join $folder start.dat]]
-set means [measure::period_means $wave 50e-9 $period 3.0e-6]
+set means [measure::period_means $wave 50e-9 $period 4.0e-6]
 set startup [measure::settle_time $means 50e-9 1.2 0.02 [lindex $means 0 end]]
 puts [format "startup_us = %.3f" [expr {$startup * 1e6}]]
 puts [format "startup_overshoot_pct = %.3f" [measure::overshoot_pct $means 50e-9 1.2]]

@@ -6,6 +6,11 @@ module logic_selfcheck_tb;
 
     localparam real PERIOD = 15.625;
     localparam int HISTORY = 8;
+    // the DCM window: 16 cycles, and 4 while the start-up count of 192 cycles after run rises
+    // still runs (two cycles of slack for the registers)
+    localparam int WINDOW = 16;
+    localparam int START_WINDOW = 4;
+    localparam int STARTUP_AGE = 194;
     localparam int SETTLE_CYCLES = 1280;
 
     logic       clk = 1'b0;
@@ -56,6 +61,7 @@ module logic_selfcheck_tb;
     int      dcm_streak[HISTORY];
     int      ccm_streak[HISTORY];
     int      run_age = 0;
+    int      window = 16;
     logic [3:0] en_last = 4'b0000;
     logic    force_last = 1'b0;
 
@@ -92,9 +98,10 @@ module logic_selfcheck_tb;
                      iload * 1000.0, $realtime / 1000.0);
 
         // require a full window of DCM cycles before a narrowing
+        window = run_age <= STARTUP_AGE ? START_WINDOW : WINDOW;
         if (en_last != 4'b0000 && en != 4'b0000 && segments(en) < segments(en_last)) begin
             if (narrowings++ == 0) first_narrowing = $realtime;
-            if (largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < 16) begin
+            if (largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < window) begin
                 if (early_narrowings++ == 0) first_early_narrowing = $realtime;
             end
         end
@@ -104,7 +111,7 @@ module logic_selfcheck_tb;
             if (widenings++ == 0) first_widening = $realtime;
             if (en == 4'b1111 ? !(force_ccm || force_last ||
                                   largest(ccm_streak[3], ccm_streak[4], ccm_streak[5]) >= 4)
-                              : largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < 16) begin
+                              : largest(dcm_streak[3], dcm_streak[4], dcm_streak[5]) < window) begin
                 if (early_widenings++ == 0) first_early_widening = $realtime;
             end
         end
@@ -139,7 +146,7 @@ module logic_selfcheck_tb;
     endtask
 
     task automatic end_phase(input string phase);
-        check({phase, ": narrowing only after 16 DCM cycles"}, early_narrowings == 0, first_early_narrowing);
+        check({phase, ": narrowing only after a DCM window (16 cycles, 4 in the start-up count)"}, early_narrowings == 0, first_early_narrowing);
         check({phase, ": widening only after 4 CCM cycles, a DCM window or a state change"},
               early_widenings == 0, first_early_widening);
         check({phase, ": four segments by the fifth CCM cycle"}, late_widenings == 0, first_late_widening);

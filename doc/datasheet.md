@@ -58,6 +58,7 @@ latch (about 1 ns after the clock edge), or when the cycle was skipped.
 | event | what the logic does |
 |---|---|
 | a full window of 16 DCM cycles | narrows to one segment, or to two when ea_high is set (VC more than 0.33 V above VALLEY), and selects the dcm setting |
+| a window of 4 DCM cycles in the first 192 cycles after reset | narrows in the same way, so that the loop lands the soft start with the dcm setting: with four segments and the ccm setting the loop on the DCM plant is underdamped, and at no load it would run the output past its target |
 | four cycles in a row without DCM | widens to four segments and selects the ccm setting |
 | a state change (S1, S0 stable for two samples) | four segments, ccm setting, and 64 cycles of forced CCM, in which the low side may carry reverse current down to about -150 mA to pull the output down |
 | the first state after reset | loads the state without a change event and without forced CCM, and starts with one segment |
@@ -66,14 +67,14 @@ latch (about 1 ns after the clock edge), or when the cycle was skipped.
 
 A new enable acts at a clock edge, and a disabled segment holds both of its gates off. The two thresholds,
 four CCM cycles against sixteen DCM cycles, give the hysteresis, so a load that sits at the DCM boundary does
-not make the width toggle. The logic bench (logic_selfcheck) checks these rules around the model; see
+not make the width toggle; in the first 192 cycles after reset, with four against four, it may. The logic bench (logic_selfcheck) checks these rules around the model; see
 [Width logic verification](#width-logic-verification).
 
 ### Width logic verification
 
-The logic bench (logic_bench, Icarus, 2026-12-24) runs width_select inside the real-number model and checks
-every width change against the model's own DCM flags: a narrowing needs 16 DCM cycles, a widening 4 CCM
-cycles, a DCM window or a state change, and four segments must be on by the fifth CCM cycle. Its cases are a
+The logic bench (logic_bench, Icarus, 2026-12-25) runs width_select inside the real-number model and checks
+every width change against the model's own DCM flags: a narrowing needs a window of 16 DCM cycles (4 in the first
+192 cycles after the run starts), a widening 4 CCM cycles, a DCM window or a state change, and four segments must be on by the fifth CCM cycle. Its cases are a
 slow load sweep through the DCM boundary in each state, load steps at 1.8 V, eight state changes with the
 pins skewed in both orders, a reset in the middle of forced CCM and a 5 ns reset pulse between clock edges.
 It ran 201 checks with no failure (row logic_selfcheck). The reset test drives every input unknown, asserts

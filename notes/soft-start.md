@@ -112,3 +112,54 @@ from FB against SS in the whole-circuit start. With the hard lower of the two th
 load by 3% on the two-rate ramp and by 4% on the new one, against 7.4% and 1.46% on transistors; with the
 smooth hand-over it settles from below at no load and sags to 1.165 V after the narrowing at 20 mA, as
 the transistors do.
+
+## Start into no load at the slow corners
+
+With the degenerated pair, start_no_load at tt from 3.6 V settled, but from the 3.0 V supply of the slow
+corners it did not: at ss_cold (signoff sim of start_no_load, schematic blocks and extracted segments,
+2026-12-25) the output peaked 2.911% over 1.2 V and read 1.2339 V at the end of the 3.0 us run. A copy of
+the deck with SS, VC, FB, VALLEY, the enables and the coil current saved (scratch configuration, same
+day) read, in period means:
+
+| time after start | output | coil | SS | VC over VALLEY | width, setting |
+|---|---|---|---|---|---|
+| 1.19 us | 1.0042 V | 48 mA | 0.4750 V | 0.337 V | four, ccm |
+| 1.57 us | 1.1577 V | 40 mA | 0.5445 V | 0.254 V | four, ccm |
+| 1.69 us | 1.1934 V | 23 mA | 0.5615 V | 0.209 V | four, ccm |
+| 1.94 us | 1.2348 V | 0.4 mA | 0.5897 V | 0.007 V | one, dcm (from 1.83 us) |
+| 2.94 us | 1.2340 V | 0 | 0.6666 V | -0.080 V (clamp) | one, dcm |
+
+Cause. Up to about 48 mA the coil runs in CCM (100 nH ripple at 3.0 V), and VC sits at the CCM level,
+about D = VOUT/VIN of the 1 V ramp. Below that the stage is in DCM, where the current goes as the square
+of the on time, so as the soft start slows VC must come down by about 0.34 V to the skip level. The
+type-III network lets VC move only when the output leads twice FB by R1 (C1 + C2) dVC/dt: at 1.9 us VC
+fell at 0.5 V/us and the sense node read 1.2234 V against 2 x 0.5517 V, a lead of 120 mV. With four
+segments and the ccm setting (mid-band gain R2/R1 = 0.5), the loop on the DCM plant is underdamped
+(damping near 0.16 at 20 mA by the averaged slopes); the dcm setting's 3.4 would damp it near 1. The
+logic kept the ccm setting until 1.83 us, because a DCM flag with four segments needs the ZCD trip 2.9 ns
+before the clock edge and then a full window of 16 flagged cycles; by then the output had run 35 mV past
+1.2 V, and at no load only the feedback divider takes the charge back, about 0.9 mV/us. At 3.6 V the VC
+drop is smaller (the DCM current per unit of duty squared is 1.6 times larger), which is why tt passed.
+
+Attempts (ss_cold, 3.0 V, copies of start_no_load with the nodes above saved, 3.0 us):
+
+| attempt | change | peak period mean | kept |
+|---|---|---|---|
+| 1 | width_select narrows after 8 DCM cycles while its start-up count runs | 1.2181 V (1.51%), 1.2170 V at 3.0 us | no: within 2% by 7 mV |
+| 2 | after 4 DCM cycles while the start-up count runs | 1.2060 V (0.50%) at 1.78 us | yes |
+
+In attempt 2 the stage narrows at 1.72 us. The change to the dcm setting steps VC down by the current of
+the R2-C1 branch times the added 115.5 kohm, in the direction VC is already moving, so the last pulse
+comes at 1.78 us with the sense node at about 1.19 V and the reference still rising under it. No pulse
+follows until 2.6 us, when VC has climbed back over VALLEY; the output then holds 1.205 V. From the same
+copies at the other corners: tt from 3.6 V peaks at 1.1991 V, ss_hot from 3.0 V at 1.1986 V, ff_cold from
+3.6 V ends the run at 1.2057 V.
+
+At 20 mA (copies of the converter's start deck) the early narrowing moves the sag that follows it
+earlier. At ss_cold the output sags to 1.1795 V (1.1802 V with the 16-cycle window) and reads 1.1839 V
+over 2.7 to 3.0 us; at ff_cold it never overshoots and is within 2% after 2.05 us. At ss_hot the stage
+narrows at 2.37 us, about 0.15 us sooner, and the sag reaches 1.1683 V at 3.03 us, past the end of the
+3.0 us start run, where the 16-cycle window had put the same sag (1.1693 V at 3.25 us in a 4.0 us copy).
+The converter's start run is therefore 4.0 us long: in 4.0 us copies at ss_hot the output is within 2%
+from 3.39 us after the release and reads 1.1855 V over 3.7 to 4.0 us (3.59 us and 1.1807 V with the
+16-cycle window).
