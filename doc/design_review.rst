@@ -407,9 +407,14 @@ Review of the corners, layout and model
      - tt, 3.6 V, 1.2 uA: 1.289 V after the hand-over, still 1.288 V at 3 us
      - serious
      - the soft start of R12, landing the reference over about 1 us
-     - startup_no_load, 1.45 us (met, CI run of 2026-12-25)
+     - startup_no_load, 1.45 us at tt (met, CI run of 2026-12-26)
    * - R31 no power-on reset
      - RST_N rising with DVDD: width_select is never reset and starts in any state
      - serious
      - README and datasheet pin tables: hold RST_N low until supplies are in range and CLK runs
      - documents only, no run
+   * - R32 no-load start from 3.0 V overshoots
+     - ss_cold, 3.0 V, 1.2 uA: 1.234 V at 3 us
+     - serious
+     - width_select narrows after 4 DCM cycles during start-up; 4.0 us start run
+     - startup_no_load_3v0, 1.73 us (met, CI run of 2026-12-26)

@@ -36,6 +36,20 @@ module width_select_tb;
         #1;
     endtask
 
+    // DCM flags from four segments: no narrowing before the window ends, then two segments with
+    // ea_high, then one without it at the end of the next window
+    task automatic window_checks(input string window, input int first, input int second, input int third);
+        dcm_flag = 1'b1;
+        ea_high = 1'b1;
+        cycles(first);
+        check({"no narrowing before ", window}, en == 4'b1111);
+        cycles(second);
+        check({"two segments after ", window, " with ea_high"}, en == 4'b0011 && dcm_mode == 1'b1);
+        ea_high = 1'b0;
+        cycles(third);
+        check({"one segment after ", window, " without ea_high"}, en == 4'b0001);
+    endtask
+
     // watch for a state that passes through the wrong leg during a skewed change
     logic leg_seen_other;
     always @(posedge clk) if (run && leg == 3'b100) leg_seen_other <= 1'b1;
@@ -65,15 +79,7 @@ module width_select_tb;
         check("four segments without DCM", en == 4'b1111 && dcm_mode == 1'b0);
 
         // while the start-up count runs, a window of four DCM cycles narrows it, by ea_high
-        dcm_flag = 1'b1;
-        ea_high = 1'b1;
-        cycles(3);
-        check("no narrowing before the start-up window", en == 4'b1111);
-        cycles(6);
-        check("two segments after a start-up window with ea_high", en == 4'b0011 && dcm_mode == 1'b1);
-        ea_high = 1'b0;
-        cycles(8);
-        check("one segment after a start-up window without ea_high", en == 4'b0001);
+        window_checks("the start-up window", 3, 6, 8);
 
         // DCM flags stop: back to four segments within a few cycles
         dcm_flag = 1'b0;
@@ -94,15 +100,7 @@ module width_select_tb;
         dcm_flag = 1'b0;
         cycles(7);
         check("four segments again after the start-up count", en == 4'b1111 && dcm_mode == 1'b0);
-        dcm_flag = 1'b1;
-        ea_high = 1'b1;
-        cycles(12);
-        check("no narrowing before a full window", en == 4'b1111);
-        cycles(12);
-        check("two segments after a DCM window with ea_high", en == 4'b0011 && dcm_mode == 1'b1);
-        ea_high = 1'b0;
-        cycles(20);
-        check("one segment after a DCM window without ea_high", en == 4'b0001);
+        window_checks("a full window", 12, 12, 20);
 
         // 1.8 V to 1.2 V with s[0] falling 3 ns after s[1] rises: passes 11 (2.5 V) for 3 ns
         leg_seen_other = 1'b0;

@@ -24,7 +24,7 @@ moves its first zero to suit the DCM plant.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of 2026-12-25 (`bash .ci/run` on commit "soft_start: a degenerated steering pair lands the reference over about 1 us, so a start into no load stays within 2% of 1.2 V", `signoff run` over tt,
+Every figure below comes from one clean-clone CI run of 2026-12-26 (`bash .ci/run` on commit "pending: startup_no_load_3v0 is expected met with the start-up window of width_select", `signoff run` over tt,
 ss_hot, ss_cold and ff_cold with the mismatch samples of the limits). Whole-circuit testbenches hold every block as
 transistors from its schematic, except the four power segments, which are the extracted layout
 (capacitance only, each block's fingers merged into one device). Block testbenches are schematic. Settling
@@ -33,10 +33,10 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 1.50% | 1.55% at ss_cold (1.42% at ss_hot, 0.77% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the start run, reads 1.1814 to 1.1927 V while the soft start still lands |
+| regulation_tt, regulation | at most 2% | 0.84% | 1.19% at ss_hot (0.65% at ss_cold, 0.78% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the 4.0 us start run, reads 1.1858 V at ss_hot and 1.2015 to 1.2049 V elsewhere |
 | regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.78% at ss_hot (0.34% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
-| startup | at most 10 us | 2.59 us | 2.59 us at tt (1.80 to 2.28 us elsewhere) | converter | met |
-| startup_no_load (own row) | at most 10 us | 1.45 us; highest period mean 1.2175 V (1.46%), 1.2165 V at the end of the 3.0 us run | (tt only) | start_no_load, 1.2 uA from 3.6 V | met |
+| startup | at most 10 us | 2.39 us | 3.39 us at ss_hot (1.80 us at ss_cold, 2.05 us at ff_cold) | converter, judged over the 4.0 us start run | met |
+| startup_no_load, startup_no_load_3v0 (own rows) | at most 10 us | 1.45 us, never over 1.2 V; 1.1992 V at the end of the 3.0 us run | 1.73 us at ss_hot (1.56 us at ss_cold, 1.28 us at ff_cold); highest period mean 0.59% over 1.2 V at ff_cold | start_no_load, 1.2 uA, from 3.6 V at tt and ff_cold and from 3.0 V at ss_hot and ss_cold | met |
 | state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |
 | efficiency_1v2_20ma | at least 48% | 59.7% | 54.1% at ss_hot | eff_1v2_20ma, extracted segments, entered with four segments, one from 0.29 us | met |
@@ -55,16 +55,16 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 | dead_time (own row) | at least 0.1 ns | 0.23 ns, worst of 10 samples | 0.15 ns at ff_cold | power_stage | met |
 | peak_reverse_current (own row) | at most 250 mA | 150 mA | 156 mA at ff_cold | state_change (S1 first) | met |
 | state_change_s0_first_settling, peak_reverse_current_s0_first (own rows) | at most 2.0 us, at most 250 mA | 1.16 us, 150 mA | (tt only) | state_change_s0_first | met |
-| startup_overshoot (own row) | at most 3% | 0.58% | 0.95% at ss_hot | converter | met |
+| startup_overshoot (own row) | at most 3% | 0.30% | 0.61% at ss_hot | converter | met |
 | peak_coil_current (own row) | at most 350 mA | 429 mA | 509 mA at ff_cold | converter | missed, current limit held low (pending); at ff_cold the change to 2.5 V now runs up to the ramp's peak |
-| device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V; start_no_load -1.16 V | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
+| device_peaks_* (own rows) | margin at least 0 V | -0.25 to -1.41 V; start_no_load -0.99 to -1.21 V over its four corners | -1.61 V at ff_cold (converter) | every whole-circuit testbench | missed but for restart and no_load (pending) |
 | stage_loss_1v8_80ma | at most 70 mW | 22.4 mW | 24.2 mW at ff_cold | segment_loss, extracted segments | met (signoff/power_segment.toml) |
 | model_agreement | at most 3 points | 1.26 points (76.46% transistor, 75.20% model) | 1.26 at tt (0.10 ss_hot, 0.20 ss_cold, 0.46 ff_cold) | model, 1.8 V and 60 mA, the model against the whole circuit | met |
 | logic_selfcheck | at most 0 | 0 failed of 201 checks | (no corner) | logic_bench, width_select in the model, Icarus | met |
 | logic_reset | at most 0 | 0 unknown outputs | (no corner) | logic_bench, reset test in Icarus | met |
 | flow_violations | at most 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow, routed | met |
-| flow_setup_slack | at least 0 ns | 7.99 ns | slow corner | logic_flow, 5% derate | met |
-| flow_hold_slack | at least 0 ns | 0.093 ns | fast corner | logic_flow, 5% derate | met |
+| flow_setup_slack | at least 0 ns | 8.00 ns | slow corner | logic_flow, 5% derate | met |
+| flow_hold_slack | at least 0 ns | 0.121 ns | fast corner | logic_flow, 5% derate | met |
 
 The device margin is the least of the corner's supply plus 1.0 V less the peak |VDS| of a power device, the
 supply plus 0.3 V less its peak |VGS|, and 0.3 V less the PVIN ringing. Peak voltages of the converter
@@ -74,8 +74,8 @@ testbench in the same run, worst of its two runs (start, and the changes to 1.8 
 |---|---|---|---|---|---|
 | tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.42 V |
 | ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.30 V |
-| ss_cold | 5.11 V | 4.17 V | 3.12 V | 3.26 V | 0.30 V |
-| ff_cold | 6.21 V | 3.80 V | 3.90 V | 4.14 V | 0.62 V |
+| ss_cold | 5.05 V | 4.17 V | 3.12 V | 3.25 V | 0.30 V |
+| ff_cold | 6.21 V | 3.79 V | 3.90 V | 4.14 V | 0.62 V |
 
 The high side's VDS peaks when LX falls below PGND at each high-side turn-off, before the low-side gate has
 risen, and when a change of state commutates a large coil current into the supply loop. The current limit
@@ -83,16 +83,20 @@ risen, and when a change of state commutates a large coil current into the suppl
 is held low in the top level: wired in, it bounds the coil current in the change to 2.5 V, but the output
 then overshoots to 2.57 to 2.63 V (notes on the current limit).
 
-`signoff run signoff/morbuck.toml` took 3 164 s of wall time and 20 966 s of CPU (user plus system, as
-`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 21 s and 78 s of CPU. The whole CI run
-took about 55 minutes (3 189 s before the project tests). Two CI runs of the circuit before, with the same
-figures, took 20 892 and 22 876 s of CPU, so the machine's load moves the CPU by about 10%. The
-whole-circuit runs simulate 15.43 us at each corner and 15.26 us more at tt, at about 235 s of CPU a
-simulated microsecond, and the trim search takes about 1 670 s. start_no_load, new in this run, is 3.0 us at
-tt: 51 161 accepted and 17 564 rejected time points and 254 099 iterations, 516 to 578 s of CPU alone on
-its core (a copy of the deck with `rusage all`, 2026-12-25). The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120 minutes, and
-the aim is 10 000 s: this run misses both, and a 2-core machine would need about 2.9 hours (notes on
-simulation cost).
+`signoff run signoff/morbuck.toml` took 4 158 s of wall time and 29 424 s of CPU (user plus system, as
+`.ci/run` prints it) on 8 cores; `signoff/power_segment.toml` took 24 s and 90 s of CPU. The whole CI run
+took about 70 minutes (4 187 s before the project tests). The whole-circuit runs simulate 19.43 us at each
+corner and 12.26 us more at tt (90.0 us in all): the start into no load runs 3.0 us at every corner, and the
+converter's start run 4.0 us. This machine ran the same work more slowly than the one of the CI runs before:
+a 3.0 us copy of start_no_load at ss_cold, alone on its core, took 775 s for 50 159 accepted and 17 633
+rejected time points and 252 558 transient iterations, where the tt run of nearly the same counts (51 161,
+17 564 and 254 099) took 516 to 578 s before, so about 1.4 times as long an iteration. In counts, each
+start_no_load run is about 52 000 accepted and 18 500 rejected time points and 265 000 iterations, and the
+fourth microsecond of the converter's start adds about a third to its run (at ss_hot 73 550 accepted, 28 092
+rejected and 384 890 iterations against 55 183, 21 127 and 287 884 over 3.0 us; copies of the decks with
+`rusage all`, 2026-12-25). The run-cost bar is 14 000 s of CPU, which a 2-core machine lands within its 120
+minutes, and the aim is 10 000 s: this run misses both, and a 2-core machine would need about 4 hours at
+this machine's speed (notes on simulation cost).
 
 The 2.5 V state holds at 90 mA from 3.0 V at every corner: regulation_3v0 reads 2.5086 to 2.5196 V, and the
 upper clamp of VC sits at the ramp's own peak (TOP from ramp_generator), so the duty reaches the 0.9 or so

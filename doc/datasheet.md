@@ -16,9 +16,8 @@ The figures of this datasheet come from four kinds of run, and each says which i
 | model | the real-number SystemVerilog model (model/morbuck_model.sv) with the parameters that its block testbenches measured at the same corner |
 | flow | the width logic through the kit's stock OpenROAD flow |
 
-Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-25 on commit
-"soft_start: a degenerated steering pair lands the reference over about 1 us, so a start into no load
-stays within 2% of 1.2 V" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in
+Unless a figure names another run, it comes from the clean-clone CI run of 2026-12-26 on commit
+"pending: startup_no_load_3v0 is expected met with the start-up window of width_select" (`signoff run signoff/morbuck.toml` over tt, ss_hot, ss_cold and ff_cold, listed in
 spec/values.csv of that run). The plots were drawn by doc/plots/plots.tcl (`make plots`, with gnuplot) from
 the same CI run and from the model records of `make model-curves` on its model bench's parameters. Minimum
 and maximum are taken over the four corners, typical is tt (27 C, 3.3 V).
@@ -85,15 +84,15 @@ a rising one at 1.2, 1.8 and 2.5 V; at 1.2 and 1.8 V it narrows on to one segmen
 (model, `signoff sim signoff/morbuck.toml logic_bench`, 2026-12-24, after the CI run).
 
 width_select is also taken through the kit's stock OpenROAD flow to a routed layout, timed at the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (logic_flow, 2026-12-24, flow):
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (logic_flow, in the CI run named above, flow):
 
 | figure | value |
 |---|---|
 | routing, DRC and antenna violations | 0 |
-| worst setup slack at 64 MHz | 7.99 ns (slow corner) |
-| worst hold slack | 0.093 ns (fast corner) |
-| cells, fill left out | 301 (55 registers) |
-| cell area | 5146 um2 |
+| worst setup slack at 64 MHz | 8.00 ns (slow corner) |
+| worst hold slack | 0.121 ns (fast corner) |
+| cells, fill left out | 280 (55 registers) |
+| cell area | 5030 um2 |
 
 The DRC of the routed block runs without the kit's global density rules, which apply to the filled chip.
 
@@ -137,12 +136,12 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V at the end of the start run | 0.77 | 1.50 | 1.55 | % | extracted |
+| output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V over the last 0.3 us of the 4.0 us start run | 0.65 | 0.84 | 1.19 | % | extracted |
 | output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.34 | 0.49 | 0.78 | % | extracted, regulation_3v0 |
-| start-up time to within 2% | reset release at 1.2 V, 20 mA | 1.80 | 2.59 | 2.59 | us | extracted |
-| start-up overshoot, period mean | same | 0.57 | 0.58 | 0.95 | % | extracted |
-| start-up time to within 2%, no load | reset release at 1.2 V, 3.6 V supply, 1.2 uA | | 1.45 | | us | extracted, tt only, start_no_load |
-| highest output after a start into no load, period mean | same | | 1.2175 | | V | extracted, tt only, start_no_load |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA, judged over the 4.0 us start run | 1.80 | 2.39 | 3.39 | us | extracted |
+| start-up overshoot, period mean | same | 0.28 | 0.30 | 0.61 | % | extracted |
+| start-up time to within 2%, no load | reset release at 1.2 V, 1.2 uA, 3.6 V supply at tt and ff_cold, 3.0 V at ss_hot and ss_cold, judged over a 3.0 us run | 1.28 | 1.45 | 1.73 | us | extracted, start_no_load |
+| highest output after a start into no load, period mean | same | 1.1986 | 1.1991 | 1.2070 | V | extracted, start_no_load |
 | state change settling | 1.8 to 1.2 V at 60 mA, S1 first | 1.16 | 1.16 | 1.34 | us | extracted |
 | state change settling | same, S0 first | | 1.16 | | us | extracted, tt only |
 | reverse coil current in a state change | same | 148 | 150 | 156 | mA | extracted |
@@ -233,10 +232,15 @@ sweep directions near the boundary.
 
 The output starts from reset on the soft start, which charges 5 pF with 3.3 uA at first; a degenerated
 pair steers 3 uA of it away over the 0.4 V below VREF, so SS passes VREF at about 0.09 V/us and the
-reference lands on VREF over about 1 us. Into no load the output then rises to 1.2175 V (1.46%, period
-mean) and, since pulse skipping cannot take charge back, stays near there and falls at about 0.9 mV/us
-(start_no_load at tt, extracted, in the CI run named above). At 20 mA the width logic narrows to one segment
-after the hand-over, and the output sags by up to 2.3% before it returns (startup within 2% after 1.80 to 2.59 us). The left plot
+reference lands on VREF over about 1 us. As the coil current falls under the DCM boundary, the width logic
+narrows to one segment and the dcm setting after four DCM cycles (its start-up window), and the step of VC
+at that change ends the pulses with the output within about 0.6% of its target. Into no load the start settles within
+2% at every corner, from 3.6 V at tt and ff_cold and from 3.0 V at the slow corners, after 1.28 to 1.73 us,
+and the highest period mean is 1.2070 V (0.59%, ff_cold); since pulse skipping cannot take charge back,
+the output then stays near its peak until the loop pulses again (start_no_load, extracted, in the CI run
+named above). At 20 mA the output first comes within 2% 1.45 to 2.06 us after the reset release, then sags after
+the narrowing, to 2.6% low at ss_hot (3.03 us) and 2.4% low at tt, before it returns; in the 4.0 us start
+run it stays within 2% from 3.39 us at ss_hot and from 1.80 to 2.39 us at the other corners. The left plot
 is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
 model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for the transistor testbenches.
 
@@ -282,13 +286,13 @@ the supply. The design's own bounds are the corner's supply plus 1.0 V on |VDS|,
 |---|---|---|---|---|---|
 | tt | 5.71 V | 4.26 V | 3.47 V | 3.68 V | 0.42 V |
 | ss_hot | 5.20 V | 4.05 V | 3.09 V | 3.25 V | 0.30 V |
-| ss_cold | 5.11 V | 4.17 V | 3.12 V | 3.26 V | 0.30 V |
-| ff_cold | 6.21 V | 3.80 V | 3.90 V | 4.14 V | 0.62 V |
+| ss_cold | 5.05 V | 4.17 V | 3.12 V | 3.25 V | 0.30 V |
+| ff_cold | 6.21 V | 3.79 V | 3.90 V | 4.14 V | 0.62 V |
 
 These exceed the design's bounds. At each high-side turn-off LX falls below PGND before the low-side gate has
 risen, and because the kit's junction model turns linear above 2 mA the body diode barely clamps, so the low
 side conducts the coil current in reverse with LX near -1.3 V for 1.6 to 1.8 ns a cycle. Only the restart and
-no-load runs keep a positive margin (0.11 and 0.16 V). Treat the stage as unproven for reliability until this
+no-load runs keep a positive margin (0.11 and 0.30 V). Treat the stage as unproven for reliability until this
 is fixed.
 
 ## ZCD trim

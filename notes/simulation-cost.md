@@ -687,3 +687,22 @@ above VREF; VC climbs from its clamp toward the valley at about 0.05 V/us and re
 soft start and 0.6930 V on the two-rate one at 0.59 us, against a valley of 0.715 V. The first burst of pulses therefore comes near the end of the 1.2 us
 window, and a few millivolts of VC decide whether the run sees it; the figure of no_load_vout is not a
 margin on the skipping regime (pending no_load_window).
+
+## Start into no load at every corner, and a 4.0 us start run
+
+start_no_load now runs at every corner (tt and ff_cold from 3.6 V, ss_hot and ss_cold from 3.0 V), three
+3.0 us runs more, each about 52 000 accepted and 18 500 rejected time points and 265 000 iterations
+(copies of the deck with `rusage all`, 2026-12-25: 51 510, 18 470 and 260 956 at ss_cold, 53 683, 18 068
+and 266 611 at ff_cold). The converter's start run is 4.0 us, since the sag after the narrowing at ss_hot
+now bottoms at 3.03 us; at ss_hot the 4.0 us copy took 73 550 accepted and 28 092 rejected points and
+384 890 iterations against 55 183, 21 127 and 287 884 over 3.0 us, a third more. The runs simulate 19.43 us
+a corner and 12.26 us at tt alone (90.0 us in all, against 77.0 us).
+
+The clean-clone CI run on these (commit "pending: startup_no_load_3v0 is expected met with the start-up
+window of width_select", 2026-12-26) took 29 424 s of CPU and 4 158 s of wall time. The machine was slower
+than the one of the runs before: the baseline copy of start_no_load at ss_cold, alone on its core, took
+775 s for 50 159 accepted and 17 633 rejected points and 252 558 iterations, where the tt run of nearly the
+same counts took 516 to 578 s before, so an iteration took about 1.4 times as long. In the CI run the
+converter's start printed 402 to 481 s of CPU a simulated microsecond with every core busy, against 261
+for the same run alone on its core (signoff sim at ss_hot, 2026-12-25). The start_no_load rows now come
+first among the own rows, so that signoff starts their four runs before the shorter benches.

@@ -163,3 +163,17 @@ narrows at 2.37 us, about 0.15 us sooner, and the sag reaches 1.1683 V at 3.03 u
 The converter's start run is therefore 4.0 us long: in 4.0 us copies at ss_hot the output is within 2%
 from 3.39 us after the release and reads 1.1855 V over 3.7 to 4.0 us (3.59 us and 1.1807 V with the
 16-cycle window).
+
+A 5.0 us copy of start_no_load at ss_hot from 3.0 V with the start-up window (scratch configuration,
+2026-12-25) stays within 2% throughout: after the last pulse at about 1.9 us the output holds 1.197 V,
+then, once pulses resume near 2.4 us, falls to 1.1914 V at 3.3 us, because each short pulse ends with
+the low side conducting past zero (the late turn-off of the open zcd_residual finding) and the coil
+current averages -0.5 mA. VC climbs until the pulses deliver charge, and the output rises again to
+1.2077 V at 4.9 us, slowly, as the integrator moves VC by about 0.01 V/us at that error.
+
+In the clean-clone CI run of 2026-12-26 (commit "pending: startup_no_load_3v0 is expected met with the
+start-up window of width_select") the start into no load is within 2% after 1.453 us at tt and 1.281 us at
+ff_cold from 3.6 V, and after 1.734 us at ss_hot and 1.562 us at ss_cold from 3.0 V, peaking at 0.59% over
+1.2 V at ff_cold and 0.50% at ss_cold. The converter's start at 20 mA is within 2% after 2.391, 3.391,
+1.797 and 2.047 us at tt, ss_hot, ss_cold and ff_cold, overshoots by 0.30, 0.61, 0.28 and 0.44%, and reads
+1.2026, 1.1858, 1.2015 and 1.2049 V over 3.7 to 4.0 us.
