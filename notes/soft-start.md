@@ -151,7 +151,12 @@ Attempts (ss_cold, 3.0 V, copies of start_no_load with the nodes above saved, 3.
 In attempt 2 the stage narrows at 1.72 us. The change to the dcm setting steps VC down by the current of
 the R2-C1 branch times the added 115.5 kohm, in the direction VC is already moving, so the last pulse
 comes at 1.78 us with the sense node at about 1.19 V and the reference still rising under it. No pulse
-follows until 2.6 us, when VC has climbed back over VALLEY; the output then holds 1.205 V. From the same
+follows until 2.6 us, when VC has climbed back over VALLEY; the output then holds 1.205 V. Read cycle by
+cycle around the narrowing (same copy, LX, HS_ON and the coil current): with four segments the coil peaks
+near 77 mA and ends each cycle at -11 to -12 mA, and LX falls to -1.3 V at each high-side turn-off (the
+open device-peak finding); in the four cycles after the narrowing the high-side pulse shortens from 4.1 to
+1.4 ns, the coil ends its cycles at -14 to -28 mA with one segment (the open zcd_residual finding), and
+after the last pulse it rings down from 8 mA within about 0.1 us, LX settling toward the output. From the same
 copies at the other corners: tt from 3.6 V peaks at 1.1991 V, ss_hot from 3.0 V at 1.1986 V, ff_cold from
 3.6 V ends the run at 1.2057 V.
 
