@@ -182,3 +182,9 @@ ff_cold from 3.6 V, and after 1.734 us at ss_hot and 1.562 us at ss_cold from 3.
 1.2 V at ff_cold and 0.50% at ss_cold. The converter's start at 20 mA is within 2% after 2.391, 3.391,
 1.797 and 2.047 us at tt, ss_hot, ss_cold and ff_cold, overshoots by 0.30, 0.61, 0.28 and 0.44%, and reads
 1.2026, 1.1858, 1.2015 and 1.2049 V over 3.7 to 4.0 us.
+
+The model takes width_select as it is, so its starts follow. In `make model-curves` on the model bench's
+parameters of the CI run named above, against the same records with the 16-cycle window (2026-12-26),
+the model's start at 1.2 V and 20 mA peaks at 1.2016 V at ss_hot and 1.2005 V at ss_cold, against
+1.2122 and 1.2020 V, and ends at the same 1.2004 and 1.2005 V; at 2.5 V and at tt and ff_cold its starts
+move by less than 1 mV.
