@@ -705,4 +705,8 @@ than the one of the runs before: the baseline copy of start_no_load at ss_cold, 
 same counts took 516 to 578 s before, so an iteration took about 1.4 times as long. In the CI run the
 converter's start printed 402 to 481 s of CPU a simulated microsecond with every core busy, against 261
 for the same run alone on its core (signoff sim at ss_hot, 2026-12-25). The start_no_load rows now come
-first among the own rows, so that signoff starts their four runs before the shorter benches.
+first among the own rows, so that signoff starts their four runs before the shorter own benches; a
+second clean-clone CI run with that order (commit "README, datasheet, review table, pending, notes and
+start-up plot: figures of the clean-clone CI run with the start-up window of width_select") gave the same
+figures in 28 608 s of CPU and 4 263 s of wall time, so the order did not shorten the wall time: the four
+runs still start only after the benches of the specification's rows.
