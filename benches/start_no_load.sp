@@ -21,6 +21,7 @@ Vrload rload 0 1meg
 .control
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
+* the supply is the corner's or the row's vdd: 3.6 V at tt and ff_cold, 3.0 V at the slow corners
 save v(vload) i(v.xb.vcoil_meter)
 tran 0.2n 3.0u
 meas tran vout_max_v max v(vload) from=0.1u to=3.0u

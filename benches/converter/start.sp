@@ -22,8 +22,8 @@ Vrload rload 0 60
 * The bridges would cut trtol to 1 and double the run time.
 set xtrtol=7
 save v(vload) v(xb.xdut.ss) v(xb.xdut.vc) i(v.xb.vcoil_meter)
-* 4.0 us: at the slow corners the output sags after the narrowing to one segment and the
-* dcm setting, and is back within 2% of 1.2 V only about 3.4 us after the reset release
+* 4.0 us: at ss_hot the output sags after the narrowing to one segment and the dcm setting,
+* and is back within 2% of 1.2 V only about 3.4 us after the reset release
 tran 0.2n 4.0u
 meas tran vc_min_v min v(xb.xdut.vc) from=0.1u to=4.0u
 meas tran coil_peak_a max i(v.xb.vcoil_meter)

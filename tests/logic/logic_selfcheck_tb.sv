@@ -61,7 +61,7 @@ module logic_selfcheck_tb;
     int      dcm_streak[HISTORY];
     int      ccm_streak[HISTORY];
     int      run_age = 0;
-    int      window = 16;
+    int      window = WINDOW;
     logic [3:0] en_last = 4'b0000;
     logic    force_last = 1'b0;
 

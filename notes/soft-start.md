@@ -188,3 +188,13 @@ parameters of the CI run named above, against the same records with the 16-cycle
 the model's start at 1.2 V and 20 mA peaks at 1.2016 V at ss_hot and 1.2005 V at ss_cold, against
 1.2122 and 1.2020 V, and ends at the same 1.2004 and 1.2005 V; at 2.5 V and at tt and ff_cold its starts
 move by less than 1 mV.
+
+Waveforms of the 20 mA start at ss_hot (the 4.0 us copy, LX, HS_ON and the coil current saved), read
+cycle by cycle: in the cycles after the narrowing at 2.33 us the high-side pulse shortens from 4.8 to 3.0 ns
+as VC steps down, and with one segment each cycle ends with the coil at -24 to -30 mA before the low side
+opens (the open zcd_residual finding), after which LX rings up to 3.7 to 3.8 V, within the low side's
+bound of the supply plus 1.0 V. At the bottom of the sag (3.03 us) the coil peaks near 71 mA and ends at
+-24 mA each cycle; the charge lost to that reverse current each cycle is part of why one segment needs VC
+about 0.25 V over VALLEY at 20 mA. The start into no load at ff_cold, its highest corner, narrows at 1.39
+us, has its last pulse of the start at 1.44 us with the coil at 29 mA, and ends the run in bursts of 0.85 ns
+pulses near 29 mA with LX at -0.8 V for each turn-off (the open device-peak finding).
