@@ -418,3 +418,8 @@ Review of the corners, layout and model
      - serious
      - width_select narrows after 4 DCM cycles during start-up; 4.0 us start run
      - startup_no_load_3v0, 1.73 us (met, CI run of 2026-12-26)
+   * - R33 start-up time read past its run
+     - ss_hot, 3.0 V, 20 mA: 0.93% low, rising 22 mV/us at 4.0 us
+     - minor
+     - README and datasheet: start-up figures hold over the 4.0 us start run alone
+     - documents only; CI run of 2026-12-26

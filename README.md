@@ -33,9 +33,9 @@ and start-up are judged on the output averaged over each clock period. Rows miss
 
 | row | limit | tt | worst over the corners | testbench | state |
 |---|---|---|---|---|---|
-| regulation_tt, regulation | at most 2% | 0.84% | 1.19% at ss_hot (0.65% at ss_cold, 0.78% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the 4.0 us start run, reads 1.1858 V at ss_hot and 1.2015 to 1.2049 V elsewhere |
+| regulation_tt, regulation | at most 2% | 0.84% | 1.19% at ss_hot (0.65% at ss_cold, 0.78% at ff_cold) | converter | met; the 1.2 V level, the mean over the last 0.3 us of the 4.0 us start run, reads 1.1858 V at ss_hot, still rising, and 1.2015 to 1.2049 V elsewhere |
 | regulation_2v5_3v0 (own row) | at most 2% | 0.49% (2.5123 V) | 0.78% at ss_hot (0.34% at ff_cold) | regulation_3v0, 2.5 V at 90 mA from 3.0 V at every corner | met |
-| startup | at most 10 us | 2.39 us | 3.39 us at ss_hot (1.80 us at ss_cold, 2.05 us at ff_cold) | converter, judged over the 4.0 us start run | met |
+| startup | at most 10 us | 2.39 us | 3.39 us at ss_hot (1.80 us at ss_cold, 2.05 us at ff_cold) | converter, judged over the 4.0 us start run alone | met over that run; at its end the output at ss_hot is still rising, 0.93% low, so the run does not show where it settles |
 | startup_no_load, startup_no_load_3v0 (own rows) | at most 10 us | 1.45 us, never over 1.2 V; 1.1992 V at the end of the 3.0 us run | 1.73 us at ss_hot (1.56 us at ss_cold, 1.28 us at ff_cold); highest period mean 0.59% over 1.2 V at ff_cold | start_no_load, 1.2 uA, from 3.6 V at tt and ff_cold and from 3.0 V at ss_hot and ss_cold | met |
 | state_change_settling | at most 2.0 us | 1.16 us | 1.34 us at ss_hot | state_change (S1 first) | met |
 | efficiency_1v8_80ma (stretch 72% at tt) | at least 62% | 77.0% | 74.0% at ss_hot | eff_1v8_80ma, extracted segments | met, stretch met |

@@ -138,7 +138,7 @@ on each of LX, AVDD, AGND, DVDD and VOUT, two on each of PVIN and PGND, and 5 nH
 |---|---|---|---|---|---|---|
 | output error, mean | 1.2, 1.8 and 2.5 V, converter runs; 1.2 V over the last 0.3 us of the 4.0 us start run | 0.65 | 0.84 | 1.19 | % | extracted |
 | output error, mean | 2.5 V, 90 mA, 3.0 V supply at every corner | 0.34 | 0.49 | 0.78 | % | extracted, regulation_3v0 |
-| start-up time to within 2% | reset release at 1.2 V, 20 mA, judged over the 4.0 us start run | 1.80 | 2.39 | 3.39 | us | extracted |
+| start-up time to within 2% | reset release at 1.2 V, 20 mA, judged over the 4.0 us start run alone | 1.80 | 2.39 | 3.39 | us | extracted |
 | start-up overshoot, period mean | same | 0.28 | 0.30 | 0.61 | % | extracted |
 | start-up time to within 2%, no load | reset release at 1.2 V, 1.2 uA, 3.6 V supply at tt and ff_cold, 3.0 V at ss_hot and ss_cold, judged over a 3.0 us run | 1.28 | 1.45 | 1.73 | us | extracted, start_no_load |
 | highest output after a start into no load, period mean | same | 1.1986 | 1.1991 | 1.2070 | V | extracted, start_no_load |
@@ -239,8 +239,12 @@ at that change ends the pulses with the output within about 0.6% of its target. 
 and the highest period mean is 1.2070 V (0.59%, ff_cold); since pulse skipping cannot take charge back,
 the output then stays near its peak until the loop pulses again (start_no_load, extracted, in the CI run
 named above). At 20 mA the output first comes within 2% 1.45 to 2.06 us after the reset release, then sags after
-the narrowing, to 2.6% low at ss_hot (3.03 us) and 2.4% low at tt, before it returns; in the 4.0 us start
-run it stays within 2% from 3.39 us at ss_hot and from 1.80 to 2.39 us at the other corners. The left plot
+the narrowing, to 2.6% low at ss_hot (3.03 us) and 2.4% low at tt, and rises again. The start-up time and
+overshoot hold over the 4.0 us start run alone: in it the output stays within 2% from 3.39 us at ss_hot and
+from 1.80 to 2.39 us at the other corners, but when it ends the output still rises at every corner, at
+ss_hot from 1.1888 V (0.93% low) at 22 mV/us (period means of the converter run, extracted), so the run does
+not show where the output settles, and the
+1.2 V output error above is read from a level still moving. The left plot
 is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
 model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for the transistor testbenches.
 

@@ -110,8 +110,9 @@ and C3 of the compensation flows through the divider), and when SS passes VREF t
 the level that was charging the output capacitor. The output then overshoots to about 1.31 V and, with
 the ZCD keeping the low side off, falls only as fast as the 20 mA load discharges 100 nF. The width logic
 sees CCM cycles while the output charges and runs four segments, so no DCM flag comes during the start.
-The start run now lasts 4.0 us and the 1.2 V figure is the mean over 3.5 to 4.0 us. A smaller overshoot
-needs a soft start that slows as it approaches VREF; that is a design change left open.
+The start run was then made 4.0 us, with the 1.2 V figure the mean over 3.5 to 4.0 us (it later ran
+3.0 us, and now runs 4.0 us with the figure over 3.7 to 4.0 us; notes on the soft start). A smaller
+overshoot needed a soft start that slows as it approaches VREF, which the notes on the soft start describe.
 
 ## Load step recovery judged on the ripple
 

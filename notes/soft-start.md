@@ -183,6 +183,13 @@ ff_cold from 3.6 V, and after 1.734 us at ss_hot and 1.562 us at ss_cold from 3.
 1.797 and 2.047 us at tt, ss_hot, ss_cold and ff_cold, overshoots by 0.30, 0.61, 0.28 and 0.44%, and reads
 1.2026, 1.1858, 1.2015 and 1.2049 V over 3.7 to 4.0 us.
 
+The 4.0 us run does not show where the start settles. Its period means (from start.dat of the same CI run,
+taken with a one-line awk script, not a project measurement) still rise at every corner when it ends: from
+1.1888 V at 22.0 mV/us at ss_hot, 1.2036 V at 7.4 mV/us at tt, 1.2036 V at 15.4 mV/us at ss_cold and
+1.2053 V at 2.9 mV/us at ff_cold (last period against the one 19 periods before, 3.70 to 4.00 us). The
+start-up time, the overshoot and the 1.2 V output error therefore hold over this run alone, as the README
+and the datasheet say.
+
 The model takes width_select as it is, so its starts follow. In `make model-curves` on the model bench's
 parameters of the CI run named above, against the same records with the 16-cycle window (2026-12-26),
 the model's start at 1.2 V and 20 mA peaks at 1.2016 V at ss_hot and 1.2005 V at ss_cold, against
