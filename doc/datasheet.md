@@ -243,9 +243,8 @@ the narrowing, to 2.6% low at ss_hot (3.03 us) and 2.4% low at tt, and rises aga
 overshoot hold over the 4.0 us start run alone: in it the output stays within 2% from 3.39 us at ss_hot and
 from 1.80 to 2.39 us at the other corners, but when it ends the output still rises at every corner, at
 ss_hot from 1.1888 V (0.93% low) at 22 mV/us (period means of the converter run, extracted), so the run does
-not show where the output settles, and the
-1.2 V output error above is read from a level still moving. The left plot
-is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
+not show where the output settles, and the 1.2 V output error above is read from a level still moving. The
+left plot is the transistor start at 1.2 V and 20 mA over the four corners (extracted, converter), the right plot the
 model's start at 2.5 V and 20 mA (`make model-curves`), too long a run for the transistor testbenches.
 
 ![load step](load_step.png)
